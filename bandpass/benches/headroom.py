@@ -1,0 +1,32 @@
+"""Headroom: smallest Vds - Vdsat over the devices that must be saturated, trimmed, at rest, at the corner."""
+
+from .. import ngspice, netlist
+from .common import TOP, deck, dut, emit, fixture, main, search
+
+# devices that work in triode by design
+TRIODE = {
+    "ota_gyrator": {"xm3", "xm4"},
+    "ota_resistor": {"xm3", "xm4"},
+}
+SHOWN = 5
+
+
+def headroom(where):
+    code = search(where)
+    saturated = [d for d in netlist.devices([where.netlist, TOP]) if d[2] not in TRIODE.get(d[1], set())]
+    body = dut() + "\n" + fixture(idc="5u", iac=None, code=code)
+    probes = [f"print @{path}[vds] @{path}[vdss]" for path, _, _, _ in saturated]
+    log = ngspice.run(deck(where, "headroom", body, "op\n" + "\n".join(probes)), where.directory,
+                      name="headroom")
+    names = [f"@{path}[{item}]" for path, _, _, _ in saturated for item in ("vds", "vdss")]
+    values = ngspice.read_figures(log, names)
+    margins = sorted((values[f"@{path}[vds]"] - values[f"@{path}[vdss]"], path)
+                     for path, _, _, _ in saturated)
+    for margin, path in margins[:SHOWN]:
+        print(f"headroom {path}: {margin * 1e3:.0f} mV", flush=True)
+    emit("code", code)
+    emit("margin_mv", margins[0][0] * 1e3)
+
+
+if __name__ == "__main__":
+    main(headroom)

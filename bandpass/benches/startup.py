@@ -1,0 +1,56 @@
+"""Startup: vdd ramps from 0 in 10 us and in 1 ms at codes 0, 7 and 15; time until vtail and bp hold their locked values."""
+
+from .. import measure, ngspice
+from .common import deck, dut, emit, fixture, main
+
+CODES = (0, 7, 15)
+RAMPS = (10e-6, 1e-3)
+WINDOW = 150e-6
+TOLERANCE = 0.01
+NODES = ("v(xdut.vtail)", "v(bp)")
+
+
+def locked(where, code):
+    """Operating point at the code: the values a working start-up must reach."""
+    body = dut() + "\n" + fixture(idc="5u", iac=None, code=code)
+    log = ngspice.run(deck(where, f"locked point at code {code}", body, "op\nprint " + " ".join(NODES)),
+                      where.directory, name=f"locked_{code}")
+    return ngspice.read_figures(log, list(NODES))
+
+
+def ramped(text, ramp):
+    """The fixture with the supply, the trim pins and the reference sink all rising together."""
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() in ("vdd", "iref") or words and words[0].lower().startswith("vtrim"):
+            value = words[3] if words[3] != "dc" else words[4]
+            line = " ".join(words[:3]) + f" pwl(0 0 {ramp:g} {value})"
+        lines.append(line)
+    if sum("pwl(" in line for line in lines) != 6:
+        raise RuntimeError("fixture lost its supply, reference or trim sources")
+    return "\n".join(lines) + "\n"
+
+
+def startup(where):
+    for code in CODES:
+        target = locked(where, code)
+        for ramp in RAMPS:
+            stop = ramp + WINDOW
+            body = dut() + "\n" + ramped(fixture(idc="5u", iac=None, code=code), ramp)
+            control = (f"save {' '.join(NODES)}\ntran {ramp / 1000:g} {stop:g} 0 {stop / 2000:g} uic\n"
+                       f"wrdata startup_{code}_{ramp:g}.txt {' '.join(NODES)}\n")
+            name = f"startup_{code}_{ramp:g}"
+            ngspice.run(deck(where, f"startup, {ramp:g} s ramp, code {code}", body, control), where.directory,
+                        name=name)
+            data = ngspice.read_wrdata(where.directory / f"{name}.txt", list(NODES))
+            times = [measure.settle_time(data["scale"], data[node], target[node], TOLERANCE, t_zero=ramp)
+                     for node in NODES]
+            settle = max(times)
+            print(f"startup at code {code}, {ramp * 1e6:g} us ramp: vtail {times[0] * 1e6:.1f} us, "
+                  f"bp {times[1] * 1e6:.1f} us after the ramp", flush=True)
+            emit("settle_us", max(settle, 0.0) * 1e6)
+
+
+if __name__ == "__main__":
+    main(startup)

@@ -1,0 +1,56 @@
+"""Testbench sources placed around Xdut vdd vss bp iref trim0 trim1 trim2 trim3 bandpass."""
+
+TRIM_BITS = 4
+
+
+def _value(value):
+    if isinstance(value, str):
+        return value.strip()
+    return format(value, ".12g")
+
+
+def code_bits(code):
+    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < 2 ** TRIM_BITS:
+        raise ValueError(f"trim code must be an integer 0..{2 ** TRIM_BITS - 1}, got {code!r}")
+    return [(code >> bit) & 1 for bit in range(TRIM_BITS)]
+
+
+def fixture(idc="5u", iac=1, tran=None, code_params=True, code=0):
+    bits = code_bits(code)
+    if tran is not None:
+        photocurrent = _value(tran)
+    else:
+        photocurrent = f"dc {_value(idc)}"
+        if iac is not None:
+            photocurrent += f" ac {_value(iac)}"
+
+    lines = [
+        "* supplies",
+        "Vdd vdd 0 {vdd}",
+        "Vss vss 0 0",
+        "",
+        "* photodiode, cathode on vdd",
+        f"Ipd vdd bp {photocurrent}",
+        "Cpd vdd bp 2p",
+        "Rpd vdd bp 100meg",
+        "",
+        "* reference current sink",
+        "Iref iref vss dc 10u",
+        "Rref iref vss 10meg",
+        "Cref iref vss 1p",
+        "",
+        "* trim pins",
+    ]
+    if code_params:
+        lines += [f".param code_bit{bit}={bits[bit]}" for bit in range(TRIM_BITS)]
+    for bit in range(TRIM_BITS):
+        lines += [
+            f"Vtrim{bit} trim{bit}_drive vss {{vdd*code_bit{bit}}}",
+            f"Rtrim{bit} trim{bit}_drive trim{bit} 1k",
+        ]
+    lines += [
+        "",
+        "* next stage",
+        "Cload bp vss 1p",
+    ]
+    return "\n".join(lines) + "\n"

@@ -1,0 +1,2 @@
+* stand-in corner parameters
+.param standin_g=180u

@@ -1,0 +1,18 @@
+#!/usr/bin/env python3
+"""Type out xschem/cap_array.cir: C1 and C2 as separate equal cap_cmim units."""
+from pathlib import Path
+
+UNIT = "w=31u l=31u"
+UNITS = {"c1": ("bp", 20), "c2": ("lp", 22)}
+
+lines = [
+    "* cap_array: typed out by xschem/cap_units.py, edit that script",
+    ".subckt cap_array bp lp vss",
+]
+for group, (net, count) in UNITS.items():
+    lines.append(f"* {group} on {net}, {count} units of 1.45 pF")
+    for index in range(count):
+        note = "; 31 um square, 1.45 pF unit" if index == 0 else ""
+        lines.append(f"X{group.upper()}_{index:02d} {net} vss cap_cmim {UNIT} {note}".rstrip())
+lines.append(".ends")
+Path(__file__).with_name("cap_array.cir").write_text("\n".join(lines) + "\n")
