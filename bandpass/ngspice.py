@@ -16,10 +16,13 @@ NAME_WIDTH = 15
 # ngspice 45 exits with 0 after most errors inside .control, so the log is
 # scanned as well. A failed meas prints "Error: measure ..." and then
 # " meas ac name ... failed!", and a print of a missing vector only warns
-# with "vector x is not available or has zero length".
+# with "vector x is not available or has zero length". A singular matrix
+# during gmin stepping is not flagged when the stepping completes; an
+# operating point that fails outright ends in "source stepping failed" and
+# falls back to a transient op, which may leave a loop unsettled.
 _FAILURE = re.compile(
     r"Error|ERROR|error:"
-    r"|(?i:fatal|timestep too small|singular matrix|no such vector"
+    r"|(?i:fatal|timestep too small|source stepping failed|transient op|no such vector"
     r"|measurement failed|not available or has zero length)"
     r"|^\s*\.?meas\b.*\bfailed!",
     re.MULTILINE,

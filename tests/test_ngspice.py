@@ -99,7 +99,8 @@ def test_missing_kit_raises(tmp_path, monkeypatch):
 
 @pytest.mark.parametrize("line", [
     "doAnalyses: TRAN:  Timestep too small; time = 1.2e-07, timestep = 1.25e-22",
-    "Warning: singular matrix:  check node bp",
+    "Warning: source stepping failed",
+    "Note: Transient op started",
     "Error: no such vector novec",
     " meas tran tsettle when v(bp)=1.65 failed!",
     " .meas ac fbad when vdb(x)=100 failed!",
@@ -113,6 +114,7 @@ def test_check_log_flags_failures(line):
 def test_check_log_passes_clean_log(rc_run):
     _, log = rc_run
     ngspice.check_log(log)
+    ngspice.check_log("Warning: singular matrix:  check node cz\nNote: Dynamic gmin stepping completed\n")
     ngspice.check_log("Circuit: * Error amplifier bench\nNo. of Data Rows : 1\n")
 
 

@@ -118,11 +118,12 @@ def schematic(cell, ports, devices, cells, source):
 
 
 def symbol(cell, ports):
+    # primitive, so a parent's netlist instances the cell without a second copy of its subcircuit
     pins = symbol_pins(ports)
     top = min(y for _, _, y in pins) - 20
     bottom = max(y for _, _, y in pins) + 20
     lines = ["v {xschem version=3.4.5 file_version=1.2}", "G {}",
-             "K {type=subcircuit\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=x1\"\n}",
+             "K {type=primitive\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=x1\"\n}",
              "V {}", "S {}", "E {}",
              f"P 4 5 -60 {top} 60 {top} 60 {bottom} -60 {bottom} -60 {top} {{}}",
              f"T {{@symname}} -50 {bottom + 5} 0 0 0.25 0.25 {{}}",
@@ -136,15 +137,21 @@ def symbol(cell, ports):
     return "\n".join(lines) + "\n"
 
 
+def drawings(folder):
+    """Every table in the folder as {file name: text} of its schematic and symbol."""
+    parsed = {path: parse(path) for path in sorted(Path(folder).glob("*.cir"))}
+    cells = {cell: ports for cell, ports, _ in parsed.values()}
+    out = {}
+    for path, (cell, ports, devices) in parsed.items():
+        out[f"{path.stem}.sch"] = schematic(cell, ports, devices, cells, path.name)
+        out[f"{path.stem}.sym"] = symbol(cell, ports)
+    return out
+
+
 def main(argv):
     folder = Path(__file__).resolve().parent
-    tables = sorted(folder.glob("*.cir")) if len(argv) == 1 else [Path(a) for a in argv[1:]]
-    parsed = {path: parse(path) for path in tables}
-    cells = {cell: ports for cell, ports, _ in parsed.values()}
-    for path, (cell, ports, devices) in parsed.items():
-        out = path.with_suffix("")
-        Path(f"{out}.sch").write_text(schematic(cell, ports, devices, cells, path.name))
-        Path(f"{out}.sym").write_text(symbol(cell, ports))
+    for name, text in drawings(folder).items():
+        (folder / name).write_text(text)
     return 0
 
 

@@ -1,4 +1,4 @@
-"""Loop: return ratio of the Gm lock at codes 0, 7 and 15, broken at the replica's tail gates."""
+"""Loop: return ratio of the Gm lock at codes 0, 7 and 15, broken at the gates that vtail drives inside bias_trim."""
 
 import re
 from pathlib import Path
@@ -9,19 +9,28 @@ from .. import measure, ngspice
 from .common import deck, dut, emit, fixture, main
 
 CODES = (0, 7, 15)
-REPLICA = re.compile(r"^(xrep\s+(?:\S+\s+){3})vtail(\s)", re.IGNORECASE | re.MULTILINE)
+# the replica's tails and the cascode-bias copy of a tail are the loop's inner end
+INNER = ("xrep", "xta")
 
 
 def broken_cells(where):
-    """A copy of the bench's cells in which the replica's tail gates hang on their own node vtail_loop."""
+    """A copy of the bench's cells in which the inner end of the loop hangs on its own node vtail_loop."""
     text = where.netlist.read_text()
     includes = re.findall(r'^\.include\s+"?([^"\s]+)"?', text, re.MULTILINE)
     bias = [path for path in includes if Path(path).name == "bias_trim.spice"]
     if len(bias) != 1:
         raise RuntimeError(f"expected one bias_trim netlist in {where.netlist}, found {len(bias)}")
-    cell, count = REPLICA.subn(r"\1vtail_loop\2", Path(bias[0]).read_text())
-    if count != 1:
-        raise RuntimeError("no replica instance Xrep with its tail on vtail in bias_trim")
+    lines, broken = [], set()
+    for line in Path(bias[0]).read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() in INNER and "vtail" in words[1:]:
+            words = [("vtail_loop" if word == "vtail" else word) for word in words]
+            broken.add(words[0].lower())
+            line = " ".join(words)
+        lines.append(line)
+    if broken != set(INNER):
+        raise RuntimeError(f"bias_trim has no {', '.join(sorted(set(INNER) - broken))} on vtail")
+    cell = "\n".join(lines) + "\n"
     # Middlebrook voltage injection: the tail gates are a capacitive load on a low-impedance driver.
     cell = re.sub(r"^(\.ends\b.*)$", "Vloop vtail_loop vtail dc 0 ac 1\n\\1", cell, count=1,
                   flags=re.IGNORECASE | re.MULTILINE)

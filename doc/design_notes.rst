@@ -1,0 +1,54 @@
+Design notes
+============
+
+Each note below is a failure met while designing the filter, with its cause and fix. Figures name the
+run that made them. Runs marked "exploration" were hand-run ngspice decks at tt, 27 C, 3.3 V with an
+ideal bias in place of bias_trim; they are not part of CI and are not repeated by any make target.
+
+Triode degeneration did not linearise the pair
+-----------------------------------------------
+
+The first ota_gyrator followed the textbook Krummenacher-Joehl ratio, input devices four times
+stronger than the two triode devices (K = 4, input 40/1 um, degeneration 10/1 um, 62.5 uA a side).
+Its HD3 at 185 mV of single-ended drive was -26 dBc and the small-signal Gm fell to half at the
+swing peaks (exploration, DC sweep of the OTA with its output held at VREF).
+
+The cause is square-law behaviour, which the hv devices follow closely at these currents. With the
+triode gates tied to the input gates, the pair's transfer is exactly that of a plain differential
+pair whose overdrive is the input device's own overdrive, with the current scaled by
+beta3 / (beta1 + beta3). The triode devices therefore lower Gm at a given current without extending
+the linear range. Sweeping K from 0.25 to 32 confirmed it: at a fixed input device the compression
+at 185 mV stayed the same (0.84 of the small-signal Gm for 10/1 um, 0.47 for 40/1 um) while Gm
+moved by a factor of four.
+
+The fix is to set the linear range with the input overdrive and use the triode devices for the
+last part of the Gm setting. The input devices are 0.35/2 um a finger at about 0.45 V of overdrive
+and the triode devices 1.3/1 um a finger, so K = 0.13. That OTA gives 204 uS and HD3 of -47.4 dBc at
+185 mV (exploration). The price is headroom: VREF sits at 0.57 vdd rather than mid-supply so that the
+tail sources keep 0.25 V at the input troughs.
+
+Mirror poles enhanced Q
+-----------------------
+
+With 2 um PMOS mirrors and 1 um cascodes, the filter peaked at 89.5 dBohm instead of 85.5 dBohm
+and Q rose by about 60% (exploration, AC of the filter). Each gyrator OTA lagged 2.7 degrees at
+1 MHz, and the gyrator's excess phase subtracts directly from 1/Q. The mirror gates are large
+because the mirrors run at 0.25 V of overdrive, and the rppd degeneration raises the diode's
+impedance by (1 + gm R).
+
+Shortening the mirrors to 0.6 um (cascodes 0.4 um for PMOS, 0.45 um for NMOS) at the same W/L cut
+the lag to 0.35 degrees an OTA. The remaining excess phase, about 1.1 degrees of g2 plus g3 at the
+filter, still put Q at 4.13 (exploration). It is centred by the finger ratio, as the plan allows:
+ota_gyrator went from 23 to 25 fingers and ota_resistor from 6 to 7. The ratio 3.57 with the
+remaining lag gives Q = 3.84 at tt, 3.77 at ss, -40 C and 3.84 at ff, 85 C (exploration, ideal bias).
+Under the lock g1 then settles at 206 x 7 / 25 = 57.7 uS, so the lock target k is 0.577 with
+R_REF = 10 kOhm.
+
+The trim search lost the mismatch sample
+-----------------------------------------
+
+ngspice 45 draws a new mismatch sample on every ``reset``, so the planned search with
+``alterparam`` and ``reset`` compared 16 different dice. The search now changes the trim pin
+sources with ``alter`` inside one run, which keeps the sample, and the measuring run after it
+gets the same sample from the same ``.option seed`` (checked with a two-device deck: equal drain
+currents across two runs with different sources, analyses and temperature).

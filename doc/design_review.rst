@@ -1,0 +1,108 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete
+cases through it by hand and reported faults they could show. A second set of cases came later from
+reading the plan and the specification, again without simulation. This table keeps each finding
+with its failing case, severity, fix and the test or run that covers it. "CI" means the bench runs in
+``signoff run signoff/bandpass.toml`` at tt, slow and fast.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The error amplifier sensed the replica's high-impedance output while the dominant pole sat on
+       vtail, so the lock had two slow nodes. Either start-up took 170 to 500 us or the phase margin
+       fell short of 60 degrees.
+     - serious
+     - The replica output is a virtual ground of the error amplifier, with the loop capacitor from
+       vtail back to it (a Miller integrator), so the lock has one slow pole.
+     - loop bench (phase margin at codes 0, 7 and 15) and startup bench (settle time at the same
+       codes), CI
+   * - R2
+     - An output on an input device's drain left no output window at the fast corner.
+     - serious at fast
+     - Symmetrical OTA: both input drains on diode loads, cascoded 1:1 mirrors to the output branch.
+     - headroom bench (smallest Vds - Vdsat with the device's name, project row ``headroom``), CI;
+       distortion bench at fast, CI. The four headroom cases of the plan are not run yet.
+   * - R3
+     - HD3 is worst cold with bcs capacitors (estimated -47.9 dBc with magnitudes, -53 dBc as vectors).
+     - serious until measured
+     - HD3 budgeted at that crossing; g2 and g3 are one cell at one bias so their third-order terms
+       partly cancel at bp.
+     - distortion bench, CI; OTA-alone bench (``make ota``) for each OTA's HD3 at its own swing. The
+       crossing ss with bcs passives at -40 C is not run yet.
+   * - R4
+     - Headroom was checked only at the cold end, while overdrives double from -40 C to 85 C under the
+       lock.
+     - serious
+     - Headroom is to be checked at code 15 for ss with wcs at 3.0 V at both temperature ends and ff
+       at 85 C at 3.0 and 3.6 V.
+     - headroom bench at the three CI corners. The four cases themselves are not run yet and stand
+       in signoff/pending.
+   * - R5
+     - Gain and function had no budget; at slow with +4% of f0 error the transimpedance at 1 MHz is
+       83.82 dBohm, under the function row.
+     - serious
+     - The function bench reads the gain at the centre frequency found by its own AC run. Q is
+       centred by the finger ratio of g1 against g2 and g3.
+     - function and response benches, CI
+   * - R6
+     - With V_R = 50 mV the replica offset used up the trim range.
+     - serious
+     - V_R = 100 mV, the replica sized for at most 3 mV of offset (one sigma), the offset counted in
+       the trim range.
+     - response mismatch rows (10 samples at tt), CI. The ten samples at the slow corner are not run
+       yet.
+   * - R7
+     - Undegenerated mirrors put the noise at 10.4 to 10.6 pA/rtHz.
+     - serious
+     - PMOS loads and the NMOS turnaround are degenerated with rppd (gm R about 2).
+     - noise bench, which prints its largest device contributions, CI; ``tests/test_kit.py`` checks
+       that rppd makes thermal noise in .noise (within 5% of 4kTR)
+   * - R8
+     - The per-OTA HD3 line did not fit the current budget (-50.7 and -49.0 dBc, not -54).
+     - minor
+     - Budget restated as -49 dBc an OTA with the vector weight 0.27.
+     - distortion bench, CI; OTA-alone bench (``make ota``)
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A slow supply ramp can leave the lock latched with vtail at vdd, and a start-up bench that
+       times settling to its own final value passes it.
+     - serious
+     - A clamp holds vtail below the level where the tails leave saturation, and the startup bench
+       ramps in 10 us and in 1 ms and fails unless vtail and bp end at the operating point of the
+       locked circuit.
+     - startup bench, CI
+   * - 2
+     - f0 and Q are specified after extraction, but the response bench simulates schematics.
+     - serious
+     - The response bench is to build the filter from the extracted OTAs and capacitor array once
+       they are drawn.
+     - not built yet: the layouts do not exist, listed in signoff/pending
+   * - 3
+     - HD3 may be worst at ff with bcs passives at -40 C, a corner CI never runs.
+     - serious until measured
+     - The distortion bench is to run at that crossing and keep it as a row of the project's own.
+     - not run yet, listed in signoff/pending

@@ -1,0 +1,73 @@
+from pathlib import Path
+
+import pytest
+
+from bandpass import netlist
+from bandpass.benches import noise, startup
+from bandpass.fixture import fixture
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_devices_walks_the_hierarchy():
+    found = netlist.devices([CASES / "netlist" / "top.spice"])
+    paths = sorted(path for path, _, _, _ in found)
+    assert paths == sorted([
+        "n.xdut.xbias.xn9.nsg13_hv_nmos",
+        "n.xdut.xbias.xrep.xm1.nsg13_hv_nmos",
+        "n.xdut.xbias.xrep.xm3.nsg13_hv_nmos",
+        "n.xdut.xbias.xrep.xp1.nsg13_hv_pmos",
+        "n.xdut.xg1.xm1.nsg13_hv_nmos",
+        "n.xdut.xg1.xm3.nsg13_hv_nmos",
+        "n.xdut.xg1.xp1.nsg13_hv_pmos",
+    ])
+    assert ("n.xdut.xg1.xm3.nsg13_hv_nmos", "leaf", "xm3", "sg13_hv_nmos") in found
+
+
+def test_devices_missing_file_or_top_raises(tmp_path):
+    with pytest.raises(netlist.NetlistError):
+        netlist.devices([tmp_path / "none.spice"])
+    with pytest.raises(netlist.NetlistError):
+        netlist.devices([CASES / "netlist" / "cells.spice"])
+
+
+LOG = """
+inoise_spectrum = 8.0e-12
+onoise_spectrum = 1.6e-07
+onoise_n.xdut.xg2.xm1.nsg13_hv_nmos = 4.0e-08
+onoise_n.xdut.xg2.xm1.nsg13_hv_nmos_flicker = 3.0e-08
+onoise_n.xdut.xg3.xt1.nsg13_hv_nmos = 6.0e-08
+onoise_n.xdut.xg1.xrp1.nr1 = 2.0e-08
+onoise_n.xdut.xg1.xrp1.nr1_body thermal noise = 1.9e-08
+"""
+
+
+def test_noise_contributions_input_referred_largest_first():
+    found = noise.contributions(LOG, gain=2e4)
+    assert [name for name, _ in found] == ["n.xdut.xg3.xt1.nsg13_hv_nmos", "n.xdut.xg2.xm1.nsg13_hv_nmos",
+                                           "n.xdut.xg1.xrp1.nr1"]
+    assert found[0][1] == pytest.approx(3.0)
+    assert found[2][1] == pytest.approx(1.0)
+
+
+def test_noise_contributions_in_either_order():
+    lines = LOG.strip().splitlines()
+    assert noise.contributions("\n".join(reversed(lines)), 2e4) == noise.contributions(LOG, 2e4)
+
+
+def test_noise_contributions_empty_log_raises():
+    with pytest.raises(ValueError):
+        noise.contributions("inoise_spectrum = 1e-12\n", 1e4)
+
+
+def test_startup_ramps_supply_reference_and_pins():
+    text = startup.ramped(fixture(idc="5u", iac=None, code=5), 1e-3)
+    assert "Vdd vdd 0 pwl(0 0 0.001 {vdd})" in text
+    assert "Iref iref vss pwl(0 0 0.001 10u)" in text
+    assert "Vtrim2 trim2_drive vss pwl(0 0 0.001 {vdd*code_bit2})" in text
+    assert "Ipd vdd bp dc 5u" in text
+
+
+def test_startup_ramp_without_sources_raises():
+    with pytest.raises(RuntimeError):
+        startup.ramped("Vdd vdd 0 {vdd}\n", 1e-3)
