@@ -71,3 +71,22 @@ def test_startup_ramps_supply_reference_and_pins():
 def test_startup_ramp_without_sources_raises():
     with pytest.raises(RuntimeError):
         startup.ramped("Vdd vdd 0 {vdd}\n", 1e-3)
+
+
+def test_headroom_margin_skips_off_devices_and_keeps_sign():
+    from bandpass.benches import headroom
+    values = {"@a[vds]": 0.9, "@a[vdss]": 0.3, "@a[ids]": 5e-6,
+              "@b[vds]": 0.2, "@b[vdss]": 0.35, "@b[ids]": -2e-6,
+              "@c[vds]": 0.0, "@c[vdss]": 0.3, "@c[ids]": 1e-12}
+    table = sorted(headroom.margin_table(values, ["a", "b", "c"]))
+    assert [path for _, path in table] == ["b", "a"]
+    assert table[0][0] == pytest.approx(-0.15)
+    assert table[1][0] == pytest.approx(0.6)
+    reverse = sorted(headroom.margin_table(values, ["c", "b", "a"]))
+    assert reverse == table
+
+
+def test_headroom_margin_all_off_raises():
+    from bandpass.benches import headroom
+    with pytest.raises(ValueError):
+        headroom.margin_table({"@c[vds]": 0.0, "@c[vdss]": 0.3, "@c[ids]": 0.0}, ["c"])

@@ -7,21 +7,36 @@ from .common import TOP, deck, dut, emit, fixture, main, search
 TRIODE = {
     "ota_gyrator": {"xm3", "xm4"},
     "ota_resistor": {"xm3", "xm4"},
+    "bias_trim": {"xsw0", "xsw1", "xsw2", "xsw3"},
 }
+# below this a device is off (a DAC leg whose switch is open, a clamp at rest) and needs no saturation
+OFF = 10e-9
 SHOWN = 5
+
+
+def margin_table(values, paths):
+    """(Vds - Vdsat, path) of every device that conducts; off devices are listed and left out."""
+    table = []
+    for path in paths:
+        if abs(values[f"@{path}[ids]"]) < OFF:
+            print(f"headroom {path}: off, {values[f'@{path}[ids]'] * 1e9:.2f} nA", flush=True)
+            continue
+        table.append((values[f"@{path}[vds]"] - values[f"@{path}[vdss]"], path))
+    if not table:
+        raise ValueError("no conducting device to judge")
+    return table
 
 
 def headroom(where):
     code = search(where)
     saturated = [d for d in netlist.devices([where.netlist, TOP]) if d[2] not in TRIODE.get(d[1], set())]
     body = dut() + "\n" + fixture(idc="5u", iac=None, code=code)
-    probes = [f"print @{path}[vds] @{path}[vdss]" for path, _, _, _ in saturated]
+    probes = [f"print @{path}[vds] @{path}[vdss] @{path}[ids]" for path, _, _, _ in saturated]
     log = ngspice.run(deck(where, "headroom", body, "op\n" + "\n".join(probes)), where.directory,
                       name="headroom")
-    names = [f"@{path}[{item}]" for path, _, _, _ in saturated for item in ("vds", "vdss")]
+    names = [f"@{path}[{item}]" for path, _, _, _ in saturated for item in ("vds", "vdss", "ids")]
     values = ngspice.read_figures(log, names)
-    margins = sorted((values[f"@{path}[vds]"] - values[f"@{path}[vdss]"], path)
-                     for path, _, _, _ in saturated)
+    margins = sorted(margin_table(values, [path for path, _, _, _ in saturated]))
     for margin, path in margins[:SHOWN]:
         print(f"headroom {path}: {margin * 1e3:.0f} mV", flush=True)
     emit("code", code)

@@ -47,7 +47,7 @@ def loop(where):
     for code in CODES:
         body = dut() + "\n" + fixture(idc="5u", iac=None, code=code)
         control = ("ac dec 40 100 100meg\n"
-                   "let ret = -v(xdut.xbias.vtail)/v(xdut.xbias.vtail_loop)\n"
+                   "let ret = -v(xdut.vtail)/v(xdut.xbias.vtail_loop)\n"
                    f"wrdata loop_{code}.txt ret\n")
         text = deck(where, f"loop at code {code}", body, control).replace(
             f".include {where.netlist.resolve()}", f".include {cells}")
