@@ -61,11 +61,18 @@ Xct1 vtail vss cap_cmim w=75u l=75u ; filters vtail noise at 1 MHz
 Xct2 vtail vss cap_cmim w=75u l=75u ; filters vtail noise at 1 MHz
 
 * vtail clamp
-* The clamp keeps vtail below the point where the tails leave saturation.
-* Above that point the replica current falls again and the lock can latch.
-Xclamp vss vclamp vtail vtail sg13_hv_pmos w=200u l=1u ng=20 ; 10 uA near 1.1 V, weak inversion below
-* While the clamp holds vtail the amplifier is saturated and the DAC pulls x low.
-* Xxclamp stops x about 0.3 V below vref, so recovery after a fast ramp is quick.
+* Above the tails' saturation edge the replica current can fall below the code-15 target
+* and hold vtail high. sc copies the replica tail drains, so Xdet turns on at that edge
+* in every corner, and Xsink takes 10 times its current.
+Xmc vdd vref sc vss sg13_hv_nmos w=0.35u l=2u ng=1 ; one finger of the replica input
+Xtc sc vtail vss vss sg13_hv_nmos w=1.2u l=2u ng=1 ; one finger of the replica tail
+Xdet pd vtail sc vss sg13_hv_nmos w=5u l=2u ng=5 ; under 20 nA at every lock
+Xpd pd pd vdd vdd sg13_hv_pmos w=2u l=2u ng=1 ; detector current mirror
+Xpm nd pd vdd vdd sg13_hv_pmos w=2u l=2u ng=1 ; matches Xpd
+Xnd nd nd vss vss sg13_hv_nmos w=1u l=2u ng=1 ; sink mirror
+Xsink vtail nd vss vss sg13_hv_nmos w=10u l=2u ng=10 ; takes the 10 uA below 1.15 V
+* While the amplifier is saturated, the DAC pulls x low. Xxclamp stops x about
+* 0.3 V below vref, so recovery after a fast ramp is quick.
 Xxclamp vdd vxclamp x vss sg13_hv_nmos w=2u l=1u ng=1 ; off by 0.3 V at lock
 
 * cascode bias
@@ -101,8 +108,8 @@ Xrd20 d19 d20 vss rppd w=1u l=50u b=0 m=1 ; divider unit
 Xrd21 d20 d21 vss rppd w=1u l=50u b=0 m=1 ; divider unit
 Xrd22 d21 d22 vss rppd w=1u l=50u b=0 m=1 ; divider unit
 Xrd23 d22 d23 vss rppd w=1u l=50u b=0 m=1 ; divider unit
-Xrd24 d23 vclamp vss rppd w=1u l=50u b=0 m=1 ; unit, clamp gate at 4 of 28
-Xrd25 vclamp d25 vss rppd w=1u l=50u b=0 m=1 ; divider unit
+Xrd24 d23 d24 vss rppd w=1u l=50u b=0 m=1 ; divider unit
+Xrd25 d24 d25 vss rppd w=1u l=50u b=0 m=1 ; divider unit
 Xrd26 d25 d26 vss rppd w=1u l=50u b=0 m=1 ; divider unit
 Xrd27 d26 d27 vss rppd w=1u l=50u b=0 m=1 ; divider unit
 Xrd28 d27 vss vss rppd w=1u l=50u b=0 m=1 ; divider unit
