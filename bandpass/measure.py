@@ -8,6 +8,9 @@ HALF_POWER_DB = 10.0 * math.log10(2.0)
 POINTS_PER_PERIOD = 64
 
 
+MIN_LOOP_GAIN_DB = 20.0
+
+
 class MeasureError(ValueError):
     pass
 
@@ -215,6 +218,10 @@ def phase_margin(freq, gain_complex):
     phase = np.degrees(np.unwrap(np.angle(gain)))
     log_f = np.log10(freq)
 
+    # A loop that is not in regulation (a clamp holding its node) shows |T| near 1 at the
+    # bottom of the sweep, and its "margin" would read as a large pass.
+    if db[0] < MIN_LOOP_GAIN_DB:
+        raise MeasureError(f"|T| is only {db[0]:.1f} dB at {freq[0]:.3g} Hz: the loop is not in regulation")
     crossings = np.nonzero((db[:-1] >= 0) & (db[1:] < 0))[0]
     if crossings.size == 0:
         raise MeasureError("|T| never crosses 1 downwards in the sweep")

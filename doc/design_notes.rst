@@ -52,3 +52,19 @@ ngspice 45 draws a new mismatch sample on every ``reset``, so the planned search
 sources with ``alter`` inside one run, which keeps the sample, and the measuring run after it
 gets the same sample from the same ``.option seed`` (checked with a two-device deck: equal drain
 currents across two runs with different sources, analyses and temperature).
+
+HD3 at the fast process, cold
+-----------------------------
+
+The second review asked for the distortion bench at ff with bcs passives, 3.6 V and -40 C. Attempt 1
+was the design as it stood after the lock was in place: -46.5 dBc against -50, with code 2 and
+200 mV of swing at bp (``signoff sim signoff/bandpass.toml distortion --corner fast --at temp=-40``).
+The same design gives -57.9 dBc at tt and -54.5 dBc at slow (``signoff run signoff/bandpass.toml``).
+
+``python3 -m bandpass.benches.ota ff bcs bcs 3.6 -40`` shows why: each OTA alone reaches only -28 dBc
+(gyrator) and -35 dBc (g1) at 185 mV there, against -45.7 dBc at tt. The lock holds Gm, so the
+branch current follows Gm^2 (1 + K)^2 / (2 beta1). Cold, beta1 is about 1.5 times its 27 C value
+and the ff devices add more, while the bcs capacitors lower the Gm target by 9%, so the branch
+current falls to roughly half of its tt value and the modulation index nearly doubles. Most of the
+third-order terms of g2 and g3 still cancel at bp, which is why the filter is 18 dB better than a
+single OTA.

@@ -200,6 +200,14 @@ def test_phase_margin_without_crossing_raises(dc_gain):
         measure.phase_margin(freq, dc_gain / (1 + 1j * freq / 1e3))
 
 
+def test_phase_margin_of_a_loop_out_of_regulation_raises():
+    # a clamped loop: |T| starts at 0 dB and falls, which would otherwise read as about 178 degrees
+    freq = log_sweep(100, 1e8, 40)
+    with pytest.raises(MeasureError, match="not in regulation"):
+        measure.phase_margin(freq, 1.0 / (1 + 1j * freq / 5e3))
+    assert measure.phase_margin(freq, 20.0 / (1 + 1j * freq / 5e3)) > 90
+
+
 def test_phase_margin_bad_input_raises():
     with pytest.raises(MeasureError):
         measure.phase_margin([], [])

@@ -53,10 +53,10 @@ Xea2 vtail x eas vdd sg13_hv_pmos w=20u l=1u ng=4 ; gm near 80 uS
 Xen1 ead ead vss vss sg13_hv_nmos w=2u l=2u ng=1 ; mirror load
 Xen2 vtail ead vss vss sg13_hv_nmos w=2u l=2u ng=1 ; mirror load
 Xrz vtail cz vss rppd w=1u l=50u b=0 m=1 ; cancels the right-half-plane zero
-Xcl1 x cz cap_cmim w=75u l=59u ; loop capacitor, 26.5 pF in all
-Xcl2 x cz cap_cmim w=75u l=59u ; loop capacitor
-Xcl3 x cz cap_cmim w=75u l=59u ; loop capacitor
-Xcl4 x cz cap_cmim w=75u l=59u ; loop capacitor
+Xcl1 x cz cap_cmim w=75u l=80u ; loop capacitor, 36 pF in all
+Xcl2 x cz cap_cmim w=75u l=80u ; loop capacitor
+Xcl3 x cz cap_cmim w=75u l=80u ; loop capacitor
+Xcl4 x cz cap_cmim w=75u l=80u ; loop capacitor
 Xct1 vtail vss cap_cmim w=75u l=75u ; filters vtail noise at 1 MHz
 Xct2 vtail vss cap_cmim w=75u l=75u ; filters vtail noise at 1 MHz
 
@@ -64,8 +64,8 @@ Xct2 vtail vss cap_cmim w=75u l=75u ; filters vtail noise at 1 MHz
 * Above the tails' saturation edge the replica current can fall below the code-15 target
 * and hold vtail high. sc copies the replica tail drains, so Xdet turns on at that edge
 * in every corner, and Xsink takes 10 times its current.
-Xmc vdd vref sc vss sg13_hv_nmos w=0.35u l=2u ng=1 ; one finger of the replica input
-Xtc sc vtail vss vss sg13_hv_nmos w=1.2u l=2u ng=1 ; one finger of the replica tail
+Xmc vdd vref sc vss sg13_hv_nmos w=0.35u l=2.7u ng=1 ; one finger of the replica input
+Xtc sc vtail vss vss sg13_hv_nmos w=5.6u l=2u ng=1 ; one finger of the replica tail
 Xdet pd vtail sc vss sg13_hv_nmos w=5u l=2u ng=5 ; under 20 nA at every lock
 Xpd pd pd vdd vdd sg13_hv_pmos w=2u l=2u ng=1 ; detector current mirror
 Xpm nd pd vdd vdd sg13_hv_pmos w=2u l=2u ng=1 ; matches Xpd
@@ -76,13 +76,14 @@ Xsink vtail nd vss vss sg13_hv_nmos w=10u l=2u ng=10 ; takes the 10 uA below 1.1
 Xxclamp vdd vxclamp x vss sg13_hv_nmos w=2u l=1u ng=1 ; off by 0.3 V at lock
 
 * cascode bias
-Xta vcasp vtail vss vss sg13_hv_nmos w=3.6u l=2u ng=3 ; three tail fingers of ota_resistor
-Xra vdd ra vss rppd w=0.54u l=16u b=0 m=1 ; part of the load drop
-Xda vcasp vcasp ra vdd sg13_hv_pmos w=2u l=4u ng=1 ; extra Vsg for saturation margin
-Xrb vdd rb vss rppd w=0.54u l=16u b=0 m=1 ; matches Xra
-Xpb vcasn vcasp rb vdd sg13_hv_pmos w=2u l=4u ng=1 ; copies the vcasp branch
-Xdb vcasn vcasn qb vss sg13_hv_nmos w=1u l=3.5u ng=1 ; extra Vgs for saturation margin
-Xrq qb vss vss rppd w=0.54u l=64u b=0 m=1 ; matches the OTA source resistor
+Xma vcasp vref sa vss sg13_hv_nmos w=1.05u l=2.7u ng=3 ; three replica input fingers
+Xta sa vtail vss vss sg13_hv_nmos w=16.8u l=2u ng=3 ; three replica tail fingers at their Vds
+Xra vdd ra vss rppd w=0.73u l=16u b=0 m=1 ; part of the load drop
+Xda vcasp vcasp ra vdd sg13_hv_pmos w=3u l=4u ng=1 ; extra Vsg for saturation margin
+Xrb vdd rb vss rppd w=0.73u l=16u b=0 m=1 ; matches Xra
+Xpb vcasn vcasp rb vdd sg13_hv_pmos w=3u l=4u ng=1 ; copies the vcasp branch
+Xdb vcasn vcasn qb vss sg13_hv_nmos w=1.35u l=3.5u ng=1 ; extra Vgs for saturation margin
+Xrq qb vss vss rppd w=0.73u l=102u b=0 m=1 ; matches the OTA source resistor
 
 * vref divider
 Xrd1 vdd d1 vss rppd w=1u l=50u b=0 m=1 ; unit of 28, about 9 uA

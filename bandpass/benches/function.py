@@ -15,8 +15,10 @@ def function(where):
     ngspice.run(deck(where, "function centre", body, control), where.directory, name="centre")
     data = ngspice.read_wrdata(where.directory / "centre.txt", ["v(bp)"])
     centre, _ = measure.peak(data["scale"], data["v(bp)"])
+    centre = float(f"{centre:.6g}")
 
-    stop = SETTLE + PERIODS / centre
+    # half a period past the window, so rounding never cuts the record short
+    stop = SETTLE + (PERIODS + 0.5) / centre
     body = (dut() + "\n" + fixture(tran=f"sin(5u {TONE_PEAK:g} {centre:.6g})", code=code)
             + f"* interferer at three times the centre\nIint vdd bp sin(0 {TONE_PEAK:g} {3 * centre:.6g})\n")
     control = f"save v(bp)\ntran 2n {stop:.6g} 0 2n\nwrdata function.txt v(bp)\n"

@@ -12,7 +12,7 @@ PERIODS = 10
 
 def power(where):
     code = search(where)
-    stop = SETTLE + PERIODS / TONE
+    stop = SETTLE + (PERIODS + 0.5) / TONE
     # The photodiode hangs on the bench's own vdd node, so Vsense carries the IP's current alone.
     body = dut("vdd_ip") + "\nVsense vdd vdd_ip 0\n" + fixture(tran=f"sin(5u 10u {TONE:g})", code=code)
     control = f"save i(vsense)\ntran 2n {stop:g} 0 5n\nwrdata power.txt i(vsense)\n"
