@@ -1,6 +1,7 @@
 """Testbench sources placed around Xdut vdd vss bp iref trim0 trim1 trim2 trim3 bandpass."""
 
 TRIM_BITS = 4
+SINK = "10e-6*0.5*(1+tanh((v(iref,vss)-0.15)/0.05))"
 
 
 def _value(value):
@@ -35,7 +36,9 @@ def fixture(idc="5u", iac=1, tran=None, code_params=True, code=0):
         "Rpd vdd bp 100meg",
         "",
         "* reference current sink",
-        "Iref iref vss dc 10u",
+        "* 10 uA that fades out below 0.3 V like a real sink, so a slow supply ramp never drives iref",
+        "* negative; an ideal source or a diode clamp stalls the transient there.",
+        f"Biref iref vss I = {SINK}",
         "Rref iref vss 10meg",
         "Cref iref vss 1p",
         "",

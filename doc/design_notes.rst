@@ -68,3 +68,42 @@ and the ff devices add more, while the bcs capacitors lower the Gm target by 9%,
 current falls to roughly half of its tt value and the modulation index nearly doubles. Most of the
 third-order terms of g2 and g3 still cancel at bp, which is why the filter is 18 dB better than a
 single OTA.
+
+Attempt 2 raised the branch current by 1.35 at the same Gm. The input devices went from 2 um to
+2.7 um long and the triode devices from 1 um to 1.35 um, which keeps K = 0.13 and lifts the input
+overdrive by 1.35 under the lock. Every other device of the OTAs and the cascode-bias branch was
+widened by 1.35 and the rppd degeneration made 1.35 times wider, so the voltages stay where they
+were. HD3 at ff, bcs, 3.6 V, -40 C became -50.9 dBc, and tt -63.4 dBc, slow -59.3 dBc
+(``signoff run signoff/bandpass.toml``, row ``hd3_fast_cold``). Supply power at tt went from 2.14 mW
+to 2.82 mW. The row is met, so no third attempt was needed.
+
+The extra current brought three more failures, each fixed as follows.
+
+* Noise at the fast corner rose from 9.1 to 10.02 pA/rtHz, over the row. The largest terms were the
+  NMOS turnaround devices, whose flicker noise at 1 MHz exceeded their thermal noise at L = 0.6 um,
+  and their rppd degeneration. The turnaround became 0.9 um long at the same W/L and its
+  degeneration 1.6 times larger (0.34 V at tt). Noise at fast is back to 9.16 pA/rtHz.
+* At the fast corner code 15 no longer locked. The replica's tails left saturation because the
+  longer input devices have a larger Vgs, and the cascode-bias branch, a plain copy of three tail
+  fingers in saturation, then carried far more than the real tails and drove vcasn to 2.7 V and
+  vcasp to 1.0 V, which cut off the replica's NMOS turnaround. The tails are now 5.6 um a finger
+  (0.17 V Vdsat at tt), and the cascode-bias branch draws its current through a copy of three input
+  fingers with their gates on vref (Xma above Xta), so it copies the tails at their real Vds.
+* With the larger gmv the lock crossed over at 130 to 200 kHz with 66 degrees of margin. The loop
+  capacitor went from 26.5 pF to 36 pF.
+
+The fast-corner code-15 failure was first hidden by the loop bench. The clamped loop has |T| of
+0 dB at 100 Hz, falling from there, and the first downward crossing at the bottom of the sweep read
+as 178 degrees of margin. ``measure.phase_margin`` now refuses a loop whose gain at the bottom of the
+sweep is under 20 dB, and a test covers the case.
+
+Noise bench operating point
+---------------------------
+
+At tt with 0 uA of photocurrent the operating point failed, and ngspice's transient-op fallback
+stopped in a wrong state (vref 1.79 V, vcasn 2.5 V, replica output 60 mV below vref). A transient
+started from that state settles to the right point within 300 us, and a supply ramp at 0 uA reaches
+the right point directly, so the circuit has no second stable state: the fallback ends before the
+tens of picofarads on vref and the loop capacitor have settled. The noise bench now solves the
+5 uA point first, which converges directly, and seeds both noise runs with its node voltages
+(``.nodeset``). Each run still solves its own operating point.

@@ -63,7 +63,7 @@ def test_noise_contributions_empty_log_raises():
 def test_startup_ramps_supply_reference_and_pins():
     text = startup.ramped(fixture(idc="5u", iac=None, code=5), 1e-3)
     assert "Vdd vdd 0 pwl(0 0 0.001 {vdd})" in text
-    assert "Iref iref vss pwl(0 0 0.001 10u)" in text
+    assert "Biref iref vss I = min(time/0.001,1)*10e-6*0.5*(1+tanh((v(iref,vss)-0.15)/0.05))" in text
     assert "Vtrim2 trim2_drive vss pwl(0 0 0.001 {vdd*code_bit2})" in text
     assert "Ipd vdd bp dc 5u" in text
 

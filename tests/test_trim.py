@@ -78,7 +78,7 @@ def test_fixture_sources():
     text = fixture.fixture(code=10)
     assert "Ipd vdd bp dc 5u ac 1" in text
     assert "Vdd vdd 0 {vdd}" in text and "Vss vss 0 0" in text
-    assert "Iref iref vss dc 10u" in text
+    assert "Biref iref vss I = 10e-6*0.5*(1+tanh((v(iref,vss)-0.15)/0.05))" in text
     assert "Cload bp vss 1p" in text
     bits = re.findall(r"^\.param code_bit(\d)=(\d)$", text, re.MULTILINE)
     assert bits == [("0", "0"), ("1", "1"), ("2", "0"), ("3", "1")]

@@ -1,12 +1,14 @@
 """Startup: vdd ramps from 0 in 10 us and in 1 ms at codes 0, 7 and 15; time until vtail and bp hold their locked values."""
 
 from .. import measure, ngspice
+from ..fixture import SINK
 from .common import deck, dut, emit, fixture, main
 
 CODES = (0, 7, 15)
 RAMPS = (10e-6, 1e-3)
 WINDOW = 150e-6
 TOLERANCE = 0.01
+MAX_STEP = 100e-9
 NODES = ("v(xdut.vtail)", "v(bp)")
 
 
@@ -23,11 +25,13 @@ def ramped(text, ramp):
     lines = []
     for line in text.splitlines():
         words = line.split()
-        if words and words[0].lower() in ("vdd", "iref") or words and words[0].lower().startswith("vtrim"):
+        if words and words[0].lower() == "biref":
+            line = line.replace(SINK, f"min(time/{ramp:g},1)*{SINK}")
+        elif words and (words[0].lower() == "vdd" or words[0].lower().startswith("vtrim")):
             value = words[3] if words[3] != "dc" else words[4]
             line = " ".join(words[:3]) + f" pwl(0 0 {ramp:g} {value})"
         lines.append(line)
-    if sum("pwl(" in line for line in lines) != 6:
+    if sum("pwl(" in line for line in lines) != 5 or sum("min(time/" in line for line in lines) != 1:
         raise RuntimeError("fixture lost its supply, reference or trim sources")
     return "\n".join(lines) + "\n"
 
@@ -38,7 +42,9 @@ def startup(where):
         for ramp in RAMPS:
             stop = ramp + WINDOW
             body = dut() + "\n" + ramped(fixture(idc="5u", iac=None, code=code), ramp)
-            control = (f"save {' '.join(NODES)}\ntran {ramp / 1000:g} {stop:g} 0 {stop / 2000:g} uic\n"
+            # A 100 ns step limit carries the slow ramp through the sub-volt region at ff, -40 C,
+            # where coarser steps stop with 'timestep too small'.
+            control = (f"save {' '.join(NODES)}\ntran {ramp / 1000:g} {stop:g} 0 {min(stop / 2000, MAX_STEP):g} uic\n"
                        f"wrdata startup_{code}_{ramp:g}.txt {' '.join(NODES)}\n")
             name = f"startup_{code}_{ramp:g}"
             ngspice.run(deck(where, f"startup, {ramp:g} s ramp, code {code}", body, control), where.directory,
