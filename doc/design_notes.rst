@@ -61,13 +61,17 @@ was the design as it stood after the lock was in place: -46.5 dBc against -50, w
 200 mV of swing at bp (``signoff sim signoff/bandpass.toml distortion --corner fast --at temp=-40``).
 The same design gives -57.9 dBc at tt and -54.5 dBc at slow (``signoff run signoff/bandpass.toml``).
 
-``python3 -m bandpass.benches.ota ff bcs bcs 3.6 -40`` shows why: each OTA alone reaches only -28 dBc
-(gyrator) and -35 dBc (g1) at 185 mV there, against -45.7 dBc at tt. The lock holds Gm, so the
-branch current follows Gm^2 (1 + K)^2 / (2 beta1). Cold, beta1 is about 1.5 times its 27 C value
-and the ff devices add more, while the bcs capacitors lower the Gm target by 9%, so the branch
-current falls to roughly half of its tt value and the modulation index nearly doubles. Most of the
-third-order terms of g2 and g3 still cancel at bp, which is why the filter is 18 dB better than a
-single OTA.
+The cause is the lock itself. It holds Gm, so the branch current follows
+Gm^2 (1 + K)^2 / (2 beta1). Cold, beta1 is about 1.5 times its 27 C value and the ff devices add
+more, while the bcs capacitors lower the Gm target by 9%, so the branch current falls to roughly
+half of its tt value and the modulation index nearly doubles. The third-order terms of g2 and g3
+partly cancel at bp, so the filter stays about 10 dB better than a single OTA at its own swing.
+
+The first version of the OTA-alone bench (``make ota``) held the OTA's output at vref itself, so
+the output current flowed into the vref divider and modulated it. Its HD3 figures (-28 dBc for the
+gyrator OTA at ff, bcs, 3.6 V, -40 C) were wrong and are not used. The bench now holds the output at
+a buffered copy of vref. With attempt 2 in place it gives -51.1 dBc for each OTA at 185 mV at tt,
+-46.5 dBc at ss, wcs, 3.0 V, -40 C and -40.3 dBc at ff, bcs, 3.6 V, -40 C.
 
 Attempt 2 raised the branch current by 1.35 at the same Gm. The input devices went from 2 um to
 2.7 um long and the triode devices from 1 um to 1.35 um, which keeps K = 0.13 and lifts the input

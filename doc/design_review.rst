@@ -33,22 +33,25 @@ First review
      - serious at fast
      - Symmetrical OTA: both input drains on diode loads, cascoded 1:1 mirrors to the output branch.
      - headroom bench (smallest Vds - Vdsat with the device's name, project row ``headroom``), CI;
-       distortion bench at fast, CI. The four headroom cases of the plan are not run yet.
+       distortion bench at fast, CI. The four headroom cases of the plan at code 15 are not run
+       yet.
    * - R3
      - HD3 is worst cold with bcs capacitors (estimated -47.9 dBc with magnitudes, -53 dBc as vectors).
      - serious until measured
      - HD3 budgeted at that crossing; g2 and g3 are one cell at one bias so their third-order terms
        partly cancel at bp.
-     - distortion bench, CI; OTA-alone bench (``make ota``) for each OTA's HD3 at its own swing. The
-       crossing ss with bcs passives at -40 C is not run yet.
+     - distortion bench, CI; OTA-alone bench (``make ota``) for each OTA's HD3 at its own swing;
+       ``make crossings`` gave -53.3 dBc at ss with bcs passives, 3.0 V and -40 C.
    * - R4
      - Headroom was checked only at the cold end, while overdrives double from -40 C to 85 C under the
        lock.
      - serious
      - Headroom is to be checked at code 15 for ss with wcs at 3.0 V at both temperature ends and ff
        at 85 C at 3.0 and 3.6 V.
-     - headroom bench at the three CI corners. The four cases themselves are not run yet and stand
-       in signoff/pending.
+     - headroom bench at the three CI corners and, through ``make crossings``, at ss 3.0 V 85 C,
+       where it fails (-207 mV, the tails and the cascode-bias copy leave saturation at rest while
+       f0, Q, gain, HD3 and noise still meet their rows) and at ff 3.0 V 85 C (88 mV). The failure
+       and the four code-15 cases stand in signoff/pending.
    * - R5
      - Gain and function had no budget; at slow with +4% of f0 error the transimpedance at 1 MHz is
        83.82 dBohm, under the function row.
@@ -61,8 +64,9 @@ First review
      - serious
      - V_R = 100 mV, the replica sized for at most 3 mV of offset (one sigma), the offset counted in
        the trim range.
-     - response mismatch rows (10 samples at tt), CI. The ten samples at the slow corner are not run
-       yet.
+     - response mismatch rows (10 samples at tt), CI; ten samples at slow through
+       ``make crossings`` (f0 990 to 1027 kHz, gain 84.39 to 84.67 dBohm, all met). The replica
+       offset is 6.0 mV one sigma, over the 3 mV aimed at, and is listed in signoff/pending.
    * - R7
      - Undegenerated mirrors put the noise at 10.4 to 10.6 pA/rtHz.
      - serious
@@ -94,7 +98,7 @@ Second review
      - A clamp holds vtail below the level where the tails leave saturation, and the startup bench
        ramps in 10 us and in 1 ms and fails unless vtail and bp end at the operating point of the
        locked circuit.
-     - startup bench, CI
+     - startup bench, CI, and at the crossings through ``make crossings``. Fixed.
    * - 2
      - f0 and Q are specified after extraction, but the response bench simulates schematics.
      - serious
@@ -104,5 +108,6 @@ Second review
    * - 3
      - HD3 may be worst at ff with bcs passives at -40 C, a corner CI never runs.
      - serious until measured
-     - The distortion bench is to run at that crossing and keep it as a row of the project's own.
-     - not run yet, listed in signoff/pending
+     - The case held: -46.5 dBc there. The OTAs now run 1.35 times the current at the same Gm
+       (longer input devices), which gives -50.9 dBc.
+     - project row ``hd3_fast_cold`` (fast corner at -40 C), CI. Fixed.

@@ -52,7 +52,9 @@ def bench(cell, code, source, control, models, netlist, vdd):
         *[f"Vt{bit} t{bit} 0 {vdd * level:g}" for bit, level in enumerate(bits)],
         "Xbias vdd 0 iref t0 t1 t2 t3 vref vtail vcasn vcasp bias_trim",
         f"Vin inp vref {source}",
-        "Vout out vref dc 0",
+        "* The output current must not flow into vref, a divider node: hold out at a buffered copy.",
+        "Ehold hold 0 vref 0 1",
+        "Vout out hold dc 0",
         f"Xota inp vref out vtail vcasn vcasp vdd 0 {cell}",
         ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
         control, ".endc", ".end", ""])
@@ -78,7 +80,7 @@ def characterise(folder, where):
         hd3 = measure.hd3_dbc(tran["scale"], tran["i(vout)"], TONE, SETTLE, PERIODS)
 
         output = bench(cell, code, "dc 0", "ac lin 1 1k 1k\nlet y = i(vdrive)\nwrdata out.txt y\n",
-                       models, netlist, where.vdd).replace("Vout out vref dc 0", "Vdrive out vref dc 0 ac 1")
+                       models, netlist, where.vdd).replace("Vout out hold dc 0", "Vdrive out hold dc 0 ac 1")
         ngspice.run(output, folder, name=f"{name}_gout")
         # i(V) is the current the OTA pushes into the source's plus terminal
         gout = -ngspice.read_wrdata(folder / "out.txt", ["y"])["y"][0].real

@@ -6,6 +6,6 @@
 | hd3 | at most -50 | -50.943 | dBc | ff_bcs_m40c | -69.246 | -50.943 | met |
 | noise | at most 10 | 9.5408 | pA/rtHz | ss_3v0_85c | 7.3224 | 9.5408 | met |
 | headroom | at least 50 | -207.03 | mV | ss_3v0_85c | -207.03 | 142.63 | missed |
-| startup | at most 100 |  | us |  |  |  | not measured |
+| startup | at most 100 | 34.064 | us | ss_3v0_85c | 0 | 34.064 | met |
 | f0_mismatch_slow | at least 950, at most 1050 | 1027.2 | kHz | slow sample 7 | 990.24 | 1027.2 | met |
 | gain_mismatch_slow | at least 83.9, at most 86.9 | 84.389 | dBohm | slow sample 2 | 84.389 | 84.674 | met |
