@@ -51,7 +51,36 @@ and 3.3 V, by simulating all 16 codes and taking the one whose peak lies nearest
 
 ## Results
 
-RESULTS
+Every figure below is from the schematic, simulated by `signoff run signoff/bandpass.toml` of 2026-12-25 on the circuits of commit eb69ea6 (SIGNOFF OPEN: every
+binding row met but the model row, which is pending). Corners: tt (mos_tt, typical passives, 3.3 V,
+27 C), slow (mos_ss, wcs passives, 3.0 V, -40 C) and fast (mos_ff, bcs passives, 3.6 V, 85 C), each
+trimmed at 27 C and 3.3 V (codes 7, 12 and 2).
+
+| Row | Limit | tt | slow | fast | Status |
+|---|---|---|---|---|---|
+| Centre frequency after trim | 950 to 1050 kHz | 1000.9 | 1012.7 | 968.5 | met |
+| Pole-Q | 3.247 to 4.393 | 3.786 | 3.766 | 3.819 | met |
+| Centre gain after trim | 83.9 to 86.9 dBohm | 85.40 | 84.52 | 86.57 | met |
+| HD3, 10 uA peak at 1 MHz on 5 uA DC | at most -50 dBc | -62.3 | -59.3 | -63.4 | met |
+| HD3, stretch | at most -60 dBc | -62.3 | -59.3 | -63.4 | missed at slow (stretch) |
+| HD3 at ff, bcs, 3.6 V, -40 C (own row) | at most -50 dBc | | | -50.9 | met |
+| Input-referred noise at 1 MHz, 0 and 5 uA DC | at most 10 pA/rtHz | 8.70 | 7.77 | 9.16 | met |
+| Supply power | at most 3.0 mW, tt | 2.82 | | | met |
+| Function: transimpedance at f0 in a transient | 83.9 to 86.9 dBohm | 85.47 | 84.60 | 86.64 | met |
+| Phase margin of the Gm lock, codes 0, 7, 15 | at least 60 deg | 70.1 | 72.8 | 69.7 | met |
+| Settling after a 10 us or 1 ms supply ramp, codes 0, 7, 15 | at most 100 us | 20.6 | 15.3 | 31.7 | met |
+| Centre frequency, 10 mismatch samples at tt | 950 to 1050 kHz | 982.5 to 1011.7 | | | met |
+| Pole-Q, 10 mismatch samples at tt | 3.247 to 4.393 | 3.754 to 3.804 | | | met |
+| Centre gain, 10 mismatch samples at tt | 83.9 to 86.9 dBohm | 85.24 to 85.52 | | | met |
+| Smallest Vds - Vdsat at rest (own row) | at least 50 mV | 170 | 76 | 87 | met |
+| Model centre frequency against the transistors | at most 2 % | | | | pending: no model yet |
+| Dynamic range from the model | at least 64 dB | | | | pending: no model yet (stretch) |
+
+Figures are worst values over the codes, photocurrents or samples that a bench runs. No figure
+comes from an extracted layout or from the model, because neither exists yet. At the crossings of
+the ranges (`make crossings`, crossings/table.md) every row above that was run there holds except
+the headroom row at ss, wcs, 3.0 V, 85 C (-207 mV), which is listed in signoff/pending with the
+other open items. The datasheet (doc/datasheet.rst) has the details and plots.
 
 ## Running it
 
