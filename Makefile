@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := ota_gyrator ota_resistor bias_trim cap_array
 NETLISTS := $(CELLS:%=build/%.spice)
 
-.PHONY: all netlists schematics test pytest signoff pending function ota crossings clean
+.PHONY: all netlists schematics test pytest signoff pending function ota offset crossings clean
 
 all: netlists
 
@@ -41,6 +41,9 @@ function: netlists
 
 ota: netlists
 	$(PYTHON) -m bandpass.benches.ota
+
+offset: netlists
+	$(PYTHON) -m bandpass.benches.offset
 
 # crossings of the ranges, outside CI; the table is kept in crossings/table.md
 crossings: netlists

@@ -59,6 +59,15 @@ def _same_length(name_a, a, name_b, b):
         raise MeasureError(f"{name_a} has {a.size} points but {name_b} has {b.size}")
 
 
+def _record(t, v):
+    """A transient record: equal lengths, at least two points, time rising."""
+    t = _vector("t", t, minimum=2)
+    v = _vector("v", v, minimum=2)
+    _same_length("t", t, "v", v)
+    _increasing("t", t)
+    return t, v
+
+
 def _sweep(freq, response, minimum=3):
     freq = _vector("freq", freq, minimum=minimum)
     response = _vector("response", response, complex_ok=True, minimum=minimum)
@@ -138,10 +147,7 @@ def gain_dbohm(mag_peak):
 # transient spectrum
 
 def _harmonics(t, v, f, t_start, periods, orders):
-    t = _vector("t", t, minimum=2)
-    v = _vector("v", v, minimum=2)
-    _same_length("t", t, "v", v)
-    _increasing("t", t)
+    t, v = _record(t, v)
     f = _scalar("f", f)
     t_start = _scalar("t_start", t_start)
     if f <= 0:
@@ -187,10 +193,7 @@ def hd3_dbc(t, v, f, t_start, periods):
 
 def mean(t, v, t_start, duration):
     """Time average of v over [t_start, t_start + duration], trapezoidal on the record's own points."""
-    t = _vector("t", t, minimum=2)
-    v = _vector("v", v, minimum=2)
-    _same_length("t", t, "v", v)
-    _increasing("t", t)
+    t, v = _record(t, v)
     t_start = _scalar("t_start", t_start)
     duration = _scalar("duration", duration)
     if duration <= 0:
@@ -234,10 +237,7 @@ def phase_margin(freq, gain_complex):
 # settling
 
 def settle_time(t, v, target, tolerance, t_zero=0.0):
-    t = _vector("t", t, minimum=2)
-    v = _vector("v", v, minimum=2)
-    _same_length("t", t, "v", v)
-    _increasing("t", t)
+    t, v = _record(t, v)
     target = _scalar("target", target)
     tolerance = _scalar("tolerance", tolerance)
     t_zero = _scalar("t_zero", t_zero)

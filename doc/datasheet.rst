@@ -231,5 +231,5 @@ Not yet covered
 
 The layouts of ota_gyrator, ota_resistor and cap_array, their DRC, LVS and extraction, and so the
 extracted f0 and Q, are not built. The Verilog-A model, its fit and the dynamic range from it are
-not built. The replica offset is 6.0 mV one sigma (10 seeds at tt, first bias_trim design) against
+not built. The replica offset is 5.7 mV one sigma (``make offset``, 10 seeds at tt, schematic) against
 the plan's 3 mV. Every open item is listed in signoff/pending.

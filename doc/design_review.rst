@@ -66,7 +66,8 @@ First review
        the trim range.
      - response mismatch rows (10 samples at tt), CI; ten samples at slow through
        ``make crossings`` (f0 990 to 1027 kHz, gain 84.39 to 84.67 dBohm, all met). The replica
-       offset is 6.0 mV one sigma, over the 3 mV aimed at, and is listed in signoff/pending.
+       offset is 5.7 mV one sigma (``make offset``), over the 3 mV aimed at, and is listed in
+       signoff/pending.
    * - R7
      - Undegenerated mirrors put the noise at 10.4 to 10.6 pA/rtHz.
      - serious

@@ -1,0 +1,68 @@
+"""Replica input offset at tt, 27 C, 3.3 V over ten mismatch seeds, biased at the code-7 lock."""
+
+import statistics
+import sys
+from pathlib import Path
+
+from .. import ngspice
+from .common import ROOT, TOP, dut
+from .ota import MODELS, cells
+from ..fixture import fixture
+
+SEEDS = range(1, 11)
+CODE = 7
+BIAS = ("v(xdut.vtail)", "v(xdut.vcasn)", "v(xdut.vcasp)", "v(xdut.vref)")
+
+
+def header(folder, mismatch):
+    suffix = "_mismatch" if mismatch else ""
+    path = folder / f"header{suffix}.spice"
+    path.write_text("\n".join([
+        f".lib {MODELS}/cornerMOShv.lib mos_tt{suffix}",
+        f".lib {MODELS}/cornerRES.lib res_typ{suffix}",
+        f".lib {MODELS}/cornerCAP.lib cap_typ{suffix}",
+        ".option method=gear reltol=1e-4", ".temp 27", ".param vdd=3.3", ""]))
+    return path
+
+
+def bias(folder, netlist):
+    """Nominal lock at the code: the bias that the replica sees."""
+    deck = "\n".join(["* lock at code 7", f".include {header(folder, False)}", f".include {netlist}",
+                      f".include {TOP}", dut(), fixture(idc="5u", iac=None, code=CODE),
+                      ".control", "set num_threads=1", "op", "print " + " ".join(BIAS), ".endc", ".end", ""])
+    return ngspice.read_figures(ngspice.run(deck, folder, name="lock"), list(BIAS))
+
+
+def offsets(folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = cells(folder)
+    point = bias(folder, netlist)
+    models = header(folder, True)
+    found = []
+    for seed in SEEDS:
+        deck = "\n".join([
+            f"* replica offset, seed {seed}", f".include {models}", f".include {netlist}",
+            f".option seed={seed}", "Vdd vdd 0 3.3",
+            f"Vt vtail 0 {point['v(xdut.vtail)']:.6g}", f"Vcn vcasn 0 {point['v(xdut.vcasn)']:.6g}",
+            f"Vcp vcasp 0 {point['v(xdut.vcasp)']:.6g}", f"Vin in 0 {point['v(xdut.vref)']:.6g}",
+            f"Vo out 0 {point['v(xdut.vref)']:.6g}",
+            "X1 in in out vtail vcasn vcasp vdd 0 ota_resistor",
+            "Vgm gin in dc 0 ac 1", "X2 gin in gout vtail vcasn vcasp vdd 0 ota_resistor",
+            f"Vgo gout 0 {point['v(xdut.vref)']:.6g}",
+            ".control", "set num_threads=1", "op", "print i(vo)", "ac lin 1 1k 1k", "print mag(i(vgo))",
+            ".endc", ".end", ""])
+        figures = ngspice.read_figures(ngspice.run(deck, folder, name=f"seed_{seed}"), ["i(vo)", "mag(i(vgo))"])
+        # the output current with shorted inputs, referred to the input through the Gm of a second copy
+        found.append(-figures["i(vo)"] / figures["mag(i(vgo))"])
+        print(f"seed {seed:2d}: replica offset {found[-1] * 1e3:+.2f} mV")
+    print(f"replica offset: mean {statistics.mean(found) * 1e3:+.2f} mV, "
+          f"one sigma {statistics.stdev(found) * 1e3:.2f} mV over {len(found)} seeds")
+    return found
+
+
+if __name__ == "__main__":
+    try:
+        offsets(ROOT / "build" / "offset")
+    except Exception as error:
+        print(f"offset bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

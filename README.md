@@ -104,7 +104,7 @@ signoff/bandpass.toml includes signoff/bandpass.limits.toml, the locked copy of 
 specification's rows, and adds the benches and the project's own rows.
 
 Longer runs are make targets outside CI: `make ota` prints each OTA's Gm, phase and HD3 at 1 MHz and
-output conductance at tt, and `make crossings` runs the response, distortion, noise, headroom and
+output conductance at tt, `make offset` the replica's input offset over ten mismatch seeds, and `make crossings` runs the response, distortion, noise, headroom and
 startup benches at the crossings of the specification's ranges (crossings/crossings.toml) and
 copies its table to crossings/table.md. `make schematics` types the xschem schematics out again
 from their device tables. The plots in doc/ are drawn by `python3 doc/plots.py` from the files of
