@@ -97,6 +97,10 @@ and the tests, including the whole sign-off at every corner, are
 runs `make all` (netlists from the xschem schematics into build/) and `make test` (pytest, then
 `signoff run signoff/bandpass.toml`, then the pending list).
 
+The configuration also plants one fault, a slip a designer could make: tests/faults/
+swapped_zero_resistor.patch exchanges w and l of the lock's nulling resistor, and the phase-margin
+row must then fail at some corner.
+
 `signoff` is a tool this project needs but does not contain. Its last line decides: only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
 signoff/pending with its reason, which is the state of this first cut. The configuration
