@@ -97,20 +97,19 @@ and the tests, including the whole sign-off at every corner, are
 runs `make all` (netlists from the xschem schematics into build/) and `make test` (pytest, then
 `signoff run signoff/bandpass.toml`, then the pending list).
 
-The configuration also plants one fault, a slip a designer could make: tests/faults/
-swapped_zero_resistor.patch exchanges w and l of the lock's nulling resistor, and the phase-margin
-row must then fail at some corner.
-
 `signoff` is a tool this project needs but does not contain. Its last line decides: only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
 signoff/pending with its reason, which is the state of this first cut. The configuration
 signoff/bandpass.toml includes signoff/bandpass.limits.toml, the locked copy of the
-specification's rows, and adds the benches and the project's own rows.
+specification's rows, and adds the benches, the project's own rows and one planted fault, a slip
+a designer could make: tests/faults/swapped_zero_resistor.patch exchanges w and l of the lock's
+nulling resistor, and signoff checks that the phase-margin row then fails.
 
-Longer runs are make targets outside CI: `make ota` prints each OTA's Gm, phase and HD3 at 1 MHz and
-output conductance at tt, `make offset` the replica's input offset over ten mismatch seeds, and `make crossings` runs the response, distortion, noise, headroom and
-startup benches at the crossings of the specification's ranges (crossings/crossings.toml) and
-copies its table to crossings/table.md. `make schematics` types the xschem schematics out again
+Longer runs are make targets outside CI. `make ota` prints each OTA's Gm, phase and HD3 at 1 MHz
+and its output conductance at tt, and `make offset` the replica's input offset over ten mismatch
+seeds. `make crossings` runs the response, distortion, noise, headroom and startup benches at the
+crossings of the specification's ranges (crossings/crossings.toml) and copies its table to
+crossings/table.md. `make schematics` types the xschem schematics out again
 from their device tables. The plots in doc/ are drawn by `python3 doc/plots.py` from the files of
 the last sign-off run (it needs matplotlib, which nothing else uses).
 
