@@ -111,3 +111,19 @@ the right point directly, so the circuit has no second stable state: the fallbac
 tens of picofarads on vref and the loop capacitor have settled. The noise bench now solves the
 5 uA point first, which converges directly, and seeds both noise runs with its node voltages
 (``.nodeset``). Each run still solves its own operating point.
+
+Headroom at the slow process, hot
+---------------------------------
+
+``make crossings`` at ss with wcs passives, 3.0 V and 85 C gives -207 mV on the headroom row: at
+rest the OTA tails and the cascode-bias copy of a tail (Xma and Xta, then Xpb) sit in triode, with
+Vds about 0.13 V short of Vdsat (crossings/table.md, circuits of commit eb69ea6). f0, Q, gain, HD3
+(-51.9 dBc) and noise (9.54 pA/rtHz) still meet their rows there, so the filter works, but the
+tails have given up their output resistance.
+
+The cause is the other side of the HD3 fix. Hot, beta falls to about 0.75 of its 27 C value, so
+under the lock both the input overdrive and the tail overdrive grow by about 1.3, while vref is
+still 16/28 of 3.0 V. The longer input devices of attempt 2 added about 0.15 V of Vgs, which came
+straight out of the tail's Vds. vref cannot rise at 3.0 V because the PMOS output stack needs the
+room at the cold end. This case stays open in signoff/pending; the next step is a vref that moves
+up with temperature by about 1 mV/K, or tails and a cascode-bias copy with a smaller Vdsat.

@@ -3,6 +3,8 @@
 from pathlib import Path
 
 UNIT = "w=31u l=31u"
+# Each node needs 32.8 pF in all. bp already carries the photodiode's 2 pF, the 1 pF load and
+# about 0.8 pF of OTA and wiring, lp only about 0.5 pF, hence 20 and 22 units.
 UNITS = {"c1": ("bp", 20), "c2": ("lp", 22)}
 
 lines = [

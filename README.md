@@ -122,5 +122,5 @@ the last sign-off run (it needs matplotlib, which nothing else uses).
 | bandpass/ | measurements, the ngspice driver, the trim search and the benches (bandpass/benches/) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | crossings/ | the configuration and the last table of the crossing runs |
-| tests/ | pytest tests of the measurements, the benches' helpers and the kit facts the design relies on |
+| tests/ | pytest tests of the measurements, the benches' helpers and the kit facts the design relies on; tests/faults/ holds the planted fault |
 | doc/ | datasheet, design review, design notes and plots |
