@@ -93,7 +93,7 @@ and the tests, including the whole sign-off at every corner, are
 
     bash .ci/run
 
-`.ci/run` installs what it uses (make and rsync from Debian, numpy and pytest into a venv), then
+`.ci/run` installs what it uses (make from Debian if it is missing, numpy and pytest into a venv), then
 runs `make all` (netlists from the xschem schematics into build/) and `make test` (pytest, then
 `signoff run signoff/bandpass.toml`, then the pending list).
 
