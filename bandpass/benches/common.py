@@ -7,7 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import ngspice, trim
-from ..fixture import TRIM_BITS, fixture
+from ..fixture import fixture
 
 ROOT = Path(__file__).resolve().parents[2]
 TOP = ROOT / "spice" / "bandpass.spice"
@@ -21,7 +21,6 @@ class Corner:
     netlist: Path
     vdd: float
     temp: float
-    seed: str
 
 
 def corner():
@@ -31,18 +30,17 @@ def corner():
         raise RuntimeError(f"not run by signoff: {', '.join(missing)} unset")
     return Corner(name=os.environ["SIGNOFF_CORNER"], directory=Path(os.environ["SIGNOFF_DIR"]),
                   header=Path(os.environ["SIGNOFF_HEADER"]), netlist=Path(os.environ["SIGNOFF_NETLIST"]),
-                  vdd=float(os.environ["SIGNOFF_VDD"]), temp=float(os.environ["SIGNOFF_TEMP"]),
-                  seed=os.environ.get("SIGNOFF_SEED", ""))
+                  vdd=float(os.environ["SIGNOFF_VDD"]), temp=float(os.environ["SIGNOFF_TEMP"]))
 
 
 def dut(vdd_node="vdd"):
     return f"Xdut {vdd_node} vss bp iref trim0 trim1 trim2 trim3 bandpass"
 
 
-def deck(where, title, body, control, header=None):
+def deck(where, title, body, control):
     """A deck with the corner's models and cells, the top level, the DUT and the bench body."""
     lines = [f"* {title}",
-             f".include {Path(header or where.header).resolve()}",
+             f".include {where.header.resolve()}",
              f".include {where.netlist.resolve()}",
              f".include {TOP}",
              "",
@@ -84,4 +82,4 @@ def main(bench):
     sys.exit(0)
 
 
-__all__ = ["Corner", "corner", "deck", "dut", "emit", "fixture", "main", "ngspice", "search", "TRIM_BITS"]
+__all__ = ["Corner", "corner", "deck", "dut", "emit", "fixture", "main", "ngspice", "search"]
