@@ -127,3 +127,19 @@ still 16/28 of 3.0 V. The longer input devices of attempt 2 added about 0.15 V o
 straight out of the tail's Vds. vref cannot rise at 3.0 V because the PMOS output stack needs the
 room at the cold end. This case stays open in signoff/pending; the next step is a vref that moves
 up with temperature by about 1 mV/K, or tails and a cascode-bias copy with a smaller Vdsat.
+
+Replica offset
+--------------
+
+The exact copy of ota_resistor in the lock has 5.7 mV of input offset at one sigma (``make offset``,
+ten seeds at tt), against the 3 mV the plan asks for. The offset moves every Gm by Vos/V_R, which the
+trim absorbs at the cost of trim range: the ten samples at tt trim to codes 6 to 9, and the ten at
+slow stay inside the f0 and gain rows (``make crossings``).
+
+A replica with every device twice as wide and twice as long (same W/L, four times the area, same
+current) was tried as its own cell. It reached 2.8 mV (``make offset``), but the lock then holds a
+device whose Gm follows temperature and supply differently from the slaves. The code found at 27 C
+and 3.3 V put f0 at 1064 kHz at slow (``signoff run signoff/bandpass.toml``), outside the row, against
+1013 kHz with the exact copy. That version was dropped. The exact copy stays, and the offset stays
+open in signoff/pending. Four exact copies in parallel would reach about 2.9 mV but add about
+0.85 mW, over the power row.
