@@ -143,3 +143,13 @@ and 3.3 V put f0 at 1064 kHz at slow (``signoff run signoff/bandpass.toml``), ou
 1013 kHz with the exact copy. That version was dropped. The exact copy stays, and the offset stays
 open in signoff/pending. Four exact copies in parallel would reach about 2.9 mV but add about
 0.85 mW, over the power row.
+
+Start-up bench at ff, -40 C
+---------------------------
+
+The 1 ms supply ramp at ff with bcs passives, 3.6 V and -40 C stopped with "timestep too small" at
+about 1.06 V of supply (``make crossings``). The bench's 10 uA reference sink was an ideal current
+source, which drove the iref pin far below vss while the PMOS diode inside bias_trim could not yet
+carry the current. A diode clamp on the pin only moved the stall to the diode. The sink is now a
+10 uA source that fades out below about 0.3 V on the pin, as a real mirror output does, and the
+start-up transient takes at most 100 ns steps. Every crossing then starts up within 34 us.
