@@ -35,6 +35,10 @@ and drives lp. g3 senses lp against vref and drives bp with the opposite sign, w
 
     Z(s) = (1/C1) s / (s^2 + s g1/C1 + g2 g3/(C1 C2)),   f0 = g2/(2 pi C),   Q = g2/g1.
 
+The gyrator's excess phase at 1 MHz (about 0.9 degrees for g2 and g3 together) raises Q above
+g2/g1, so the finger ratio is 25:7 (3.57) rather than 3.82, which puts Q at 3.77 to 3.82 over the
+corners.
+
 ## Ports
 
 | Port | Type | Description |
@@ -51,8 +55,9 @@ and 3.3 V, by simulating all 16 codes and taking the one whose peak lies nearest
 
 ## Results
 
-Every figure below is from the schematic, simulated by `signoff run signoff/bandpass.toml` of 2026-12-25 on the circuits of commit eb69ea6 (SIGNOFF OPEN: every
-binding row met but the model row, which is pending). Corners: tt (mos_tt, typical passives, 3.3 V,
+Every figure below is from the schematic, simulated by `signoff run signoff/bandpass.toml` of
+2026-12-25 on the circuits of commit eb69ea6 (SIGNOFF OPEN: every binding row is met except the
+model row, which is pending). Corners: tt (mos_tt, typical passives, 3.3 V,
 27 C), slow (mos_ss, wcs passives, 3.0 V, -40 C) and fast (mos_ff, bcs passives, 3.6 V, 85 C), each
 trimmed at 27 C and 3.3 V (codes 7, 12 and 2).
 
