@@ -35,7 +35,7 @@ and drives lp. g3 senses lp against vref and drives bp with the opposite sign, w
 
     Z(s) = (1/C1) s / (s^2 + s g1/C1 + g2 g3/(C1 C2)),   f0 = g2/(2 pi C),   Q = g2/g1.
 
-The gyrator's excess phase at 1 MHz (about 0.9 degrees for g2 and g3 together) raises Q above
+The gyrator's excess phase at 1 MHz (about 0.9 degrees for g2 and g3 together, `make ota` at tt) raises Q above
 g2/g1, so the finger ratio is 25:7 (3.57) rather than 3.82, which puts Q at 3.77 to 3.82 over the
 corners.
 
