@@ -101,3 +101,14 @@ def test_nodesets_take_circuit_nodes_only():
 def test_nodesets_from_an_empty_log_raise():
     with pytest.raises(ValueError):
         noise.nodesets("Doing analysis at TEMP = 27\n")
+
+
+def test_lock_check_accepts_a_small_error_in_either_direction():
+    startup.check_lock({"v(xdut.xbias.x)": 1.865, "v(xdut.vref)": 1.885}, 15)
+    startup.check_lock({"v(xdut.xbias.x)": 1.905, "v(xdut.vref)": 1.885}, 15)
+
+
+@pytest.mark.parametrize("x", [1.585, 2.185])
+def test_lock_check_refuses_a_latched_point(x):
+    with pytest.raises(RuntimeError, match="not locked"):
+        startup.check_lock({"v(xdut.xbias.x)": x, "v(xdut.vref)": 1.885}, 15)

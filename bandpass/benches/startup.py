@@ -10,14 +10,27 @@ WINDOW = 150e-6
 TOLERANCE = 0.01
 MAX_STEP = 100e-9
 NODES = ("v(xdut.vtail)", "v(bp)")
+# In lock the replica's output x is the error amplifier's virtual ground at vref: within a few mV,
+# and about 20 mV low at ff, 85 C, code 15, where the clamp already conducts. Out of lock the x clamp
+# holds it about 0.3 V low.
+LOCK = ("v(xdut.xbias.x)", "v(xdut.vref)")
+LOCK_ERROR = 0.1
 
 
 def locked(where, code):
     """Operating point at the code: the values a working start-up must reach."""
     body = dut() + "\n" + fixture(idc="5u", iac=None, code=code)
-    log = ngspice.run(deck(where, f"locked point at code {code}", body, "op\nprint " + " ".join(NODES)),
+    log = ngspice.run(deck(where, f"locked point at code {code}", body, "op\nprint " + " ".join(NODES + LOCK)),
                       where.directory, name=f"locked_{code}")
-    return ngspice.read_figures(log, list(NODES))
+    figures = ngspice.read_figures(log, list(NODES + LOCK))
+    check_lock(figures, code)
+    return figures
+
+
+def check_lock(figures, code):
+    error = figures[LOCK[0]] - figures[LOCK[1]]
+    if abs(error) > LOCK_ERROR:
+        raise RuntimeError(f"the operating point at code {code} is not locked: x - vref = {error * 1e3:.1f} mV")
 
 
 def ramped(text, ramp):
