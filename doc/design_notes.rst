@@ -53,6 +53,43 @@ sources with ``alter`` inside one run, which keeps the sample, and the measuring
 gets the same sample from the same ``.option seed`` (checked with a two-device deck: equal drain
 currents across two runs with different sources, analyses and temperature).
 
+bias_trim, first cut
+--------------------
+
+The first bias_trim was designed at tt against the 23- and 6-finger OTAs and then moved to the
+7-finger replica with k = 50/87. Its benches ran in a scratch folder and are not in the project; the
+failures it met are kept here because the fixes are in the cell.
+
+* The DAC legs and the R_REF sink ran 4% high, which pulled vref down by 43 mV through the R_REF
+  centre tap and put Gm 2.6% high. Every leg and the sink are now cascoded from one stacked diode, so
+  the bottom devices sit at the diode's Vds.
+* vref carried 15 nV/rtHz at 1 MHz while the R_REF centre tap was tied straight to it, from the
+  noise of the weak-inversion sink. The tap now reaches vref through 208 kOhm with its own capacitor,
+  and vref shows 3.5 nV/rtHz.
+* With fixed cascode voltages the replica's output peaked at about 6.3 uA, short of the 7 uA that
+  code 15 needs. The cascode biases now come from copies of the replica's branches, so they follow
+  the lock.
+* After a 10 us ramp at code 15 the lock took 94 us, because the DAC had pulled the replica output
+  far below vref while vtail sat on its clamp. An NMOS follower (Xxclamp) now stops x about 0.3 V
+  below vref, and the same case takes 33 us.
+
+vtail clamp at the fast corner
+------------------------------
+
+The first clamp was a PMOS from vtail with its gate on a fixed tap of the vref divider. Its trip
+point follows the PMOS threshold, so at ff, 85 C it took the full amplifier current at 1.02 V, below
+the vtail that codes 13 to 15 need, and the loop bench found no crossing at code 15. The clamp now
+senses the replica's own saturation edge: Xmc and Xtc copy one replica input and one tail finger,
+so node sc follows the tail drains, and Xdet turns on when vtail exceeds sc by an NMOS threshold. Its
+current is mirrored into Xsink. Two earlier versions were dropped. Pushing current into x instead of
+clamping vtail oscillated at low supply during the ramps, and ngspice stopped with "timestep too
+small". A mirror gain of 5 times 10 left the operating point at slow code 8 to the transient-op
+fallback, with a wrong vtail of 1.06 V. These runs were made in a scratch folder with the OTAs as
+they were before attempt 2 below. A start from vtail held at vdd recovered at every corner there,
+and without Xsink it stayed latched. That check is not a project bench: an instant supply step
+with vtail preset at vdd stops ngspice at the first step, so the project's startup bench covers the
+latch with the two supply ramps and its test that the reference point is locked.
+
 HD3 at the fast process, cold
 -----------------------------
 
