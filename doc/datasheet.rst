@@ -13,7 +13,7 @@ Operation
 Three transconductors and two capacitors replace a parallel RLC. g1 (ota_resistor, 7 fingers) is a
 grounded resistor of 1/g1 from bp to vref, and g2 and g3 (ota_gyrator, 25 fingers each) with C2 form
 the inductor. After trim, g2 = g3 = 2 pi f0 C and g1 = g2 x 7/25, which with the remaining excess
-phase of the gyrator gives Q near 3.8 and a centre gain of Q/(2 pi f0 C).
+phase of the gyrator gives Q of 3.77 to 3.82 (sign-off run below, schematic) and a centre gain of Q/(2 pi f0 C).
 
 Each OTA is a Krummenacher-Joehl pair with a separate tail under each input device and two triode
 devices between the sources (K = 0.13). Both input drains sit on rppd-degenerated PMOS diodes, and
@@ -59,8 +59,9 @@ Trim
 
 The DAC sets d = 0.70 + 0.04 code. The code is chosen once for each process corner at 27 C and
 3.3 V by simulating all 16 codes in one run and keeping the one whose AC peak lies nearest 1.0 MHz
-(the lower code on a tie). The same code then holds over supply and temperature. The benches found
-code 7 at tt, 12 at slow and 2 at fast, and codes 6 to 9 over ten mismatch samples at tt.
+(the lower code on a tie). The same code then holds over supply and temperature. In the sign-off run named under
+Electrical characteristics the search found code 7 at tt, 12 at slow and 2 at fast, and codes 6 to 9
+over ten mismatch samples at tt (schematic).
 
 There is no logic in the IP. The trim pins drive the DAC switch gates directly and must be held by
 the microcontroller.

@@ -2,11 +2,12 @@
 
 import statistics
 import sys
-from pathlib import Path
+from types import SimpleNamespace
 
 from .. import ngspice
 from .common import ROOT, TOP, dut
-from .ota import MODELS, cells
+from . import ota
+from .ota import cells
 from ..fixture import fixture
 
 SEEDS = range(1, 11)
@@ -16,13 +17,8 @@ BIAS = ("v(xdut.vtail)", "v(xdut.vcasn)", "v(xdut.vcasp)", "v(xdut.vref)")
 
 def header(folder, mismatch):
     suffix = "_mismatch" if mismatch else ""
-    path = folder / f"header{suffix}.spice"
-    path.write_text("\n".join([
-        f".lib {MODELS}/cornerMOShv.lib mos_tt{suffix}",
-        f".lib {MODELS}/cornerRES.lib res_typ{suffix}",
-        f".lib {MODELS}/cornerCAP.lib cap_typ{suffix}",
-        ".option method=gear reltol=1e-4", ".temp 27", ".param vdd=3.3", ""]))
-    return path
+    where = SimpleNamespace(process=f"tt{suffix}", res=f"typ{suffix}", cap=f"typ{suffix}", vdd=3.3, temp=27)
+    return ota.header(folder, where, name=f"header{suffix}.spice")
 
 
 def bias(folder, netlist):

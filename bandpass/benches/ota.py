@@ -23,8 +23,8 @@ PERIODS = 10
 ROLES = {"g1": "ota_resistor", "g2": "ota_gyrator", "g3": "ota_gyrator"}
 
 
-def header(folder, where):
-    path = folder / "header.spice"
+def header(folder, where, name="header.spice"):
+    path = folder / name
     path.write_text("\n".join([
         f".lib {MODELS}/cornerMOShv.lib mos_{where.process}",
         f".lib {MODELS}/cornerRES.lib res_{where.res}",

@@ -37,7 +37,7 @@ and drives lp. g3 senses lp against vref and drives bp with the opposite sign, w
 
 The gyrator's excess phase at 1 MHz (about 0.9 degrees for g2 and g3 together, `make ota` at tt) raises Q above
 g2/g1, so the finger ratio is 25:7 (3.57) rather than 3.82, which puts Q at 3.77 to 3.82 over the
-corners.
+corners (schematic, sign-off run of the results below).
 
 ## Ports
 
