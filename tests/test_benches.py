@@ -2,11 +2,12 @@ from pathlib import Path
 
 import pytest
 
-from bandpass import netlist
-from bandpass.benches import noise, startup
+from bandpass import netlist, ngspice
+from bandpass.benches import common, noise, startup
 from bandpass.fixture import fixture
 
 CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).resolve().parents[1]
 
 
 def test_devices_walks_the_hierarchy():
@@ -94,13 +95,13 @@ def test_headroom_margin_all_off_raises():
 
 def test_nodesets_take_circuit_nodes_only():
     log = "bp = 1.88e+00\nxdut.vtail = 7.3e-01\nn.xdut.xg1.xm1.nsg13_hv_nmos#bi = 1e-10\nvdd#branch = -8e-04\n"
-    text = noise.nodesets(log)
+    text = common.nodesets(log)
     assert text == ".nodeset v(bp)=1.88e+00\n.nodeset v(xdut.vtail)=7.3e-01\n"
 
 
 def test_nodesets_from_an_empty_log_raise():
     with pytest.raises(ValueError):
-        noise.nodesets("Doing analysis at TEMP = 27\n")
+        common.nodesets("Doing analysis at TEMP = 27\n")
 
 
 def test_lock_check_accepts_a_small_error_in_either_direction():
@@ -112,3 +113,31 @@ def test_lock_check_accepts_a_small_error_in_either_direction():
 def test_lock_check_refuses_a_latched_point(x):
     with pytest.raises(RuntimeError, match="not locked"):
         startup.check_lock({"v(xdut.xbias.x)": x, "v(xdut.vref)": 1.885}, 15)
+
+
+# dark operating point of the whole filter
+
+def _typical(folder):
+    from types import SimpleNamespace
+    from bandpass.benches.ota import header
+    cells = folder / "cells.spice"
+    cells.write_text("".join(f".include {ROOT / 'build' / cell}.spice\n"
+                             for cell in ("ota_gyrator", "ota_resistor", "bias_trim", "cap_array")))
+    where = SimpleNamespace(process="tt", res="typ", cap="typ", vdd=3.3, temp=27)
+    return common.Corner(name="tt", directory=folder, header=header(folder, where), netlist=cells,
+                         vdd=3.3, temp=27)
+
+
+def test_dark_point_needs_the_seed_and_the_fallback_is_refused(tmp_path):
+    where = _typical(tmp_path)
+    probe = "op\nprint v(xdut.vref) v(xdut.xbias.x)\n"
+    body = common.dut() + "\n" + fixture(idc="0", iac=None, code=7)
+    with pytest.raises(ngspice.SimulationError, match="(?i)transient op|source stepping failed"):
+        ngspice.run(common.deck(where, "dark point, no seed", body, probe), tmp_path, name="plain")
+
+    start = common.seed(where, 7)
+    log = ngspice.run(common.deck(where, "dark point, seeded", body + start, probe), tmp_path, name="seeded")
+    figures = ngspice.read_figures(log, ["v(xdut.vref)", "v(xdut.xbias.x)"])
+    lit = float(start.split(".nodeset v(xdut.vref)=")[1].split()[0])
+    assert figures["v(xdut.vref)"] == pytest.approx(lit, abs=0.005)
+    assert abs(figures["v(xdut.xbias.x)"] - figures["v(xdut.vref)"]) < 0.01

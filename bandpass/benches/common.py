@@ -1,6 +1,7 @@
 """What every command bench shares: the corner from signoff, the deck around the DUT, the trim code."""
 
 import os
+import re
 import sys
 import traceback
 from dataclasses import dataclass
@@ -11,6 +12,9 @@ from ..fixture import fixture
 
 ROOT = Path(__file__).resolve().parents[2]
 TOP = ROOT / "spice" / "bandpass.spice"
+# the photodiode's DC range, each end run by every bench that reads a figure of the filter
+PHOTOCURRENTS = ("0", "5u")
+_NODE = re.compile(r"^([a-z0-9_.]+)\s*=\s*(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
 
 
 @dataclass
@@ -68,6 +72,32 @@ def search(where, idc="5u"):
     return code
 
 
+def nodesets(log_text):
+    """.nodeset lines for every circuit node of a 'print all' after op (device-internal nodes left out)."""
+    lines = [f".nodeset v({name})={value}" for name, value in _NODE.findall(log_text)
+             if not name.lower().startswith("n.")]
+    if not lines:
+        raise ValueError("no node voltages in the operating-point log")
+    return "\n".join(lines) + "\n"
+
+
+def seed(where, code, name="seed"):
+    """Node voltages of the 5 uA point at the code, as .nodeset lines for a run at any photocurrent.
+
+    Below about 3 uA Newton, gmin and source stepping all fail from ngspice's zero start, and its
+    transient-op fallback stops before vref and the loop capacitor settle (f0 then reads 1.5 MHz at
+    tt). The 5 uA point converges directly, and a run seeded with it still solves its own point.
+    """
+    body = dut() + "\n" + fixture(idc="5u", iac=None, code=code)
+    log = ngspice.run(deck(where, f"operating point at 5uA, code {code}", body, "op\nprint all\n"),
+                      where.directory, name=name)
+    return nodesets(log)
+
+
+def label(idc):
+    return f"{idc}A"
+
+
 def emit(name, value, digits=6):
     print(f"{name} = {value:.{digits}g}", flush=True)
 
@@ -82,4 +112,5 @@ def main(bench):
     sys.exit(0)
 
 
-__all__ = ["Corner", "corner", "deck", "dut", "emit", "fixture", "main", "ngspice", "search"]
+__all__ = ["PHOTOCURRENTS", "Corner", "corner", "deck", "dut", "emit", "fixture", "label", "main", "ngspice",
+           "nodesets", "search", "seed"]

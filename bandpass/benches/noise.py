@@ -3,20 +3,10 @@
 import re
 
 from .. import ngspice
-from .common import deck, dut, emit, fixture, main, search
+from .common import PHOTOCURRENTS, deck, dut, emit, fixture, label, main, search, seed
 
 CONTRIBUTORS = 6
 _DEVICE = re.compile(r"^onoise_(\S+?)\s*=\s*(\S+)\s*$", re.MULTILINE)
-_NODE = re.compile(r"^([a-z0-9_.]+)\s*=\s*(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
-
-
-def nodesets(log_text):
-    """.nodeset lines for every circuit node of a 'print all' after op (device-internal nodes left out)."""
-    lines = [f".nodeset v({name})={value}" for name, value in _NODE.findall(log_text)
-             if not name.lower().startswith("n.")]
-    if not lines:
-        raise ValueError("no node voltages in the operating-point log")
-    return "\n".join(lines) + "\n"
 
 
 def contributions(log_text, gain):
@@ -36,22 +26,18 @@ def noise(where):
     code = search(where)
     emit("code", code)
 
-    # Newton and the transient-op fallback both stall at 0 uA, where the transient op stops before
-    # the large bias capacitors settle and leaves a wrong state. The 5 uA point converges directly,
-    # so its node voltages seed both noise runs; the solver still finds each point itself.
-    body = dut() + "\n" + fixture(idc="5u", iac=1, code=code)
-    log = ngspice.run(deck(where, "operating point at 5uA", body, "op\nprint all\n"), where.directory,
-                      name="noise_op")
-    seed = nodesets(log)
+    start = seed(where, code)
 
-    for idc in ("0", "5u"):
-        body = dut() + "\n" + fixture(idc=idc, iac=1, code=code) + seed
+    for idc in PHOTOCURRENTS:
+        body = dut() + "\n" + fixture(idc=idc, iac=1, code=code) + start
         control = "noise v(bp) ipd lin 1 1meg 1meg 1\nsetplot noise1\nprint all\n"
-        log = ngspice.run(deck(where, f"noise at {idc}A", body, control), where.directory, name=f"noise_{idc}")
+        log = ngspice.run(deck(where, f"noise at {label(idc)}", body, control), where.directory,
+                          name=f"noise_{idc}")
         figures = ngspice.read_figures(log, ["inoise_spectrum", "onoise_spectrum"])
         gain = figures["onoise_spectrum"] / figures["inoise_spectrum"]
         for device, value in contributions(log, gain):
-            print(f"noise at {idc}A, {device}: {value:.3f} pA/rtHz", flush=True)
+            print(f"noise at {label(idc)}, {device}: {value:.3f} pA/rtHz", flush=True)
+        print(f"noise at {label(idc)}: {figures['inoise_spectrum'] * 1e12:.3f} pA/rtHz", flush=True)
         emit("in_pa_rthz", figures["inoise_spectrum"] * 1e12)
 
 

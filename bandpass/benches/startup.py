@@ -1,8 +1,8 @@
-"""Startup: vdd ramps from 0 in 10 us and in 1 ms at codes 0, 7 and 15; time until vtail and bp hold their locked values."""
+"""Startup: vdd ramps from 0 in 10 us and in 1 ms at codes 0, 7 and 15, dark and at 5 uA; time until vtail and bp hold their locked values."""
 
 from .. import measure, ngspice
 from ..fixture import SINK
-from .common import deck, dut, emit, fixture, main
+from .common import PHOTOCURRENTS, deck, dut, emit, fixture, label, main, seed
 
 CODES = (0, 7, 15)
 RAMPS = (10e-6, 1e-3)
@@ -17,11 +17,12 @@ LOCK = ("v(xdut.xbias.x)", "v(xdut.vref)")
 LOCK_ERROR = 0.1
 
 
-def locked(where, code):
-    """Operating point at the code: the values a working start-up must reach."""
-    body = dut() + "\n" + fixture(idc="5u", iac=None, code=code)
-    log = ngspice.run(deck(where, f"locked point at code {code}", body, "op\nprint " + " ".join(NODES + LOCK)),
-                      where.directory, name=f"locked_{code}")
+def locked(where, code, idc, start):
+    """Operating point at the code and photocurrent: the values a working start-up must reach."""
+    body = dut() + "\n" + fixture(idc=idc, iac=None, code=code) + start
+    log = ngspice.run(deck(where, f"locked point at code {code}, {label(idc)}", body,
+                           "op\nprint " + " ".join(NODES + LOCK)),
+                      where.directory, name=f"locked_{code}_{idc}")
     figures = ngspice.read_figures(log, list(NODES + LOCK))
     check_lock(figures, code)
     return figures
@@ -51,22 +52,24 @@ def ramped(text, ramp):
 
 def startup(where):
     for code in CODES:
-        target = locked(where, code)
-        for ramp in RAMPS:
+        start = seed(where, code, name=f"seed_{code}")
+        targets = {idc: locked(where, code, idc, start) for idc in PHOTOCURRENTS}
+        for idc, ramp in ((idc, ramp) for idc in PHOTOCURRENTS for ramp in RAMPS):
+            target = targets[idc]
             stop = ramp + WINDOW
-            body = dut() + "\n" + ramped(fixture(idc="5u", iac=None, code=code), ramp)
+            body = dut() + "\n" + ramped(fixture(idc=idc, iac=None, code=code), ramp)
             # A 100 ns step limit carries the slow ramp through the sub-volt region at ff, -40 C,
             # where coarser steps stop with 'timestep too small'.
             control = (f"save {' '.join(NODES)}\ntran {ramp / 1000:g} {stop:g} 0 {min(stop / 2000, MAX_STEP):g} uic\n"
-                       f"wrdata startup_{code}_{ramp:g}.txt {' '.join(NODES)}\n")
-            name = f"startup_{code}_{ramp:g}"
-            ngspice.run(deck(where, f"startup, {ramp:g} s ramp, code {code}", body, control), where.directory,
-                        name=name)
+                       f"wrdata startup_{code}_{idc}_{ramp:g}.txt {' '.join(NODES)}\n")
+            name = f"startup_{code}_{idc}_{ramp:g}"
+            ngspice.run(deck(where, f"startup, {ramp:g} s ramp, code {code}, {label(idc)}", body, control),
+                        where.directory, name=name)
             data = ngspice.read_wrdata(where.directory / f"{name}.txt", list(NODES))
             times = [measure.settle_time(data["scale"], data[node], target[node], TOLERANCE, t_zero=ramp)
                      for node in NODES]
             settle = max(times)
-            print(f"startup at code {code}, {ramp * 1e6:g} us ramp: vtail {times[0] * 1e6:.1f} us, "
+            print(f"startup at code {code}, {label(idc)}, {ramp * 1e6:g} us ramp: vtail {times[0] * 1e6:.1f} us, "
                   f"bp {times[1] * 1e6:.1f} us after the ramp", flush=True)
             emit("settle_us", max(settle, 0.0) * 1e6)
 
