@@ -7,10 +7,12 @@ from pathlib import Path
 KIT = "sg13g2_pr"
 
 # kit symbols: pin order in the table, pin name, offset from the symbol origin
+RESISTORS = ("rppd", "rhigh")
 SYMBOLS = {
     "sg13_hv_nmos": [("D", 20, -30), ("G", -20, 0), ("S", 20, 30), ("B", 20, 0)],
     "sg13_hv_pmos": [("D", 20, 30), ("G", -20, 0), ("S", 20, -30), ("B", 20, 0)],
     "rppd": [("P", 0, -30), ("M", 0, 30)],
+    "rhigh": [("P", 0, -30), ("M", 0, 30)],
     "cap_cmim": [("c0", 0, -30), ("c1", 0, 30)],
 }
 
@@ -72,11 +74,11 @@ def symbol_pins(ports):
 def attributes(device):
     params = dict(device["params"])
     model = device["model"]
-    if model == "rppd":
+    if model in RESISTORS:
         body = device["nets"][2] if len(device["nets"]) > 2 else "vss"
         params.setdefault("b", "0")
         params.setdefault("m", "1")
-        return f"name={device['name']} model=rppd spiceprefix=X body={body} " + \
+        return f"name={device['name']} model={model} spiceprefix=X body={body} " + \
             " ".join(f"{k}={v}" for k, v in params.items())
     if model in SYMBOLS:
         params.setdefault("m", "1")
@@ -105,7 +107,7 @@ def schematic(cell, ports, devices, cells, source):
         y = (index % ROWS) * ROW_PITCH
         pins, symbol = pins_of(device["model"], cells)
         nets = device["nets"]
-        if device["model"] == "rppd":
+        if device["model"] in RESISTORS:
             nets = nets[:2]
         if len(nets) != len(pins):
             raise TableError(f"X{device['name']}: {len(nets)} nets for {len(pins)} pins")
