@@ -1,6 +1,6 @@
-# cap_array: C1 (bp, 20 units) and C2 (lp, 22 units) of cap_cmim in a common-centroid array
+# cap_array: C1 (bp, 20 units) and C2 (lpc, 22 units) of cap_cmim, common-centroid, and the lp to lpc rppd
 
-# unit pattern, B on bp and L on lp; each row and the row order are palindromes
+# unit pattern, B on bp and L on lpc; each row and the row order are palindromes
 set pattern {
     {L B L B L B L}
     {B L B L B L B}
@@ -94,7 +94,7 @@ foreach layer {via1 via2 via3 via4} {
     rect $layer 1 -20.5 3.5 -18.5
 }
 
-# TopMetal2 channels in the row gaps, alternately bp and lp
+# TopMetal2 channels in the row gaps, alternately bp and lpc
 # Channels (3 um) and buses (4 um) stay under 5 um wide, so the 5 um spacing of TM2.bR never applies.
 set last [expr {$columns - 2}]
 set left_bus [expr {-$plate - 9.0}]
@@ -109,7 +109,7 @@ for {set k 0} {$k < $rows - 1} {incr k} {
 }
 
 # each active top plate to the channel of its net above or below, by two TopVia2
-# bp has the even gaps, so a bp unit goes up from an even row and an lp unit from an odd one.
+# bp has the even gaps, so a bp unit goes up from an even row and an lpc unit from an odd one.
 set row_index 0
 foreach row [lreverse $pattern] {
     set j [expr {$row_index + 1}]
@@ -136,10 +136,41 @@ set bus_high [expr {($rows - 1.5) * $pitch_y + $half_line}]
 rect m7 [expr {$left_bus - 4}] $bus_low $left_bus $bus_high
 rect m7 $right_bus [expr {$bus_low + $pitch_y}] [expr {$right_bus + 4}] [expr {$bus_high - $pitch_y}]
 
+# phase-lead rppd below the foot of the lpc bus, lpc on its upper head and lp on its lower
+# The generator's heads carry only one row of Via1 each. Every head gets a 10 um Metal1 to
+# TopMetal1 stack with a via array at every level, and TopMetal2 stays as wide as the bus (4 um).
+# The array's cuts keep 0.6 um off the head metal (2.555 um from the centre), so that they do not
+# crowd the generator's Via1.
+set resistor [magic::gencell_makecell sg13g2::rppd w 10 l 5 m 1 nx 1 bar 0 guard 0]
+set lead_x [expr {$right_bus + 2}]
+set lead_y [expr {$bus_low + $pitch_y - 3.6}]
+getcell $resistor child 0 0 parent ${lead_x}um ${lead_y}um
+
+set head 2.555
+set stack 5.0
+foreach side {1 -1} {
+    set near [expr {$lead_y + $side * $head}]
+    set far [expr {$lead_y + $side * ($head + $stack)}]
+    set low [expr {min($near, $far)}]
+    set high [expr {max($near, $far)}]
+    foreach layer {m1 m2 m3 m4 m5 m6} {
+        rect $layer [expr {$lead_x - 4.93}] $low [expr {$lead_x + 4.93}] $high
+    }
+    rect m7 $right_bus $low [expr {$right_bus + 4}] $high
+    set cut_low [expr {$low + 0.6}]
+    set cut_high [expr {$high - 0.6}]
+    foreach layer {via1 via2 via3 via4 via5} {
+        rect $layer [expr {$lead_x - 4.3}] $cut_low [expr {$lead_x + 4.3}] $cut_high
+    }
+    rect via6 [expr {$right_bus + 0.07}] [expr {$low + 0.07}] [expr {$right_bus + 3.93}] [expr {$high - 0.07}]
+}
+
+set lp_low [expr {$lead_y - $head - $stack}]
+
 set index 1
 foreach {name layer x1 y1 x2 y2} [list \
         bp m7 [expr {$left_bus - 4}] $bus_low $left_bus [expr {$bus_low + 4}] \
-        lp m7 $right_bus [expr {$bus_low + $pitch_y}] [expr {$right_bus + 4}] [expr {$bus_low + $pitch_y + 4}] \
+        lp m7 $right_bus $lp_low [expr {$right_bus + 4}] [expr {$lp_low + 4}] \
         vss m5 -19.0 -5 -$plate 5] {
     box values ${x1}um ${y1}um ${x2}um ${y2}um
     label $name c $layer
