@@ -17,6 +17,10 @@ LAYERS = [
     (10, 0, 0xff8020, "Metal2"),
     (30, 0, 0x20c0c0, "Metal3"),
     (50, 0, 0xc040c0, "Metal4"),
+    (67, 0, 0x8080ff, "Metal5"),
+    (36, 0, 0xe0c060, "MIM"),
+    (126, 0, 0x606060, "TopMetal1"),
+    (134, 0, 0xb02060, "TopMetal2"),
 ]
 
 
