@@ -6,9 +6,9 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := ota_gyrator ota_resistor bias_trim cap_array
 NETLISTS := $(CELLS:%=build/%.spice)
 
-.PHONY: all netlists schematics test pytest signoff pending function ota offset crossings clean
+.PHONY: all netlists layout extracted kit-rules schematics test pytest signoff pending function ota offset crossings clean
 
-all: netlists
+all: netlists layout extracted
 
 netlists: $(NETLISTS)
 
@@ -20,17 +20,65 @@ build/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 		-o $(CURDIR)/build -N $*.spice $(CURDIR)/$<
 	@grep -q '^\.subckt $*' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
 
+# layouts from Magic Tcl
+LAYOUTS := ota_gyrator ota_resistor cap_array
+GDS := $(LAYOUTS:%=build/gds/%.gds)
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+# the layout scripts need the klayout module
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
+
+layout: $(GDS)
+
+# Magic exits 0 when a script stops on a Tcl error, so each GDS is removed first and must exist after.
+# The finger count follows from the cell. Magic leaves rppd without EXTBlock, extblock.py adds it.
+build/gds/ota_%.gds: layout/ota.tcl layout/extblock.py
+	@mkdir -p build/gds
+	rm -f $@
+	OTA_CELL=ota_$* OTA_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota.tcl </dev/null
+	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
+	$(KLAYOUT_PYTHON) layout/extblock.py $@
+
+build/gds/cap_array.gds: layout/cap_array.tcl layout/extblock.py
+	@mkdir -p build/gds
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cap_array.tcl </dev/null
+	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
+	$(KLAYOUT_PYTHON) layout/extblock.py $@
+
+# Capacitance-only extraction for the filter benches, fingers merged (layout/extracted.py says why).
+# The blocks' own configurations sign off on signoff's extraction of the same GDS.
+PEX := $(LAYOUTS:%=build/pex/%.spice)
+
+extracted: $(PEX)
+
+build/pex/%.spice: build/gds/%.gds build/%.spice layout/extract.tcl layout/extracted.py
+	@mkdir -p build/pex/$*
+	rm -f $@ build/pex/$*/raw.spice
+	cd build/pex/$* && EXTRACT_GDS=$(CURDIR)/$< EXTRACT_CELL=$* EXTRACT_OUT=raw.spice \
+		magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/extract.tcl </dev/null
+	@test -s build/pex/$*/raw.spice || { echo "magic wrote no extraction of $*"; exit 1; }
+	$(PYTHON) layout/extracted.py build/pex/$*/raw.spice build/$*.spice $@
+
+# own measurement of LU.b and the wide-metal spacing rules
+kit-rules: $(GDS)
+	$(KLAYOUT_PYTHON) layout/kit_rules.py $(GDS)
+
 schematics:
 	$(PYTHON) xschem/cap_units.py
 	$(PYTHON) xschem/draw.py
 
-test: pytest signoff pending
+test: pytest kit-rules signoff pending
 
 pytest: netlists
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
-	signoff run signoff/bandpass.toml
+# every configuration runs, and the target fails if any of them failed
+CONFIGS := bandpass ota_gyrator ota_resistor cap_array
+
+signoff: netlists layout extracted
+	@status=0; for config in $(CONFIGS); do \
+		signoff run signoff/$$config.toml || status=1; \
+	done; exit $$status
 
 pending:
 	@echo "signoff/pending:"

@@ -1,7 +1,7 @@
 * bandpass: current-input OTA-C band-pass filter, top level (hand-written)
 .subckt bandpass vdd vss bp iref trim0 trim1 trim2 trim3
 
-* bias and trim
+* bias and trim, schematic with estimated wire loads; the OTAs and capacitors are extracted
 Xbias vdd vss iref trim0 trim1 trim2 trim3 vref vtail vcasn vcasp bias_trim
 
 * resistor g1 from bp to vref
@@ -20,14 +20,4 @@ Cw_vtail vtail vss 120f
 Cw_vcasn vcasn vss 80f
 Cw_vcasp vcasp vss 80f
 
-* wire loads, ota_resistor
-Cw_g1 bp vss 40f
-
-* wire loads, ota_gyrator
-Cw_g2 lp vss 60f
-Cw_g3 bp vss 60f
-
-* wire loads, cap_array
-Cw_c1 bp vss 100f
-Cw_c2 lp vss 100f
 .ends bandpass

@@ -21,27 +21,28 @@ XC1_16 bp vss cap_cmim w=31u l=31u
 XC1_17 bp vss cap_cmim w=31u l=31u
 XC1_18 bp vss cap_cmim w=31u l=31u
 XC1_19 bp vss cap_cmim w=31u l=31u
-* c2 on lp, 22 units of 1.45 pF
-XC2_00 lp vss cap_cmim w=31u l=31u ; 31 um square, 1.45 pF unit
-XC2_01 lp vss cap_cmim w=31u l=31u
-XC2_02 lp vss cap_cmim w=31u l=31u
-XC2_03 lp vss cap_cmim w=31u l=31u
-XC2_04 lp vss cap_cmim w=31u l=31u
-XC2_05 lp vss cap_cmim w=31u l=31u
-XC2_06 lp vss cap_cmim w=31u l=31u
-XC2_07 lp vss cap_cmim w=31u l=31u
-XC2_08 lp vss cap_cmim w=31u l=31u
-XC2_09 lp vss cap_cmim w=31u l=31u
-XC2_10 lp vss cap_cmim w=31u l=31u
-XC2_11 lp vss cap_cmim w=31u l=31u
-XC2_12 lp vss cap_cmim w=31u l=31u
-XC2_13 lp vss cap_cmim w=31u l=31u
-XC2_14 lp vss cap_cmim w=31u l=31u
-XC2_15 lp vss cap_cmim w=31u l=31u
-XC2_16 lp vss cap_cmim w=31u l=31u
-XC2_17 lp vss cap_cmim w=31u l=31u
-XC2_18 lp vss cap_cmim w=31u l=31u
-XC2_19 lp vss cap_cmim w=31u l=31u
-XC2_20 lp vss cap_cmim w=31u l=31u
-XC2_21 lp vss cap_cmim w=31u l=31u
+* c2 on lpc, 22 units of 1.45 pF
+XC2_00 lpc vss cap_cmim w=31u l=31u ; 31 um square, 1.45 pF unit
+XC2_01 lpc vss cap_cmim w=31u l=31u
+XC2_02 lpc vss cap_cmim w=31u l=31u
+XC2_03 lpc vss cap_cmim w=31u l=31u
+XC2_04 lpc vss cap_cmim w=31u l=31u
+XC2_05 lpc vss cap_cmim w=31u l=31u
+XC2_06 lpc vss cap_cmim w=31u l=31u
+XC2_07 lpc vss cap_cmim w=31u l=31u
+XC2_08 lpc vss cap_cmim w=31u l=31u
+XC2_09 lpc vss cap_cmim w=31u l=31u
+XC2_10 lpc vss cap_cmim w=31u l=31u
+XC2_11 lpc vss cap_cmim w=31u l=31u
+XC2_12 lpc vss cap_cmim w=31u l=31u
+XC2_13 lpc vss cap_cmim w=31u l=31u
+XC2_14 lpc vss cap_cmim w=31u l=31u
+XC2_15 lpc vss cap_cmim w=31u l=31u
+XC2_16 lpc vss cap_cmim w=31u l=31u
+XC2_17 lpc vss cap_cmim w=31u l=31u
+XC2_18 lpc vss cap_cmim w=31u l=31u
+XC2_19 lpc vss cap_cmim w=31u l=31u
+XC2_20 lpc vss cap_cmim w=31u l=31u
+XC2_21 lpc vss cap_cmim w=31u l=31u
+XRc lp lpc vss rppd w=10u l=5u b=0 m=1 ; 137 Ohm, cancels the extracted gyrator's excess phase
 .ends

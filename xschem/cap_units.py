@@ -5,7 +5,11 @@ from pathlib import Path
 UNIT = "w=31u l=31u"
 # Each node needs 32.8 pF in all. bp already carries the photodiode's 2 pF, the 1 pF load and
 # about 0.8 pF of OTA and wiring, lp only about 0.5 pF, hence 20 and 22 units.
-UNITS = {"c1": ("bp", 20), "c2": ("lp", 22)}
+UNITS = {"c1": ("bp", 20), "c2": ("lpc", 22)}
+# The drawn OTAs lag about 1.2 degrees each at 1 MHz, and the gyrator turns that lag into a
+# negative conductance on bp that raised Q by 11%. A resistor in series with C2 gives back
+# g2 g3 R of damping.
+LEAD = "XRc lp lpc vss rppd w=10u l=5u b=0 m=1 ; 137 Ohm, cancels the extracted gyrator's excess phase"
 
 lines = [
     "* cap_array: typed out by xschem/cap_units.py, edit that script",
@@ -16,5 +20,6 @@ for group, (net, count) in UNITS.items():
     for index in range(count):
         note = "; 31 um square, 1.45 pF unit" if index == 0 else ""
         lines.append(f"X{group.upper()}_{index:02d} {net} vss cap_cmim {UNIT} {note}".rstrip())
+lines.append(LEAD)
 lines.append(".ends")
 Path(__file__).with_name("cap_array.cir").write_text("\n".join(lines) + "\n")

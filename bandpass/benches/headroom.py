@@ -1,4 +1,4 @@
-"""Headroom: smallest Vds - Vdsat over the devices that must be saturated, trimmed, at rest, at the corner."""
+"""Headroom: smallest Vds - Vdsat over the devices that must be saturated, at rest, at the trimmed code and at code 15."""
 
 from .. import ngspice, netlist
 from .common import TOP, deck, dut, emit, fixture, main, search
@@ -12,6 +12,8 @@ TRIODE = {
 # below this a device is off (a DAC leg whose switch is open, a clamp at rest) and needs no saturation
 OFF = 10e-9
 SHOWN = 5
+# the top code draws the most current, so the stacks are fullest there
+TOP_CODE = 15
 
 
 def margin_table(values, paths):
@@ -27,20 +29,25 @@ def margin_table(values, paths):
     return table
 
 
+def margins(where, code, saturated):
+    body = dut() + "\n" + fixture(idc="5u", iac=None, code=code)
+    probes = [f"print @{path}[vds] @{path}[vdss] @{path}[ids]" for path, _, _, _ in saturated]
+    log = ngspice.run(deck(where, f"headroom at code {code}", body, "op\n" + "\n".join(probes)),
+                      where.directory, name=f"headroom_{code}")
+    names = [f"@{path}[{item}]" for path, _, _, _ in saturated for item in ("vds", "vdss", "ids")]
+    values = ngspice.read_figures(log, names)
+    table = sorted(margin_table(values, [path for path, _, _, _ in saturated]))
+    for margin, path in table[:SHOWN]:
+        print(f"headroom at code {code}, {path}: {margin * 1e3:.0f} mV", flush=True)
+    return table[0][0]
+
+
 def headroom(where):
     code = search(where)
     saturated = [d for d in netlist.devices([where.netlist, TOP]) if d[2] not in TRIODE.get(d[1], set())]
-    body = dut() + "\n" + fixture(idc="5u", iac=None, code=code)
-    probes = [f"print @{path}[vds] @{path}[vdss] @{path}[ids]" for path, _, _, _ in saturated]
-    log = ngspice.run(deck(where, "headroom", body, "op\n" + "\n".join(probes)), where.directory,
-                      name="headroom")
-    names = [f"@{path}[{item}]" for path, _, _, _ in saturated for item in ("vds", "vdss", "ids")]
-    values = ngspice.read_figures(log, names)
-    margins = sorted(margin_table(values, [path for path, _, _, _ in saturated]))
-    for margin, path in margins[:SHOWN]:
-        print(f"headroom {path}: {margin * 1e3:.0f} mV", flush=True)
     emit("code", code)
-    emit("margin_mv", margins[0][0] * 1e3)
+    emit("margin_mv", margins(where, code, saturated) * 1e3)
+    emit("margin_code15_mv", margins(where, TOP_CODE, saturated) * 1e3)
 
 
 if __name__ == "__main__":
