@@ -36,8 +36,13 @@ def broken_cells(where):
                   flags=re.IGNORECASE | re.MULTILINE)
     copy = where.directory / "bias_trim_loop.spice"
     copy.write_text(cell)
+    # the drawn cells may stand inline in the netlist, so only the bias_trim include is replaced
+    include = re.compile(rf'^\.include\s+"?{re.escape(bias[0])}"?\s*$', re.MULTILINE)
+    text, count = include.subn(f".include {copy}", text, count=1)
+    if count != 1:
+        raise RuntimeError(f"the bias_trim include of {where.netlist} was not replaced")
     cells = where.directory / "loop_cells.spice"
-    cells.write_text("\n".join(f".include {copy if p == bias[0] else p}" for p in includes) + "\n")
+    cells.write_text(text)
     return cells
 
 
