@@ -138,48 +138,86 @@ The fast-corner code-15 failure was first hidden by the loop bench. The clamped 
 as 178 degrees of margin. ``measure.phase_margin`` now refuses a loop whose gain at the bottom of the
 sweep is under 20 dB, and a test covers the case.
 
-Noise bench operating point
----------------------------
+Dark operating point
+--------------------
 
 At tt with 0 uA of photocurrent the operating point failed, and ngspice's transient-op fallback
-stopped in a wrong state (vref 1.79 V, vcasn 2.5 V, replica output 60 mV below vref). A transient
-started from that state settles to the right point within 300 us, and a supply ramp at 0 uA reaches
-the right point directly, so the circuit has no second stable state: the fallback ends before the
-tens of picofarads on vref and the loop capacitor have settled. The noise bench now solves the
-5 uA point first, which converges directly, and seeds both noise runs with its node voltages
-(``.nodeset``). Each run still solves its own operating point.
+stopped in a wrong state (vref 1.79 V, vcasn 2.5 V, replica output 60 mV below vref). An AC run
+around that state put f0 at 1518 kHz. A transient started from it settles to the right point
+within 300 us, and a supply ramp at 0 uA reaches the right point directly, so the circuit has no
+second stable state: the fallback ends before the tens of picofarads on vref and the loop capacitor
+have settled. Newton, gmin and source stepping all fail from ngspice's zero start below about
+3 uA and all converge at 3 uA and above (tt, code 7, exploration), so this is a convergence path of
+the solver and not a cause in the circuit that we could find.
+
+Every bench that reads a figure of the filter (response, function, noise, startup) now runs at 0
+and at 5 uA. Each solves the 5 uA point first, which converges directly, and seeds its runs with
+those node voltages (``.nodeset``); each run still solves its own point, and the driver still
+refuses any log with the transient-op fallback. ``tests/test_benches.py`` runs the unseeded dark
+point, expects the refusal, and checks that the seeded one lands on the 5 uA vref within 5 mV.
+At tt the two ends differ by 0.3 kHz in f0 and 0.01 dB in function gain.
 
 Headroom at the slow process, hot
 ---------------------------------
 
 ``make crossings`` at ss with wcs passives, 3.0 V and 85 C gives -207 mV on the headroom row: at
 rest the OTA tails and the cascode-bias copy of a tail (Xma and Xta, then Xpb) sit in triode, with
-Vds about 0.13 V short of Vdsat (crossings/table.md, circuits of commit eb69ea6). f0, Q, gain, HD3
-(-51.9 dBc) and noise (9.54 pA/rtHz) still meet their rows there, so the filter works, but the
-tails have given up their output resistance.
+the tails 124 mV short of Vdsat (crossings/table.md, circuits of commit eb69ea6). The lock is then
+out of regulation (the replica output sits 0.33 V below vref and the vtail clamp holds vtail), yet
+f0, Q, gain, HD3 and noise still meet their rows there. The case is now the project row
+``headroom_ss_hot`` in CI.
 
-The cause is the other side of the HD3 fix. Hot, beta falls to about 0.75 of its 27 C value, so
-under the lock both the input overdrive and the tail overdrive grow by about 1.3, while vref is
-still 16/28 of 3.0 V. The longer input devices of attempt 2 added about 0.15 V of Vgs, which came
-straight out of the tail's Vds. vref cannot rise at 3.0 V because the PMOS output stack needs the
-room at the cold end. This case stays open in signoff/pending; the next step is a vref that moves
-up with temperature by about 1 mV/K, or tails and a cascode-bias copy with a smaller Vdsat.
+The cause is the other side of the HD3 fix. Under the lock the input overdrive goes as Gm over
+beta, and beta at ss and 85 C is about a third of its value at ff and -40 C, where HD3 sets the
+input overdrive. The input devices then need about 1.6 V of Vgs (Vth 0.62 V, overdrive near 1 V)
+at 3.0 V supply, and the tail and the PMOS output stack leave no room for it. Three attempts were
+made, each on the circuits of commit c8d5333 with only the change named, and measured by
+``signoff sim crossings/crossings.toml headroom`` (schematic):
+
+1. vref at 18/28 of vdd instead of 16/28 (and the x clamp gate two units up). Worse: -408 mV. With
+   the lock out of regulation the tails take more current as vref rises, so the input Vgs grew from
+   1.60 V to 1.78 V and the tails stayed in triode. The slow corner fell to -67 mV (error amplifier
+   tail) and the trim search failed at ss with bcs passives.
+2. Tails 1 um long instead of 2 um (and their copies in bias_trim), for a smaller Vdsat. The tails
+   improved from -124 mV to -94 mV, and the cascode-bias copy Xpb set the row at -244 mV.
+3. Input devices 2.25 um long instead of 2.7 um (K kept), for a smaller overdrive. The tails came
+   to +4 mV and the row to -95 mV (Xpb), but HD3 at ff, bcs, 3.6 V, -40 C went to -48.9 dBc
+   against the row's -50 (``signoff sim crossings/crossings.toml distortion --corner ff_bcs_m40c``).
+
+The third attempt shows the trade directly: the same input overdrive sets HD3 cold on the fast
+process and the input stack hot on the slow one. The row stays open with its best figure, the
+design as it stands (-208 mV on the extracted OTAs, sign-off run of the results table), and the
+attempts are recorded on the row itself (``out_of_reach``). The plan's four code-15 cases are rows
+too (``headroom_code15`` at slow and fast, ``headroom_code15_ss_hot``, ``headroom_code15_ff_low``).
+At the fast corner code 15 carries about 2.8 times the current of code 2, which the trim picks
+there, and the output cascodes and the cascode-bias branch leave saturation (-382 mV). Those three
+rows have had no attempt of their own yet.
 
 Replica offset
 --------------
 
 The exact copy of ota_resistor in the lock has 5.7 mV of input offset at one sigma (``make offset``,
-ten seeds at tt), against the 3 mV the plan asks for. The offset moves every Gm by Vos/V_R, which the
-trim absorbs at the cost of trim range: the ten samples at tt trim to codes 6 to 9, and the ten at
-slow stay inside the f0 and gain rows (``make crossings``).
+ten seeds at tt, schematic), 5.7% of V_R against the 3% the plan asks for. The offset moves every
+Gm by Vos/V_R, which the per-die trim absorbs at the cost of trim range: every mismatch sample runs
+its own trim search, and the ten samples at tt in CI trim to codes 5 to 10. Three attempts, each on
+the circuits of commit c8d5333 with only the change named:
 
-A replica with every device twice as wide and twice as long (same W/L, four times the area, same
-current) was tried as its own cell. It reached 2.8 mV (``make offset``), but the lock then holds a
-device whose Gm follows temperature and supply differently from the slaves. The code found at 27 C
-and 3.3 V put f0 at 1064 kHz at slow (``signoff run signoff/bandpass.toml``), outside the row, against
-1013 kHz with the exact copy. That version was dropped. The exact copy stays, and the offset stays
-open in signoff/pending. Four exact copies in parallel would reach about 2.9 mV but add about
-0.85 mW, over the power row.
+1. V_R = 200 mV (R_REF doubled, every DAC leg doubled so that k doubles). The offset is unchanged
+   in millivolts, so Vos/V_R became 2.86%, which meets the 3%. But the replica's two branches then
+   carry about 25% more and 25% less than the slaves, and its PMOS loads and cascodes fell to 30 mV
+   of Vds - Vdsat at slow and 38 mV at fast (``signoff sim signoff/bandpass.toml headroom``),
+   under the headroom row's 50 mV, which was met. f0 also moved up 2.6% from 27 C to -40 C at tt,
+   from the replica's compression at 200 mV.
+2. V_R = 200 mV with the cascode-bias diode Xda and its copy Xpb widened to 12 and 24 um (and the
+   resistors above them lengthened). No size kept both the replica's side-1 PMOS load (short of
+   Vds at slow) and its side-2 cascode (short at fast) above 50 mV. The side-1 load went into
+   triode at slow and at tt.
+3. A replica of the 25-finger cell at V_R = 100 mV, locking g2 directly. 3.11 mV one sigma, 3.1%
+   (a copy of the offset bench with ota_gyrator, ten seeds), and 3.54 mW at tt
+   (``signoff sim signoff/bandpass.toml power --corner tt``) against the 3.0 mW row.
+
+The exact 7-finger copy at V_R = 100 mV stays, and the offset stays open in signoff/pending with
+the best figure of the three attempts.
 
 Start-up bench at ff, -40 C
 ---------------------------
@@ -190,3 +228,66 @@ source, which drove the iref pin far below vss while the PMOS diode inside bias_
 carry the current. A diode clamp on the pin only moved the stall to the diode. The sink is now a
 10 uA source that fades out below about 0.3 V on the pin, as a real mirror output does, and the
 start-up transient takes at most 100 ns steps. Every crossing then starts up within 34 us.
+
+f0 drifted with temperature
+---------------------------
+
+With R_REF all rppd, one trim code gave f0 of 1014.7 kHz at -40 C, 1000.9 kHz at 27 C and
+987.7 kHz at 85 C at tt (``signoff sim signoff/bandpass.toml response --corner tt --at
+temp=-40,85``, circuits of commit c8d5333, schematic). rppd rises by 170 ppm/K, so the locked Gm
+falls as it warms, and the replica's compression at V_R adds a little more cold. At the fast corner
+that left f0 at 968.5 kHz, close enough to 950 kHz that mismatch samples could cross it.
+
+A twelfth of R_REF is now rhigh, whose coefficient is -2300 ppm/K. Each half of R_REF is rppd
+(2 by 35 um) in series with rhigh (8 by 2.3 um, wide for matching). R_REF then rises 0.6% from
+27 C to -40 C and falls 0.1% to 85 C, and the same run gives 999.9, 1000.7 and 999.6 kHz. A sixth
+of rhigh over-corrected (984.8 to 1009 kHz). rhigh spreads 25% over the resistor corners against
+10% for rppd, which widens R_REF's spread to about 11% and moved the slow corner from code 12 to 13
+on the extracted OTAs. The trim range still covers it.
+
+Extracted excess phase raised Q
+-------------------------------
+
+With the drawn OTAs and capacitor array in the filter, Q went from 3.79 to 4.20 at tt and the centre
+gain from 85.40 to 86.31 dBohm, and the fast corner read 87.28 dBohm against the 86.9 limit
+(``signoff sim signoff/bandpass.toml response``, circuits of commit 3b06bad without the resistor
+below). Each drawn OTA lags 1.1 to 1.3 degrees at 1 MHz against 0.45 on the schematic
+(``signoff sim signoff/ota_gyrator.toml transconductance``), mostly from the wiring on the mirror
+nodes d1, d2 and dn. The gyrator turns a lag phi into a negative conductance of about
+g2 g3 phi / (w0 C2) on bp, which undoes part of g1's damping.
+
+Moving g1 and the replica to 8 fingers (k retargeted to 50/76) brought Q to 3.60 but the gain to
+84.05 dBohm at slow and power to 2.92 mW, and was dropped. A resistor Rc in series with C2 gives
+back g2 g3 Rc of damping without touching g1. Rc is one rppd of 10 by 5 um (about 137 Ohm) inside
+cap_array, between lp and the C2 units. With it the extracted filter gives Q of 3.69 to 3.88 and
+84.29 to 86.52 dBohm over the three corners (results table). Its thermal noise reaches bp as that
+of a 5.8 uS conductance, about 0.3 pA/rtHz.
+
+Rc is in the schematic too, because LVS compares against it, but the schematic OTAs lag less than
+the drawn ones. The schematic-only view therefore reads low: Q 3.43, 3.35 and 3.52 and 84.54,
+83.72 and 85.66 dBohm at tt, slow and fast (``signoff sim signoff/bandpass.toml response
+--schematic``). Its slow gain is under the 83.9 limit. Only the extracted view is signed off, and
+the model still to come must carry the excess phase.
+
+Extracted filter ran ten times slower
+-------------------------------------
+
+Magic's netlist of a drawn OTA has each finger as its own device, about 650 in ota_gyrator, and the
+response bench at tt went from 42 s to 8 minutes on it. ``make extracted`` runs our own
+capacitance extraction of the same GDS (layout/extract.tcl) and merges the fingers that share all
+four nets into one device with ng fingers (layout/extracted.py), summing widths, junction areas and
+perimeters and keeping every capacitor. It names nets and devices as the schematic does, so the
+headroom and noise benches print XM1, XT1 and so on. signoff checks that the result matches the
+schematic and holds Magic's capacitance. The same bench takes 46 s on it. The blocks' own
+configurations sign off on signoff's extraction.
+
+The merged netlist also sets pre_layout=0, which drops the kit model's own estimate of the gate
+fringe and overlap that the extraction already holds. Without it Q read 1% higher.
+
+Loop bench lost the extracted cells
+-----------------------------------
+
+The first run on the extracted cells stopped the loop bench with "unknown subckt ... ota_resistor".
+The bench rebuilt the cell list from the netlist's ``.include`` lines only, and the extracted cells
+stand inline in that netlist. It now replaces just the bias_trim include and keeps the rest, and a
+test covers both.

@@ -103,12 +103,115 @@ Second review
    * - 2
      - f0 and Q are specified after extraction, but the response bench simulates schematics.
      - serious
-     - The response bench is to build the filter from the extracted OTAs and capacitor array once
-       they are drawn.
-     - not built yet: the layouts do not exist, listed in signoff/pending
+     - The drawn ota_gyrator, ota_resistor and cap_array are extracted (capacitance) and every
+       filter bench, the trim search included, simulates them, with bias_trim as schematic.
+     - every bench of ``signoff run signoff/bandpass.toml``, CI; each drawn cell also has its own
+       configuration (DRC, LVS, one row). Fixed.
    * - 3
      - HD3 may be worst at ff with bcs passives at -40 C, a corner CI never runs.
      - serious until measured
      - The case held: -46.5 dBc there. The OTAs now run 1.35 times the current at the same Gm
        (longer input devices), which gives -50.9 dBc.
      - project row ``hd3_fast_cold`` (fast corner at -40 C), CI. Fixed.
+
+Repairs of the first cut
+------------------------
+
+Cases found in the first cut's results, with the repair and the test that now covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - Response, function and startup ran at 5 uA only. At 0 uA the operating point fell to the
+       transient-op fallback, and an AC run around it read 1518 kHz at tt.
+     - serious
+     - Every bench that reads a filter figure runs at 0 and 5 uA, each run seeded from the 5 uA
+       point and solving its own; no cause in the circuit was found.
+     - response, function, noise and startup benches, CI (every value printed under the row);
+       ``tests/test_benches.py`` expects the fallback to be refused unseeded. Fixed.
+   * - A2
+     - Headroom at ss, wcs, 3.0 V, 85 C was -207 mV, and the plan's four code-15 cases were not run.
+     - serious
+     - Three attempts (vref up, shorter tails, shorter input devices) found no room without losing
+       HD3 cold at ff; the input overdrive under the lock is about 1 V there.
+     - project rows ``headroom_ss_hot`` (with the three attempts), ``headroom_code15``,
+       ``headroom_code15_ss_hot`` and ``headroom_code15_ff_low``, CI; all four are missed and stand
+       in signoff/pending.
+   * - A3
+     - The replica's offset was 5.7 mV one sigma against 3 mV, and the mismatch rows did not print
+       each sample's code.
+     - serious
+     - Three attempts (V_R = 200 mV, the same with new cascode-bias sizes, a 25-finger replica);
+       the best reached 2.86% of V_R but broke the headroom row. The design keeps V_R = 100 mV.
+     - ``make offset``; the response bench prints each sample's code beside its f0, Q and gain;
+       listed in signoff/pending.
+
+Third review: the changed plan
+------------------------------
+
+The changed plan (mixed R_REF, the phase-lead resistor Rc in series with C2, dark operation) went
+to one reviewer who had no part in it and read only the specification and that plan. The findings:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 4
+     - Rc balances only the lag the extraction adds. The schematic, which holds Rc for LVS, reads
+       Q of 3.35 and 83.7 dBohm at slow, under the gain row, and a model without the lag would
+       read lower still.
+     - serious
+     - Not fixed in the circuit: the signed figures come from the extracted view, which meets
+       every row. The schematic-only figures are printed as such in the design notes, and the
+       model is to carry the OTAs' excess phase as a pole.
+     - ``signoff sim signoff/bandpass.toml response --schematic`` (figures in the design notes);
+       the model rows in signoff/pending
+   * - 5
+     - The plan says the code is chosen once per process corner, which would leave a 1 sigma
+       replica offset at 946 or 1060 kHz.
+     - serious against the plan's wording
+     - No change: every mismatch sample and every crossing runs its own 16-code search at 27 C and
+       3.3 V, so the trim is per die, as the README says.
+     - response mismatch rows at tt (CI), at slow and fast (``make crossings``), each sample's code
+       printed
+   * - 6
+     - The trim range covers about 2.55 sigma of replica offset at fast and 2.8 at slow.
+     - minor
+     - None beyond the offset item. Code 15 at the slow process is a headroom row.
+     - ten mismatch samples at slow and fast through ``make crossings``; ``headroom_code15``
+   * - 7
+     - The crossings' trim codes were not stated.
+     - minor
+     - Each crossing searches its own code with its own transistor and passive corner at 27 C and
+       3.3 V.
+     - ``make crossings`` prints each code
+   * - 8
+     - rhigh's mismatch (5% in the plan) and the resistor coefficient (-60 ppm/K) were misstated.
+       The kit gives 1.17% one sigma for the 8 by 2.3 um element, and R_REF moves +0.6% to -40 C
+       and -0.1% to 85 C, not linearly.
+     - minor
+     - Text corrected in bias_trim and the design notes.
+     - ``signoff sim signoff/bandpass.toml response --corner tt --at temp=-40,85``
+   * - 9
+     - The plan's current figures (340 uA an OTA) leave almost nothing for bias_trim under 3.0 mW.
+     - minor
+     - The power row is measured from a transient, not from the plan's figures: 2.83 mW at tt.
+     - power bench, CI
+
+Looked for and not shown: Rc's noise (about 0.3 pA/rtHz at bp), Rc at high frequency (the net
+conductance on bp stays positive up to about 37 MHz), Rc at the crossings, the trim step at fast
+against the gain margin, R_REF's coefficient across the resistor corners, rhigh's voltage
+coefficient and flicker noise, the reference current's tolerance, the bias loop (R_REF and Rc lie
+outside it), and a second operating point at 0 uA.

@@ -20,7 +20,7 @@ CORNERS = ("tt", "slow", "fast")
 def response(out):
     fig, ax = plt.subplots(figsize=(5.5, 3.4), dpi=110)
     for corner in CORNERS:
-        data = ngspice.read_wrdata(RUN / "response" / corner / "response.txt", ["v(bp)"])
+        data = ngspice.read_wrdata(RUN / "response" / corner / "response_5u.txt", ["v(bp)"])
         ax.semilogx(data["scale"] / 1e6, 20 * np.log10(np.abs(data["v(bp)"])), label=corner)
     ax.set_xticks([0.3, 0.5, 0.7, 1, 1.5, 2, 3])
     ax.set_xticklabels(["0.3", "0.5", "0.7", "1", "1.5", "2", "3"])
@@ -30,19 +30,19 @@ def response(out):
     ax.set_ylim(60, 90)
     ax.grid(True, which="both", alpha=0.3)
     ax.legend(title="corner, trimmed")
-    ax.set_title("Transimpedance after trim, schematic (response bench)", fontsize=9)
+    ax.set_title("Transimpedance after trim, 5 uA, extracted OTAs and capacitors (response bench)", fontsize=8)
     fig.tight_layout()
     fig.savefig(out)
 
 
 def function(out):
-    data = ngspice.read_wrdata(RUN / "function" / "tt" / "function.txt", ["v(bp)"])
+    data = ngspice.read_wrdata(RUN / "function" / "tt" / "function_5u.txt", ["v(bp)"])
     fig, ax = plt.subplots(figsize=(5.5, 3.0), dpi=110)
     ax.plot(data["scale"] * 1e6, data["v(bp)"], lw=0.8)
     ax.set_xlabel("time (us)")
     ax.set_ylabel("v(bp) (V)")
     ax.grid(True, alpha=0.3)
-    ax.set_title("tt: 10 uA at f0, 10 uA at 3 f0, 5 uA DC, schematic (function bench)", fontsize=9)
+    ax.set_title("tt: 10 uA at f0, 10 uA at 3 f0, 5 uA DC, extracted OTAs and capacitors (function bench)", fontsize=8)
     fig.tight_layout()
     fig.savefig(out)
 

@@ -10,7 +10,7 @@ Xpea eas iref vdd vdd sg13_hv_pmos w=24u l=4u ng=4 ; 10 uA error amplifier tail
 * reference resistor
 * The centre tap reaches vref through 208 kOhm and has its own capacitor.
 * This keeps the source and sink noise and their DC mismatch off vref.
-* A twelfth of R_REF is rhigh, whose -2300 ppm/K takes the whole resistor to about -60 ppm/K.
+* A twelfth of R_REF is rhigh (-2300 ppm/K), so R_REF rises 0.6% from 27 C to -40 C and falls 0.1% to 85 C.
 * That cancels the fall of f0 with temperature from rppd and the replica's compression.
 Xrref1 inp rt1 vss rppd w=2u l=35u b=0 m=1 ; 4.57 of the 4.99 kOhm half
 Xrth1 rt1 tap vss rhigh w=8u l=2.3u b=0 m=1 ; 0.42 kOhm, sets the tempco, wide for matching
