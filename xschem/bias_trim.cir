@@ -10,12 +10,8 @@ Xpea eas iref vdd vdd sg13_hv_pmos w=24u l=4u ng=4 ; 10 uA error amplifier tail
 * reference resistor
 * The centre tap reaches vref through 208 kOhm and has its own capacitor.
 * This keeps the source and sink noise and their DC mismatch off vref.
-* A twelfth of R_REF is rhigh (-2300 ppm/K), so R_REF rises 0.6% from 27 C to -40 C and falls 0.1% to 85 C.
-* That cancels the fall of f0 with temperature from rppd and the replica's compression.
-Xrref1 inp rt1 vss rppd w=2u l=35u b=0 m=1 ; 4.57 of the 4.99 kOhm half
-Xrth1 rt1 tap vss rhigh w=8u l=2.3u b=0 m=1 ; 0.42 kOhm, sets the tempco, wide for matching
-Xrth2 tap rt2 vss rhigh w=8u l=2.3u b=0 m=1 ; matches Xrth1
-Xrref2 rt2 inn vss rppd w=2u l=35u b=0 m=1 ; matches Xrref1
+Xrref1 inp tap vss rppd w=2u l=38.3u b=0 m=1 ; half of 9.975 kOhm
+Xrref2 tap inn vss rppd w=2u l=38.3u b=0 m=1 ; half of 9.975 kOhm
 Xctap tap vss cap_cmim w=75u l=75u ; shunts mirror noise at the tap
 Xrcm1 tap cm1 vss rppd w=0.5u l=50u b=0 m=1 ; unit of the 208 kOhm tap resistor
 Xrcm2 cm1 cm2 vss rppd w=0.5u l=50u b=0 m=1 ; tap resistor unit
