@@ -137,30 +137,35 @@ rect m7 [expr {$left_bus - 4}] $bus_low $left_bus $bus_high
 rect m7 $right_bus [expr {$bus_low + $pitch_y}] [expr {$right_bus + 4}] [expr {$bus_high - $pitch_y}]
 
 # phase-lead rppd below the foot of the lpc bus, lpc on its upper head and lp on its lower
-# The generator's heads carry only one row of Via1 each. Every head gets a 10 um Metal1 to
-# TopMetal1 stack with a via array at every level, and TopMetal2 stays as wide as the bus (4 um).
-# The array's cuts keep 0.6 um off the head metal (2.555 um from the centre), so that they do not
-# crowd the generator's Via1.
-set resistor [magic::gencell_makecell sg13g2::rppd w 10 l 5 m 1 nx 1 bar 0 guard 0]
-set lead_x [expr {$right_bus + 2}]
-set lead_y [expr {$bus_low + $pitch_y - 3.6}]
+# The generator's heads carry only one row of Via1 each. Every head gets a Metal1 to TopMetal1
+# stack as long as the head with a via array at every level, and TopMetal2 stays as wide as the
+# bus (4 um). The array's cuts keep 0.6 um off the head metal, so that they do not crowd the
+# generator's Via1. The body is 10 um long rather than 5: at 5 um the kit's field-dependent
+# resistor model broke Newton's operating point of the filter at some mismatch samples.
+set lead_w 20
+set lead_l 10
+set resistor [magic::gencell_makecell sg13g2::rppd w $lead_w l $lead_l m 1 nx 1 bar 0 guard 0]
+set lead_x [expr {$right_bus + 2 + ($lead_w - 10) / 2.0}]
+set lead_y [expr {$bus_low + $pitch_y - 3.6 - ($lead_l - 5) / 2.0}]
 getcell $resistor child 0 0 parent ${lead_x}um ${lead_y}um
 
-set head 2.555
+set head [expr {$lead_l / 2.0 + 0.055}]
 set stack 5.0
+set metal [expr {$lead_w / 2.0 - 0.07}]
+set cut [expr {$lead_w / 2.0 - 0.7}]
 foreach side {1 -1} {
     set near [expr {$lead_y + $side * $head}]
     set far [expr {$lead_y + $side * ($head + $stack)}]
     set low [expr {min($near, $far)}]
     set high [expr {max($near, $far)}]
     foreach layer {m1 m2 m3 m4 m5 m6} {
-        rect $layer [expr {$lead_x - 4.93}] $low [expr {$lead_x + 4.93}] $high
+        rect $layer [expr {$lead_x - $metal}] $low [expr {$lead_x + $metal}] $high
     }
     rect m7 $right_bus $low [expr {$right_bus + 4}] $high
     set cut_low [expr {$low + 0.6}]
     set cut_high [expr {$high - 0.6}]
     foreach layer {via1 via2 via3 via4 via5} {
-        rect $layer [expr {$lead_x - 4.3}] $cut_low [expr {$lead_x + 4.3}] $cut_high
+        rect $layer [expr {$lead_x - $cut}] $cut_low [expr {$lead_x + $cut}] $cut_high
     }
     rect via6 [expr {$right_bus + 0.07}] [expr {$low + 0.07}] [expr {$right_bus + 3.93}] [expr {$high - 0.07}]
 }

@@ -9,7 +9,7 @@ UNITS = {"c1": ("bp", 20), "c2": ("lpc", 22)}
 # The drawn OTAs lag about 1.2 degrees each at 1 MHz, and the gyrator turns that lag into a
 # negative conductance on bp that raised Q by 11%. A resistor in series with C2 gives back
 # g2 g3 R of damping.
-LEAD = "XRc lp lpc vss rppd w=10u l=5u b=0 m=1 ; 137 Ohm, cancels the extracted gyrator's excess phase"
+LEAD = "XRc lp lpc vss rppd w=20u l=10u b=0 m=1 ; 134 Ohm of phase lead for the drawn gyrator"
 
 lines = [
     "* cap_array: typed out by xschem/cap_units.py, edit that script",
