@@ -202,6 +202,19 @@ def read_wrdata(path, names):
 
 # printed figures
 
+_NODE = re.compile(r"^([a-z0-9_.]+)\s*=\s*(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
+
+
+def nodesets(log_text):
+    """.nodeset lines for every circuit node of a 'print all' after op (device-internal nodes left out)."""
+    lines = [f".nodeset v({name})={value}" for name, value in _NODE.findall(log_text)
+             if not name.lower().startswith("n.")]
+    if not lines:
+        raise ValueError("no node voltages in the operating-point log")
+    return "\n".join(lines) + "\n"
+
+
+
 def read_figures(log_text, names):
     """Values of 'name = number' lines (echo, print or meas); the last one wins."""
     figures = {}

@@ -11,6 +11,7 @@ SEARCH_TEMP = 27
 SEARCH_VDD = 3.3
 TARGET_F0 = 1e6
 CODES = range(2 ** TRIM_BITS)
+SEED_CODES = (7, 8, 6, 9, 5, 10, 4, 11, 3, 12, 2, 13, 1, 14, 0, 15)
 RESPONSE = "mag(v(bp))"
 DUT = "Xdut vdd vss bp iref trim0 trim1 trim2 trim3 bandpass"
 
@@ -79,7 +80,7 @@ def _data_file(code):
     return f"trim_code{code}.txt"
 
 
-def search_deck(header_path, netlist_path, fixture_text, seed=None):
+def _deck(header_path, netlist_path, fixture_text, seed, control, start=""):
     for bit in range(TRIM_BITS):
         if not re.search(rf"^\s*vtrim{bit}\s", fixture_text, re.IGNORECASE | re.MULTILINE):
             raise ValueError(f"fixture has no source Vtrim{bit} to drive trim{bit}")
@@ -94,6 +95,8 @@ def search_deck(header_path, netlist_path, fixture_text, seed=None):
     if not has_dut:
         lines.append(DUT)
     lines.append(fixture_text.rstrip("\n"))
+    if start:
+        lines.append(start.rstrip("\n"))
     if seed is not None:
         lines.append(f".option seed={int(seed)}")
     lines += [
@@ -103,25 +106,51 @@ def search_deck(header_path, netlist_path, fixture_text, seed=None):
         "set wr_singlescale",
         "set wr_vecnames",
     ]
-
-    # The pins are changed with alter, never alterparam: the reset that
-    # alterparam needs draws a new mismatch sample in ngspice 45.
-    # destroy all makes a failed ac leave no stale vectors behind.
-    for code in CODES:
-        lines.append(f"* code {code}")
-        for bit, level in enumerate(code_bits(code)):
-            lines.append(f"alter vtrim{bit} dc={SEARCH_VDD * level:g}")
-        lines += [
-            "ac dec 200 300k 3meg",
-            f"wrdata {_data_file(code)} {RESPONSE}",
-            "destroy all",
-        ]
+    lines += control
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
+def _pins(code):
+    # The pins are changed with alter, never alterparam: the reset that
+    # alterparam needs draws a new mismatch sample in ngspice 45.
+    return [f"alter vtrim{bit} dc={SEARCH_VDD * level:g}" for bit, level in enumerate(code_bits(code))]
+
+
+def search_deck(header_path, netlist_path, fixture_text, seed=None, start=""):
+    # destroy all makes a failed ac leave no stale vectors behind
+    control = []
+    for code in CODES:
+        control.append(f"* code {code}")
+        control += _pins(code)
+        control += ["ac dec 200 300k 3meg", f"wrdata {_data_file(code)} {RESPONSE}", "destroy all"]
+    return _deck(header_path, netlist_path, fixture_text, seed, control, start)
+
+
+def point_deck(header_path, netlist_path, fixture_text, code, seed=None):
+    return _deck(header_path, netlist_path, fixture_text, seed, _pins(code) + ["op", "print all"])
+
+
+def start_point(header, netlist_path, workdir, fixture_text, seed=None):
+    """.nodeset lines of the first code, middle codes first, whose operating point converges plainly.
+
+    From ngspice's zero start Newton fails at a few codes of some mismatch samples, and the
+    transient-op fallback is refused. Every code of the search starts from this point instead.
+    """
+    failures = []
+    for code in SEED_CODES:
+        try:
+            log = ngspice.run(point_deck(header, netlist_path, fixture_text, code, seed), workdir,
+                              name=f"trim_point_{code}")
+        except ngspice.SimulationError as error:
+            failures.append(f"code {code}: {str(error).splitlines()[1].strip()}")
+            continue
+        return ngspice.nodesets(log)
+    raise ngspice.SimulationError("no code reached an operating point:\n  " + "\n  ".join(failures))
+
+
 def search(header_path, netlist_path, workdir, fixture_text, target=TARGET_F0, seed=None):
-    """Exhaustive trim search; returns (code, [(code, f0), ...])."""
+    """Exhaustive trim search; returns (code, [(code, f0), ...], .nodeset lines it started from)."""
     header_path = Path(header_path)
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
@@ -131,7 +160,8 @@ def search(header_path, netlist_path, workdir, fixture_text, target=TARGET_F0, s
     for code in CODES:
         (workdir / _data_file(code)).unlink(missing_ok=True)
 
-    ngspice.run(search_deck(header, netlist_path, fixture_text, seed), workdir, name="trim_search")
+    start = start_point(header, netlist_path, workdir, fixture_text, seed)
+    ngspice.run(search_deck(header, netlist_path, fixture_text, seed, start), workdir, name="trim_search")
 
     table = []
     for code in CODES:
@@ -143,4 +173,4 @@ def search(header_path, netlist_path, workdir, fixture_text, target=TARGET_F0, s
             raise
         table.append((code, f0))
 
-    return pick([code for code, _ in table], [f0 for _, f0 in table], target), table
+    return pick([code for code, _ in table], [f0 for _, f0 in table], target), table, start

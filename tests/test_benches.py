@@ -95,13 +95,13 @@ def test_headroom_margin_all_off_raises():
 
 def test_nodesets_take_circuit_nodes_only():
     log = "bp = 1.88e+00\nxdut.vtail = 7.3e-01\nn.xdut.xg1.xm1.nsg13_hv_nmos#bi = 1e-10\nvdd#branch = -8e-04\n"
-    text = common.nodesets(log)
+    text = ngspice.nodesets(log)
     assert text == ".nodeset v(bp)=1.88e+00\n.nodeset v(xdut.vtail)=7.3e-01\n"
 
 
 def test_nodesets_from_an_empty_log_raise():
     with pytest.raises(ValueError):
-        common.nodesets("Doing analysis at TEMP = 27\n")
+        ngspice.nodesets("Doing analysis at TEMP = 27\n")
 
 
 def test_lock_check_accepts_a_small_error_in_either_direction():

@@ -1,7 +1,6 @@
 """What every command bench shares: the corner from signoff, the deck around the DUT, the trim code."""
 
 import os
-import re
 import sys
 import traceback
 from dataclasses import dataclass
@@ -14,7 +13,6 @@ ROOT = Path(__file__).resolve().parents[2]
 TOP = ROOT / "spice" / "bandpass.spice"
 # the photodiode's DC range, each end run by every bench that reads a figure of the filter
 PHOTOCURRENTS = ("0", "5u")
-_NODE = re.compile(r"^([a-z0-9_.]+)\s*=\s*(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
 
 
 @dataclass
@@ -61,37 +59,60 @@ def deck(where, title, body, control):
     return "\n".join(lines)
 
 
-def search(where, idc="5u"):
-    """Trim code at 27 C and 3.3 V with the corner's models, as the part is trimmed in production."""
+def _search_cells(where):
     cells = where.directory / "trim_cells.spice"
     cells.write_text(f".include {where.netlist.resolve()}\n.include {TOP}\n")
+    return cells
+
+
+def search(where, idc="5u"):
+    """Trim code at 27 C and 3.3 V with the corner's models, as the part is trimmed in production.
+
+    Returns the code and the .nodeset lines the search started from, a guess for later points.
+    """
     body = dut() + "\n" + fixture(idc=idc, iac=1)
-    code, table = trim.search(where.header, cells, where.directory / "trim", body)
+    code, table, start = trim.search(where.header, _search_cells(where), where.directory / "trim", body)
     for entry, f0 in table:
         print(f"trim code {entry:2d}: f0 {f0 / 1e3:8.2f} kHz", flush=True)
-    return code
+    return code, start
 
 
-def nodesets(log_text):
-    """.nodeset lines for every circuit node of a 'print all' after op (device-internal nodes left out)."""
-    lines = [f".nodeset v({name})={value}" for name, value in _NODE.findall(log_text)
-             if not name.lower().startswith("n.")]
-    if not lines:
-        raise ValueError("no node voltages in the operating-point log")
-    return "\n".join(lines) + "\n"
+def guess(where):
+    """.nodeset lines of a point at 27 C and 3.3 V that converged plainly, for a bench with no search."""
+    folder = where.directory / "guess"
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "guess_header.sp"
+    header.write_text(trim.search_header(where.header.read_text(), where.header.resolve().parent))
+    return trim.start_point(header, _search_cells(where), folder, dut() + "\n" + fixture(idc="5u", iac=1))
 
 
-def seed(where, code, name="seed"):
+def seed(where, code, start=None, name="seed"):
     """Node voltages of the 5 uA point at the code, as .nodeset lines for a run at any photocurrent.
 
     Below about 3 uA Newton, gmin and source stepping all fail from ngspice's zero start, and its
     transient-op fallback stops before vref and the loop capacitor settle (f0 then reads 1.5 MHz at
-    tt). The 5 uA point converges directly, and a run seeded with it still solves its own point.
+    tt). The 5 uA point converges directly at most corners and codes, and a run seeded with it still
+    solves its own point. Where even that point fails from zero, it starts from a point found at
+    27 C and 3.3 V (the search's, or one found here).
     """
     body = dut() + "\n" + fixture(idc="5u", iac=None, code=code)
-    log = ngspice.run(deck(where, f"operating point at 5uA, code {code}", body, "op\nprint all\n"),
-                      where.directory, name=name)
-    return nodesets(log)
+    title = f"operating point at 5uA, code {code}"
+    try:
+        log = ngspice.run(deck(where, title, body, "op\nprint all\n"), where.directory, name=name)
+    except ngspice.SimulationError:
+        start = guess(where) if start is None else start
+        log = ngspice.run(deck(where, title + ", from a guess", body + start, "op\nprint all\n"),
+                          where.directory, name=f"{name}_guessed")
+    return ngspice.nodesets(log)
+
+
+def ac(where, code, idc, start, name):
+    """v(bp) over 300 kHz to 3 MHz for 1 A of AC photocurrent, at the code and DC photocurrent."""
+    body = dut() + "\n" + fixture(idc=idc, iac=1, code=code) + start
+    control = f"ac dec 400 300k 3meg\nwrdata {name}_{idc}.txt v(bp)\n"
+    ngspice.run(deck(where, f"{name} at {label(idc)}", body, control), where.directory, name=f"{name}_{idc}")
+    data = ngspice.read_wrdata(where.directory / f"{name}_{idc}.txt", ["v(bp)"])
+    return data["scale"], data["v(bp)"]
 
 
 def label(idc):
@@ -112,5 +133,5 @@ def main(bench):
     sys.exit(0)
 
 
-__all__ = ["PHOTOCURRENTS", "Corner", "corner", "deck", "dut", "emit", "fixture", "label", "main", "ngspice",
-           "nodesets", "search", "seed"]
+__all__ = ["PHOTOCURRENTS", "Corner", "ac", "corner", "deck", "guess", "dut", "emit", "fixture", "label", "main", "ngspice",
+           "search", "seed"]

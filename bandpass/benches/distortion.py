@@ -1,7 +1,7 @@
 """Distortion: HD3 of v(bp) for 10 uA peak at 1 MHz on 5 uA DC, by DFT over whole periods after settling."""
 
 from .. import measure, ngspice
-from .common import deck, dut, emit, fixture, main, search
+from .common import deck, dut, emit, fixture, main, search, seed
 
 TONE = 1e6
 SETTLE = 20e-6
@@ -9,9 +9,9 @@ PERIODS = 10
 
 
 def distortion(where):
-    code = search(where)
+    code, guess = search(where)
     stop = SETTLE + (PERIODS + 0.5) / TONE
-    body = dut() + "\n" + fixture(tran=f"sin(5u 10u {TONE:g})", code=code)
+    body = dut() + "\n" + fixture(tran=f"sin(5u 10u {TONE:g})", code=code) + seed(where, code, guess)
     control = f"save v(bp)\ntran 2n {stop:g} 0 2n\nwrdata distortion.txt v(bp)\n"
     ngspice.run(deck(where, "distortion", body, control), where.directory, name="distortion")
     data = ngspice.read_wrdata(where.directory / "distortion.txt", ["v(bp)"])

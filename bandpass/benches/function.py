@@ -1,7 +1,7 @@
 """Function: the whole circuit in a transient, 10 uA at its centre frequency, 10 uA at three times that, in the dark and at 5 uA DC."""
 
 from .. import measure, ngspice
-from .common import PHOTOCURRENTS, deck, dut, emit, fixture, label, main, search, seed
+from .common import PHOTOCURRENTS, ac, deck, dut, emit, fixture, label, main, search, seed
 
 SETTLE = 20e-6
 PERIODS = 10
@@ -9,19 +9,14 @@ TONE_PEAK = 10e-6
 
 
 def centre(where, code, idc, start):
-    body = dut() + "\n" + fixture(idc=idc, iac=1, code=code) + start
-    control = f"ac dec 400 300k 3meg\nwrdata centre_{idc}.txt v(bp)\n"
-    ngspice.run(deck(where, f"function centre at {label(idc)}", body, control), where.directory,
-                name=f"centre_{idc}")
-    data = ngspice.read_wrdata(where.directory / f"centre_{idc}.txt", ["v(bp)"])
-    frequency, _ = measure.peak(data["scale"], data["v(bp)"])
+    frequency, _ = measure.peak(*ac(where, code, idc, start, "centre"))
     return float(f"{frequency:.6g}")
 
 
 def function(where):
-    code = search(where)
+    code, guess = search(where)
     emit("code", code)
-    start = seed(where, code)
+    start = seed(where, code, guess)
     for idc in PHOTOCURRENTS:
         frequency = centre(where, code, idc, start)
 

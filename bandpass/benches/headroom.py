@@ -1,7 +1,7 @@
 """Headroom: smallest Vds - Vdsat over the devices that must be saturated, at rest, at the trimmed code and at code 15."""
 
 from .. import ngspice, netlist
-from .common import TOP, deck, dut, emit, fixture, main, search
+from .common import TOP, deck, dut, emit, fixture, main, search, seed
 
 # devices that work in triode by design
 TRIODE = {
@@ -29,8 +29,9 @@ def margin_table(values, paths):
     return table
 
 
-def margins(where, code, saturated):
-    body = dut() + "\n" + fixture(idc="5u", iac=None, code=code)
+def margins(where, code, saturated, guess):
+    start = seed(where, code, guess, name=f"seed_{code}")
+    body = dut() + "\n" + fixture(idc="5u", iac=None, code=code) + start
     probes = [f"print @{path}[vds] @{path}[vdss] @{path}[ids]" for path, _, _, _ in saturated]
     log = ngspice.run(deck(where, f"headroom at code {code}", body, "op\n" + "\n".join(probes)),
                       where.directory, name=f"headroom_{code}")
@@ -43,11 +44,11 @@ def margins(where, code, saturated):
 
 
 def headroom(where):
-    code = search(where)
+    code, guess = search(where)
     saturated = [d for d in netlist.devices([where.netlist, TOP]) if d[2] not in TRIODE.get(d[1], set())]
     emit("code", code)
-    emit("margin_mv", margins(where, code, saturated) * 1e3)
-    emit("margin_code15_mv", margins(where, TOP_CODE, saturated) * 1e3)
+    emit("margin_mv", margins(where, code, saturated, guess) * 1e3)
+    emit("margin_code15_mv", margins(where, TOP_CODE, saturated, guess) * 1e3)
 
 
 if __name__ == "__main__":

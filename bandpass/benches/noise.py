@@ -23,10 +23,10 @@ def contributions(log_text, gain):
 
 
 def noise(where):
-    code = search(where)
+    code, guess = search(where)
     emit("code", code)
 
-    start = seed(where, code)
+    start = seed(where, code, guess)
 
     for idc in PHOTOCURRENTS:
         body = dut() + "\n" + fixture(idc=idc, iac=1, code=code) + start

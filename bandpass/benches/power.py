@@ -3,7 +3,7 @@
 import numpy as np
 
 from .. import measure, ngspice
-from .common import deck, dut, emit, fixture, main, search
+from .common import deck, dut, emit, fixture, main, search, seed
 
 TONE = 1e6
 SETTLE = 10e-6
@@ -11,10 +11,12 @@ PERIODS = 10
 
 
 def power(where):
-    code = search(where)
+    code, guess = search(where)
     stop = SETTLE + (PERIODS + 0.5) / TONE
     # The photodiode hangs on the bench's own vdd node, so Vsense carries the IP's current alone.
-    body = dut("vdd_ip") + "\nVsense vdd vdd_ip 0\n" + fixture(tran=f"sin(5u 10u {TONE:g})", code=code)
+    start = seed(where, code, guess)
+    body = (dut("vdd_ip") + "\nVsense vdd vdd_ip 0\n" + fixture(tran=f"sin(5u 10u {TONE:g})", code=code)
+            + start)
     control = f"save i(vsense)\ntran 2n {stop:g} 0 5n\nwrdata power.txt i(vsense)\n"
     ngspice.run(deck(where, "power", body, control), where.directory, name="power")
     data = ngspice.read_wrdata(where.directory / "power.txt", ["i(vsense)"])
