@@ -186,11 +186,11 @@ made, each on the circuits of commit c8d5333 with only the change named, and mea
 
 The third attempt shows the trade directly: the same input overdrive sets HD3 cold on the fast
 process and the input stack hot on the slow one. The row stays open with its best figure, the
-design as it stands (-208 mV on the extracted OTAs, sign-off run of the results table), and the
-attempts are recorded on the row itself (``out_of_reach``). The plan's four code-15 cases are rows
-too (``headroom_code15`` at slow and fast, ``headroom_code15_ss_hot``, ``headroom_code15_ff_low``).
-At the fast corner code 15 carries about 2.8 times the current of code 2, which the trim picks
-there, and the output cascodes and the cascode-bias branch leave saturation (-382 mV). Those three
+design as it stands (-207 mV on the extracted OTAs, sign-off run of the README's results). The
+plan's four code-15 cases are rows too (``headroom_code15`` at slow and fast,
+``headroom_code15_ss_hot``, ``headroom_code15_ff_low``). At the fast corner code 15 carries about
+2.8 times the current of code 3, which the trim picks there, and the cascode-bias branch and then
+the output cascodes leave saturation (-326 mV). Those three
 rows have had no attempt of their own yet.
 
 Replica offset
@@ -229,21 +229,23 @@ carry the current. A diode clamp on the pin only moved the stall to the diode. T
 10 uA source that fades out below about 0.3 V on the pin, as a real mirror output does, and the
 start-up transient takes at most 100 ns steps. Every crossing then starts up within 34 us.
 
-f0 drifted with temperature
----------------------------
+f0 drifts with temperature
+--------------------------
 
-With R_REF all rppd, one trim code gave f0 of 1014.7 kHz at -40 C, 1000.9 kHz at 27 C and
+With R_REF all rppd, one trim code gives f0 of 1014.7 kHz at -40 C, 1000.9 kHz at 27 C and
 987.7 kHz at 85 C at tt (``signoff sim signoff/bandpass.toml response --corner tt --at
 temp=-40,85``, circuits of commit c8d5333, schematic). rppd rises by 170 ppm/K, so the locked Gm
-falls as it warms, and the replica's compression at V_R adds a little more cold. At the fast corner
-that left f0 at 968.5 kHz, close enough to 950 kHz that mismatch samples could cross it.
+falls as it warms, and the replica's compression at V_R adds a little more cold.
 
-A twelfth of R_REF is now rhigh, whose coefficient is -2300 ppm/K. Each half of R_REF is rppd
-(2 by 35 um) in series with rhigh (8 by 2.3 um, wide for matching). R_REF then rises 0.6% from
-27 C to -40 C and falls 0.1% to 85 C, and the same run gives 999.9, 1000.7 and 999.6 kHz. A sixth
-of rhigh over-corrected (984.8 to 1009 kHz). rhigh spreads 25% over the resistor corners against
-10% for rppd, which widens R_REF's spread to about 11% and moved the slow corner from code 12 to 13
-on the extracted OTAs. The trim range still covers it.
+We tried making a twelfth of R_REF rhigh, whose coefficient is -2300 ppm/K (each half rppd 2 by
+35 um in series with rhigh 8 by 2.3 um). R_REF then rose 0.6% from 27 C to -40 C and fell 0.1% to
+85 C, and the same run gave 999.9, 1000.7 and 999.6 kHz. But it also raised the locked Gm at the
+fast corner by about 2.6% (1.1% from the temperature, 1.5% from rhigh's bcs corner, which is 25%
+low against rppd's 10%). At code 15 the lock there already sat at the edge of its clamp, and with
+the extra Gm it left regulation: the loop bench found only 19.7 dB of loop gain at 100 Hz and
+refused the run (``make test``, circuits of commit b5044e5), a row that had been met. The mix was
+taken out, and R_REF is rppd alone again. The drift stays, and f0 after trim holds its row at
+every corner and crossing with it (results table, crossings table).
 
 Extracted excess phase raised Q
 -------------------------------
@@ -258,10 +260,18 @@ g2 g3 phi / (w0 C2) on bp, which undoes part of g1's damping.
 
 Moving g1 and the replica to 8 fingers (k retargeted to 50/76) brought Q to 3.60 but the gain to
 84.05 dBohm at slow and power to 2.92 mW, and was dropped. A resistor Rc in series with C2 gives
-back g2 g3 Rc of damping without touching g1. Rc is one rppd of 10 by 5 um (about 137 Ohm) inside
-cap_array, between lp and the C2 units. With it the extracted filter gives Q of 3.69 to 3.88 and
-84.29 to 86.52 dBohm over the three corners (results table). Its thermal noise reaches bp as that
-of a 5.8 uS conductance, about 0.3 pA/rtHz.
+back g2 g3 Rc of damping without touching g1. Rc is one rppd inside cap_array, between lp and the
+C2 units, about 134 Ohm. Its thermal noise reaches bp as that of a 5.8 uS conductance, about
+0.3 pA/rtHz.
+
+Rc was first 10 by 5 um. With it the trim search of two of the ten tt mismatch samples fell to the
+transient-op fallback at one code, with the kit's resistor model warning that the voltage across
+Rc's internal nodes passed its vmax during the Newton iterations. Replacing Rc with an ideal 1 Ohm
+resistor, or drawing it 20 by 10 um or 40 by 20 um at the same value, let the same sample converge.
+Rc is now 20 by 10 um. The operating point stays fragile at a few codes of some samples all the
+same, so the trim search now first solves one code plainly (code 7, then the codes around it) and
+starts every code's AC run from that point, and every bench's point falls back to a start from it
+when its own plain solve fails. Every point is still Newton's own.
 
 Rc is in the schematic too, because LVS compares against it, but the schematic OTAs lag less than
 the drawn ones. The schematic-only view therefore reads low: Q 3.43, 3.35 and 3.52 and 84.54,

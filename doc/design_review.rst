@@ -199,11 +199,13 @@ to one reviewer who had no part in it and read only the specification and that p
      - ``make crossings`` prints each code
    * - 8
      - rhigh's mismatch (5% in the plan) and the resistor coefficient (-60 ppm/K) were misstated.
-       The kit gives 1.17% one sigma for the 8 by 2.3 um element, and R_REF moves +0.6% to -40 C
-       and -0.1% to 85 C, not linearly.
+       The kit gives 1.17% one sigma for the 8 by 2.3 um element, and R_REF moved +0.6% to -40 C
+       and -0.1% to 85 C, not linearly. The review also estimated that the mix holds Gm 1.1%
+       higher at 85 C.
      - minor
-     - Text corrected in bias_trim and the design notes.
-     - ``signoff sim signoff/bandpass.toml response --corner tt --at temp=-40,85``
+     - The mix was later removed: the higher Gm at the fast corner took the lock at code 15 out of
+       regulation (design notes). R_REF is rppd alone.
+     - loop bench at codes 0, 7 and 15, CI
    * - 9
      - The plan's current figures (340 uA an OTA) leave almost nothing for bias_trim under 3.0 mW.
      - minor
