@@ -80,8 +80,12 @@ Xma vcasp vref sa vss sg13_hv_nmos w=1.05u l=2.7u ng=3 ; three replica input fin
 Xta sa vtail vss vss sg13_hv_nmos w=16.8u l=2u ng=3 ; three replica tail fingers at their Vds
 Xra vdd ra vss rppd w=0.73u l=16u b=0 m=1 ; part of the load drop
 Xda vcasp vcasp ra vdd sg13_hv_pmos w=3u l=4u ng=1 ; extra Vsg for saturation margin
-Xrb vdd rb vss rppd w=0.73u l=16u b=0 m=1 ; matches Xra
-Xpb vcasn vcasp rb vdd sg13_hv_pmos w=3u l=4u ng=1 ; copies the vcasp branch
+* The vcasn branch takes its current from a plain PMOS mirror. A copy of Xda would need Xda's large
+* Vsd, which the vcasn diode leaves it only at low current.
+Xmb pn vref sb vss sg13_hv_nmos w=1.05u l=2.7u ng=3 ; three replica input fingers, as Xma
+Xtb sb vtail vss vss sg13_hv_nmos w=16.8u l=2u ng=3 ; three replica tail fingers, as Xta
+Xpn pn pn vdd vdd sg13_hv_pmos w=12u l=1u ng=2 ; 0.25 V overdrive
+Xpb vcasn pn vdd vdd sg13_hv_pmos w=12u l=1u ng=2 ; copies the branch into the vcasn diode
 Xdb vcasn vcasn qb vss sg13_hv_nmos w=1.35u l=3.5u ng=1 ; extra Vgs for saturation margin
 Xrq qb vss vss rppd w=0.73u l=102u b=0 m=1 ; matches the OTA source resistor
 

@@ -324,147 +324,161 @@ C {lab_pin.sym} 2920 0 0 1 {name=l56_G lab=vcasp}
 C {lab_pin.sym} 2960 -30 0 0 {name=l56_S lab=ra}
 C {lab_pin.sym} 2960 0 0 0 {name=l56_B lab=vdd}
 T {extra Vsg for saturation margin} 3050 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2940 160 0 0 {name=rb model=rppd spiceprefix=X body=vss w=0.73u l=16u b=0 m=1}
-C {lab_pin.sym} 2940 130 0 0 {name=l57_P lab=vdd}
-C {lab_pin.sym} 2940 190 0 0 {name=l57_M lab=rb}
-T {matches Xra} 3050 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2940 320 0 0 {name=pb model=sg13_hv_pmos spiceprefix=X w=3u l=4u ng=1 m=1}
-C {lab_pin.sym} 2960 350 0 0 {name=l58_D lab=vcasn}
-C {lab_pin.sym} 2920 320 0 1 {name=l58_G lab=vcasp}
-C {lab_pin.sym} 2960 290 0 0 {name=l58_S lab=rb}
-C {lab_pin.sym} 2960 320 0 0 {name=l58_B lab=vdd}
-T {copies the vcasp branch} 3050 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2940 480 0 0 {name=db model=sg13_hv_nmos spiceprefix=X w=1.35u l=3.5u ng=1 m=1}
-C {lab_pin.sym} 2960 450 0 0 {name=l59_D lab=vcasn}
-C {lab_pin.sym} 2920 480 0 1 {name=l59_G lab=vcasn}
-C {lab_pin.sym} 2960 510 0 0 {name=l59_S lab=qb}
-C {lab_pin.sym} 2960 480 0 0 {name=l59_B lab=vss}
-T {extra Vgs for saturation margin} 3050 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2940 640 0 0 {name=rq model=rppd spiceprefix=X body=vss w=0.73u l=102u b=0 m=1}
-C {lab_pin.sym} 2940 610 0 0 {name=l60_P lab=qb}
-C {lab_pin.sym} 2940 670 0 0 {name=l60_M lab=vss}
-T {matches the OTA source resistor} 3050 630 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2940 800 0 0 {name=rd1 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1}
-C {lab_pin.sym} 2940 770 0 0 {name=l61_P lab=vdd}
-C {lab_pin.sym} 2940 830 0 0 {name=l61_M lab=d1}
-T {unit of 28, about 9 uA} 3050 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2940 960 0 0 {name=rd2 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1}
-C {lab_pin.sym} 2940 930 0 0 {name=l62_P lab=d1}
-C {lab_pin.sym} 2940 990 0 0 {name=l62_M lab=d2}
-T {divider unit} 3050 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2940 1120 0 0 {name=rd3 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1}
-C {lab_pin.sym} 2940 1090 0 0 {name=l63_P lab=d2}
-C {lab_pin.sym} 2940 1150 0 0 {name=l63_M lab=d3}
-T {divider unit} 3050 1110 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3360 0 0 0 {name=rd4 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1}
-C {lab_pin.sym} 3360 -30 0 0 {name=l64_P lab=d3}
-C {lab_pin.sym} 3360 30 0 0 {name=l64_M lab=d4}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2940 160 0 0 {name=mb model=sg13_hv_nmos spiceprefix=X w=1.05u l=2.7u ng=3 m=1}
+C {lab_pin.sym} 2960 130 0 0 {name=l57_D lab=pn}
+C {lab_pin.sym} 2920 160 0 1 {name=l57_G lab=vref}
+C {lab_pin.sym} 2960 190 0 0 {name=l57_S lab=sb}
+C {lab_pin.sym} 2960 160 0 0 {name=l57_B lab=vss}
+T {three replica input fingers, as Xma} 3050 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2940 320 0 0 {name=tb model=sg13_hv_nmos spiceprefix=X w=16.8u l=2u ng=3 m=1}
+C {lab_pin.sym} 2960 290 0 0 {name=l58_D lab=sb}
+C {lab_pin.sym} 2920 320 0 1 {name=l58_G lab=vtail}
+C {lab_pin.sym} 2960 350 0 0 {name=l58_S lab=vss}
+C {lab_pin.sym} 2960 320 0 0 {name=l58_B lab=vss}
+T {three replica tail fingers, as Xta} 3050 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2940 480 0 0 {name=pn model=sg13_hv_pmos spiceprefix=X w=12u l=1u ng=2 m=1}
+C {lab_pin.sym} 2960 510 0 0 {name=l59_D lab=pn}
+C {lab_pin.sym} 2920 480 0 1 {name=l59_G lab=pn}
+C {lab_pin.sym} 2960 450 0 0 {name=l59_S lab=vdd}
+C {lab_pin.sym} 2960 480 0 0 {name=l59_B lab=vdd}
+T {0.25 V overdrive} 3050 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2940 640 0 0 {name=pb model=sg13_hv_pmos spiceprefix=X w=12u l=1u ng=2 m=1}
+C {lab_pin.sym} 2960 670 0 0 {name=l60_D lab=vcasn}
+C {lab_pin.sym} 2920 640 0 1 {name=l60_G lab=pn}
+C {lab_pin.sym} 2960 610 0 0 {name=l60_S lab=vdd}
+C {lab_pin.sym} 2960 640 0 0 {name=l60_B lab=vdd}
+T {copies the branch into the vcasn diode} 3050 630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2940 800 0 0 {name=db model=sg13_hv_nmos spiceprefix=X w=1.35u l=3.5u ng=1 m=1}
+C {lab_pin.sym} 2960 770 0 0 {name=l61_D lab=vcasn}
+C {lab_pin.sym} 2920 800 0 1 {name=l61_G lab=vcasn}
+C {lab_pin.sym} 2960 830 0 0 {name=l61_S lab=qb}
+C {lab_pin.sym} 2960 800 0 0 {name=l61_B lab=vss}
+T {extra Vgs for saturation margin} 3050 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2940 960 0 0 {name=rq model=rppd spiceprefix=X body=vss w=0.73u l=102u b=0 m=1}
+C {lab_pin.sym} 2940 930 0 0 {name=l62_P lab=qb}
+C {lab_pin.sym} 2940 990 0 0 {name=l62_M lab=vss}
+T {matches the OTA source resistor} 3050 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2940 1120 0 0 {name=rd1 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1}
+C {lab_pin.sym} 2940 1090 0 0 {name=l63_P lab=vdd}
+C {lab_pin.sym} 2940 1150 0 0 {name=l63_M lab=d1}
+T {unit of 28, about 9 uA} 3050 1110 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3360 0 0 0 {name=rd2 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1}
+C {lab_pin.sym} 3360 -30 0 0 {name=l64_P lab=d1}
+C {lab_pin.sym} 3360 30 0 0 {name=l64_M lab=d2}
 T {divider unit} 3470 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3360 160 0 0 {name=rd5 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1}
-C {lab_pin.sym} 3360 130 0 0 {name=l65_P lab=d4}
-C {lab_pin.sym} 3360 190 0 0 {name=l65_M lab=d5}
+C {sg13g2_pr/rppd.sym} 3360 160 0 0 {name=rd3 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1}
+C {lab_pin.sym} 3360 130 0 0 {name=l65_P lab=d2}
+C {lab_pin.sym} 3360 190 0 0 {name=l65_M lab=d3}
 T {divider unit} 3470 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3360 320 0 0 {name=rd6 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1}
-C {lab_pin.sym} 3360 290 0 0 {name=l66_P lab=d5}
-C {lab_pin.sym} 3360 350 0 0 {name=l66_M lab=d6}
+C {sg13g2_pr/rppd.sym} 3360 320 0 0 {name=rd4 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1}
+C {lab_pin.sym} 3360 290 0 0 {name=l66_P lab=d3}
+C {lab_pin.sym} 3360 350 0 0 {name=l66_M lab=d4}
 T {divider unit} 3470 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3360 480 0 0 {name=rd7 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1}
-C {lab_pin.sym} 3360 450 0 0 {name=l67_P lab=d6}
-C {lab_pin.sym} 3360 510 0 0 {name=l67_M lab=vxclamp}
-T {unit, x clamp gate at 21 of 28} 3470 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3360 640 0 0 {name=rd8 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1}
-C {lab_pin.sym} 3360 610 0 0 {name=l68_P lab=vxclamp}
-C {lab_pin.sym} 3360 670 0 0 {name=l68_M lab=d8}
+C {sg13g2_pr/rppd.sym} 3360 480 0 0 {name=rd5 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1}
+C {lab_pin.sym} 3360 450 0 0 {name=l67_P lab=d4}
+C {lab_pin.sym} 3360 510 0 0 {name=l67_M lab=d5}
+T {divider unit} 3470 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3360 640 0 0 {name=rd6 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1}
+C {lab_pin.sym} 3360 610 0 0 {name=l68_P lab=d5}
+C {lab_pin.sym} 3360 670 0 0 {name=l68_M lab=d6}
 T {divider unit} 3470 630 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3360 800 0 0 {name=rd9 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1}
-C {lab_pin.sym} 3360 770 0 0 {name=l69_P lab=d8}
-C {lab_pin.sym} 3360 830 0 0 {name=l69_M lab=d9}
-T {divider unit} 3470 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3360 960 0 0 {name=rd10 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1}
-C {lab_pin.sym} 3360 930 0 0 {name=l70_P lab=d9}
-C {lab_pin.sym} 3360 990 0 0 {name=l70_M lab=d10}
+C {sg13g2_pr/rppd.sym} 3360 800 0 0 {name=rd7 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1}
+C {lab_pin.sym} 3360 770 0 0 {name=l69_P lab=d6}
+C {lab_pin.sym} 3360 830 0 0 {name=l69_M lab=vxclamp}
+T {unit, x clamp gate at 21 of 28} 3470 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3360 960 0 0 {name=rd8 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1}
+C {lab_pin.sym} 3360 930 0 0 {name=l70_P lab=vxclamp}
+C {lab_pin.sym} 3360 990 0 0 {name=l70_M lab=d8}
 T {divider unit} 3470 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3360 1120 0 0 {name=rd11 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1}
-C {lab_pin.sym} 3360 1090 0 0 {name=l71_P lab=d10}
-C {lab_pin.sym} 3360 1150 0 0 {name=l71_M lab=d11}
+C {sg13g2_pr/rppd.sym} 3360 1120 0 0 {name=rd9 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1}
+C {lab_pin.sym} 3360 1090 0 0 {name=l71_P lab=d8}
+C {lab_pin.sym} 3360 1150 0 0 {name=l71_M lab=d9}
 T {divider unit} 3470 1110 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3780 0 0 0 {name=rd12 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1}
-C {lab_pin.sym} 3780 -30 0 0 {name=l72_P lab=d11}
-C {lab_pin.sym} 3780 30 0 0 {name=l72_M lab=vref}
-T {unit, vref at 16 of 28} 3890 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3780 160 0 0 {name=rd13 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1}
-C {lab_pin.sym} 3780 130 0 0 {name=l73_P lab=vref}
-C {lab_pin.sym} 3780 190 0 0 {name=l73_M lab=d13}
+C {sg13g2_pr/rppd.sym} 3780 0 0 0 {name=rd10 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1}
+C {lab_pin.sym} 3780 -30 0 0 {name=l72_P lab=d9}
+C {lab_pin.sym} 3780 30 0 0 {name=l72_M lab=d10}
+T {divider unit} 3890 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3780 160 0 0 {name=rd11 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1}
+C {lab_pin.sym} 3780 130 0 0 {name=l73_P lab=d10}
+C {lab_pin.sym} 3780 190 0 0 {name=l73_M lab=d11}
 T {divider unit} 3890 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3780 320 0 0 {name=rd14 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1}
-C {lab_pin.sym} 3780 290 0 0 {name=l74_P lab=d13}
-C {lab_pin.sym} 3780 350 0 0 {name=l74_M lab=d14}
-T {divider unit} 3890 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3780 480 0 0 {name=rd15 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1}
-C {lab_pin.sym} 3780 450 0 0 {name=l75_P lab=d14}
-C {lab_pin.sym} 3780 510 0 0 {name=l75_M lab=d15}
+C {sg13g2_pr/rppd.sym} 3780 320 0 0 {name=rd12 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1}
+C {lab_pin.sym} 3780 290 0 0 {name=l74_P lab=d11}
+C {lab_pin.sym} 3780 350 0 0 {name=l74_M lab=vref}
+T {unit, vref at 16 of 28} 3890 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3780 480 0 0 {name=rd13 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1}
+C {lab_pin.sym} 3780 450 0 0 {name=l75_P lab=vref}
+C {lab_pin.sym} 3780 510 0 0 {name=l75_M lab=d13}
 T {divider unit} 3890 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3780 640 0 0 {name=rd16 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1}
-C {lab_pin.sym} 3780 610 0 0 {name=l76_P lab=d15}
-C {lab_pin.sym} 3780 670 0 0 {name=l76_M lab=d16}
+C {sg13g2_pr/rppd.sym} 3780 640 0 0 {name=rd14 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1}
+C {lab_pin.sym} 3780 610 0 0 {name=l76_P lab=d13}
+C {lab_pin.sym} 3780 670 0 0 {name=l76_M lab=d14}
 T {divider unit} 3890 630 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3780 800 0 0 {name=rd17 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1}
-C {lab_pin.sym} 3780 770 0 0 {name=l77_P lab=d16}
-C {lab_pin.sym} 3780 830 0 0 {name=l77_M lab=d17}
+C {sg13g2_pr/rppd.sym} 3780 800 0 0 {name=rd15 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1}
+C {lab_pin.sym} 3780 770 0 0 {name=l77_P lab=d14}
+C {lab_pin.sym} 3780 830 0 0 {name=l77_M lab=d15}
 T {divider unit} 3890 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3780 960 0 0 {name=rd18 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1}
-C {lab_pin.sym} 3780 930 0 0 {name=l78_P lab=d17}
-C {lab_pin.sym} 3780 990 0 0 {name=l78_M lab=d18}
+C {sg13g2_pr/rppd.sym} 3780 960 0 0 {name=rd16 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1}
+C {lab_pin.sym} 3780 930 0 0 {name=l78_P lab=d15}
+C {lab_pin.sym} 3780 990 0 0 {name=l78_M lab=d16}
 T {divider unit} 3890 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3780 1120 0 0 {name=rd19 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1}
-C {lab_pin.sym} 3780 1090 0 0 {name=l79_P lab=d18}
-C {lab_pin.sym} 3780 1150 0 0 {name=l79_M lab=d19}
+C {sg13g2_pr/rppd.sym} 3780 1120 0 0 {name=rd17 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1}
+C {lab_pin.sym} 3780 1090 0 0 {name=l79_P lab=d16}
+C {lab_pin.sym} 3780 1150 0 0 {name=l79_M lab=d17}
 T {divider unit} 3890 1110 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 4200 0 0 0 {name=rd20 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1}
-C {lab_pin.sym} 4200 -30 0 0 {name=l80_P lab=d19}
-C {lab_pin.sym} 4200 30 0 0 {name=l80_M lab=d20}
+C {sg13g2_pr/rppd.sym} 4200 0 0 0 {name=rd18 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1}
+C {lab_pin.sym} 4200 -30 0 0 {name=l80_P lab=d17}
+C {lab_pin.sym} 4200 30 0 0 {name=l80_M lab=d18}
 T {divider unit} 4310 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 4200 160 0 0 {name=rd21 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1}
-C {lab_pin.sym} 4200 130 0 0 {name=l81_P lab=d20}
-C {lab_pin.sym} 4200 190 0 0 {name=l81_M lab=d21}
+C {sg13g2_pr/rppd.sym} 4200 160 0 0 {name=rd19 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1}
+C {lab_pin.sym} 4200 130 0 0 {name=l81_P lab=d18}
+C {lab_pin.sym} 4200 190 0 0 {name=l81_M lab=d19}
 T {divider unit} 4310 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 4200 320 0 0 {name=rd22 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1}
-C {lab_pin.sym} 4200 290 0 0 {name=l82_P lab=d21}
-C {lab_pin.sym} 4200 350 0 0 {name=l82_M lab=d22}
+C {sg13g2_pr/rppd.sym} 4200 320 0 0 {name=rd20 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1}
+C {lab_pin.sym} 4200 290 0 0 {name=l82_P lab=d19}
+C {lab_pin.sym} 4200 350 0 0 {name=l82_M lab=d20}
 T {divider unit} 4310 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 4200 480 0 0 {name=rd23 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1}
-C {lab_pin.sym} 4200 450 0 0 {name=l83_P lab=d22}
-C {lab_pin.sym} 4200 510 0 0 {name=l83_M lab=d23}
+C {sg13g2_pr/rppd.sym} 4200 480 0 0 {name=rd21 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1}
+C {lab_pin.sym} 4200 450 0 0 {name=l83_P lab=d20}
+C {lab_pin.sym} 4200 510 0 0 {name=l83_M lab=d21}
 T {divider unit} 4310 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 4200 640 0 0 {name=rd24 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1}
-C {lab_pin.sym} 4200 610 0 0 {name=l84_P lab=d23}
-C {lab_pin.sym} 4200 670 0 0 {name=l84_M lab=d24}
+C {sg13g2_pr/rppd.sym} 4200 640 0 0 {name=rd22 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1}
+C {lab_pin.sym} 4200 610 0 0 {name=l84_P lab=d21}
+C {lab_pin.sym} 4200 670 0 0 {name=l84_M lab=d22}
 T {divider unit} 4310 630 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 4200 800 0 0 {name=rd25 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1}
-C {lab_pin.sym} 4200 770 0 0 {name=l85_P lab=d24}
-C {lab_pin.sym} 4200 830 0 0 {name=l85_M lab=d25}
+C {sg13g2_pr/rppd.sym} 4200 800 0 0 {name=rd23 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1}
+C {lab_pin.sym} 4200 770 0 0 {name=l85_P lab=d22}
+C {lab_pin.sym} 4200 830 0 0 {name=l85_M lab=d23}
 T {divider unit} 4310 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 4200 960 0 0 {name=rd26 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1}
-C {lab_pin.sym} 4200 930 0 0 {name=l86_P lab=d25}
-C {lab_pin.sym} 4200 990 0 0 {name=l86_M lab=d26}
+C {sg13g2_pr/rppd.sym} 4200 960 0 0 {name=rd24 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1}
+C {lab_pin.sym} 4200 930 0 0 {name=l86_P lab=d23}
+C {lab_pin.sym} 4200 990 0 0 {name=l86_M lab=d24}
 T {divider unit} 4310 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 4200 1120 0 0 {name=rd27 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1}
-C {lab_pin.sym} 4200 1090 0 0 {name=l87_P lab=d26}
-C {lab_pin.sym} 4200 1150 0 0 {name=l87_M lab=d27}
+C {sg13g2_pr/rppd.sym} 4200 1120 0 0 {name=rd25 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1}
+C {lab_pin.sym} 4200 1090 0 0 {name=l87_P lab=d24}
+C {lab_pin.sym} 4200 1150 0 0 {name=l87_M lab=d25}
 T {divider unit} 4310 1110 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 4620 0 0 0 {name=rd28 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1}
-C {lab_pin.sym} 4620 -30 0 0 {name=l88_P lab=d27}
-C {lab_pin.sym} 4620 30 0 0 {name=l88_M lab=vss}
+C {sg13g2_pr/rppd.sym} 4620 0 0 0 {name=rd26 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1}
+C {lab_pin.sym} 4620 -30 0 0 {name=l88_P lab=d25}
+C {lab_pin.sym} 4620 30 0 0 {name=l88_M lab=d26}
 T {divider unit} 4730 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 4620 160 0 0 {name=cr1 model=cap_cmim spiceprefix=X w=75u l=75u m=1}
-C {lab_pin.sym} 4620 130 0 0 {name=l89_c0 lab=vref}
-C {lab_pin.sym} 4620 190 0 0 {name=l89_c1 lab=vss}
-T {vref noise below 5 nV at 1 MHz} 4730 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 4620 320 0 0 {name=cr2 model=cap_cmim spiceprefix=X w=75u l=75u m=1}
-C {lab_pin.sym} 4620 290 0 0 {name=l90_c0 lab=vref}
-C {lab_pin.sym} 4620 350 0 0 {name=l90_c1 lab=vss}
-T {vref noise filter} 4730 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 4620 480 0 0 {name=cr3 model=cap_cmim spiceprefix=X w=75u l=75u m=1}
+C {sg13g2_pr/rppd.sym} 4620 160 0 0 {name=rd27 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1}
+C {lab_pin.sym} 4620 130 0 0 {name=l89_P lab=d26}
+C {lab_pin.sym} 4620 190 0 0 {name=l89_M lab=d27}
+T {divider unit} 4730 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 4620 320 0 0 {name=rd28 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1}
+C {lab_pin.sym} 4620 290 0 0 {name=l90_P lab=d27}
+C {lab_pin.sym} 4620 350 0 0 {name=l90_M lab=vss}
+T {divider unit} 4730 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 4620 480 0 0 {name=cr1 model=cap_cmim spiceprefix=X w=75u l=75u m=1}
 C {lab_pin.sym} 4620 450 0 0 {name=l91_c0 lab=vref}
 C {lab_pin.sym} 4620 510 0 0 {name=l91_c1 lab=vss}
-T {vref noise filter} 4730 470 0 0 0.2 0.2 {}
+T {vref noise below 5 nV at 1 MHz} 4730 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 4620 640 0 0 {name=cr2 model=cap_cmim spiceprefix=X w=75u l=75u m=1}
+C {lab_pin.sym} 4620 610 0 0 {name=l92_c0 lab=vref}
+C {lab_pin.sym} 4620 670 0 0 {name=l92_c1 lab=vss}
+T {vref noise filter} 4730 630 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 4620 800 0 0 {name=cr3 model=cap_cmim spiceprefix=X w=75u l=75u m=1}
+C {lab_pin.sym} 4620 770 0 0 {name=l93_c0 lab=vref}
+C {lab_pin.sym} 4620 830 0 0 {name=l93_c1 lab=vss}
+T {vref noise filter} 4730 790 0 0 0.2 0.2 {}
