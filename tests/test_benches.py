@@ -128,16 +128,13 @@ def _typical(folder):
                          vdd=3.3, temp=27)
 
 
-def test_dark_point_needs_the_seed_and_the_fallback_is_refused(tmp_path):
+def test_dark_point_is_a_converged_point_near_the_5ua_one(tmp_path):
     where = _typical(tmp_path)
     probe = "op\nprint v(xdut.vref) v(xdut.xbias.x)\n"
     body = common.dut() + "\n" + fixture(idc="0", iac=None, code=7)
-    with pytest.raises(ngspice.SimulationError, match="(?i)transient op|source stepping failed"):
-        ngspice.run(common.deck(where, "dark point, no seed", body, probe), tmp_path, name="plain")
-
-    start = common.seed(where, 7)
-    log = ngspice.run(common.deck(where, "dark point, seeded", body + start, probe), tmp_path, name="seeded")
+    log = ngspice.run(common.deck(where, "dark point", body, probe), tmp_path, name="dark")
     figures = ngspice.read_figures(log, ["v(xdut.vref)", "v(xdut.xbias.x)"])
+    start = common.seed(where, 7)
     lit = float(start.split(".nodeset v(xdut.vref)=")[1].split()[0])
     assert figures["v(xdut.vref)"] == pytest.approx(lit, abs=0.005)
     assert abs(figures["v(xdut.xbias.x)"] - figures["v(xdut.vref)"]) < 0.01
@@ -154,14 +151,15 @@ def test_loop_breaks_only_the_inner_end_and_keeps_inline_cells(tmp_path):
     from bandpass.benches import loop
     bias = tmp_path / "bias_trim.spice"
     bias.write_text(".subckt bias_trim vdd vtail\nXrep a b x vtail c d vdd vss ota_resistor\n"
-                    "Xta sa vtail vss vss sg13_hv_nmos w=1u l=1u\nXct1 vtail vss cap_cmim w=1u l=1u\n.ends\n")
+                    "Xta sa vtail vss vss sg13_hv_nmos w=1u l=1u\nXtb sb vtail vss vss sg13_hv_nmos w=1u l=1u\n"
+                    "Xct1 vtail vss cap_cmim w=1u l=1u\n.ends\n")
     inline = ".subckt ota_gyrator inp inn out vtail vcasn vcasp vdd vss\nXM1 a inp b vss sg13_hv_nmos\n.ends\n"
     cells = loop.broken_cells(_loop_corner(tmp_path, f'.include "{bias}"\n{inline}')).read_text()
     assert inline in cells
     copy = (tmp_path / "bias_trim_loop.spice").read_text()
     assert f".include {tmp_path / 'bias_trim_loop.spice'}" in cells
     assert "Xrep a b x vtail_loop c d vdd vss ota_resistor" in copy
-    assert "Xta sa vtail_loop vss vss" in copy
+    assert "Xta sa vtail_loop vss vss" in copy and "Xtb sb vtail_loop vss vss" in copy
     assert "Xct1 vtail vss" in copy
     assert "Vloop vtail_loop vtail dc 0 ac 1\n.ends" in copy
 
@@ -170,5 +168,5 @@ def test_loop_without_the_inner_end_raises(tmp_path):
     from bandpass.benches import loop
     bias = tmp_path / "bias_trim.spice"
     bias.write_text(".subckt bias_trim vdd vtail\nXrep a b x vtail c d vdd vss ota_resistor\n.ends\n")
-    with pytest.raises(RuntimeError, match="xta"):
+    with pytest.raises(RuntimeError, match="xta, xtb"):
         loop.broken_cells(_loop_corner(tmp_path, f'.include "{bias}"\n'))

@@ -91,6 +91,11 @@ def test_failing_decks_raise(tmp_path, body):
         ngspice.run(deck, tmp_path)
 
 
+def test_transient_op_fallback_is_refused(tmp_path):
+    with pytest.raises(SimulationError, match="Transient op started"):
+        ngspice.run((CASES / "fallback.sp").read_text(), tmp_path)
+
+
 def test_missing_kit_raises(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     with pytest.raises(SimulationError):
