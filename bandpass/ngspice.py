@@ -55,7 +55,12 @@ def _spiceinit(pdk_root):
     return Path(pdk_root) / PDK / "libs.tech" / "ngspice" / ".spiceinit"
 
 
-def run(deck_text, workdir, name="deck", timeout_s=None):
+# A pseudo-transient of 2 ms from zero, long enough for vref and the loop capacitor to settle.
+SETTLE = "optran 0 0 0 1u 2m 0"
+_SETTLE_NOTE = re.compile(r"^\s*Note: Transient op (started|finished successfully)\s*$", re.MULTILINE)
+
+
+def run(deck_text, workdir, name="deck", timeout_s=None, settling=False):
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     deck = workdir / f"{name}.sp"
@@ -88,8 +93,29 @@ def run(deck_text, workdir, name="deck", timeout_s=None):
         raise SimulationError(
             f"ngspice {deck} exited with {result.returncode}\n--- log tail ---\n"
             + _tail(log_text + "\n" + result.stderr))
-    check_log(log_text + "\n" + result.stderr)
+    if settling:
+        if SETTLE not in deck_text or "Transient op finished successfully" not in log_text:
+            raise SimulationError(f"ngspice {deck}: no pseudo-transient settled the circuit")
+        check_log(_SETTLE_NOTE.sub("", log_text) + "\n" + result.stderr)
+    else:
+        check_log(log_text + "\n" + result.stderr)
     return log_text
+
+
+def converged_point(build, workdir, name):
+    """.nodeset lines of the operating point of build(start, control), solved by Newton.
+
+    build returns a deck whose .nodeset lines are start and whose control section is control. Where
+    Newton fails from ngspice's zero start, it starts again from the state that a 2 ms
+    pseudo-transient from zero reaches; that state is only a start, never a result.
+    """
+    plain = "op\nprint all\n"
+    try:
+        log = run(build("", plain), workdir, name=name)
+    except SimulationError:
+        settled = run(build("", f"{SETTLE}\n{plain}"), workdir, name=f"{name}_settle", settling=True)
+        log = run(build(nodesets(settled), plain), workdir, name=f"{name}_settled")
+    return nodesets(log)
 
 
 # wrdata files

@@ -11,7 +11,7 @@ SEARCH_TEMP = 27
 SEARCH_VDD = 3.3
 TARGET_F0 = 1e6
 CODES = range(2 ** TRIM_BITS)
-SEED_CODES = (7, 8, 6, 9, 5, 10, 4, 11, 3, 12, 2, 13, 1, 14, 0, 15)
+START_CODE = 7
 RESPONSE = "mag(v(bp))"
 DUT = "Xdut vdd vss bp iref trim0 trim1 trim2 trim3 bandpass"
 
@@ -127,30 +127,23 @@ def search_deck(header_path, netlist_path, fixture_text, seed=None, start=""):
     return _deck(header_path, netlist_path, fixture_text, seed, control, start)
 
 
-def point_deck(header_path, netlist_path, fixture_text, code, seed=None):
-    return _deck(header_path, netlist_path, fixture_text, seed, _pins(code) + ["op", "print all"])
+def point_deck(header_path, netlist_path, fixture_text, code, seed=None, start="", control=("op", "print all")):
+    return _deck(header_path, netlist_path, fixture_text, seed, _pins(code) + list(control), start)
 
 
 def start_point(header, netlist_path, workdir, fixture_text, seed=None):
-    """.nodeset lines of the first code, middle codes first, whose operating point converges plainly.
+    """.nodeset lines of the operating point at code 7, where every code of the search starts.
 
     From ngspice's zero start Newton fails at a few codes of some mismatch samples, and the
-    transient-op fallback is refused. Every code of the search starts from this point instead.
+    transient-op fallback is refused.
     """
-    failures = []
-    for code in SEED_CODES:
-        try:
-            log = ngspice.run(point_deck(header, netlist_path, fixture_text, code, seed), workdir,
-                              name=f"trim_point_{code}")
-        except ngspice.SimulationError as error:
-            failures.append(f"code {code}: {str(error).splitlines()[1].strip()}")
-            continue
-        return ngspice.nodesets(log)
-    raise ngspice.SimulationError("no code reached an operating point:\n  " + "\n  ".join(failures))
+    def build(start, control):
+        return point_deck(header, netlist_path, fixture_text, START_CODE, seed, start, control.splitlines())
+    return ngspice.converged_point(build, workdir, "trim_point")
 
 
 def search(header_path, netlist_path, workdir, fixture_text, target=TARGET_F0, seed=None):
-    """Exhaustive trim search; returns (code, [(code, f0), ...], .nodeset lines it started from)."""
+    """Exhaustive trim search; returns (code, [(code, f0), ...])."""
     header_path = Path(header_path)
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
@@ -173,4 +166,4 @@ def search(header_path, netlist_path, workdir, fixture_text, target=TARGET_F0, s
             raise
         table.append((code, f0))
 
-    return pick([code for code, _ in table], [f0 for _, f0 in table], target), table, start
+    return pick([code for code, _ in table], [f0 for _, f0 in table], target), table

@@ -146,16 +146,22 @@ stopped in a wrong state (vref 1.79 V, vcasn 2.5 V, replica output 60 mV below v
 around that state put f0 at 1518 kHz. A transient started from it settles to the right point
 within 300 us, and a supply ramp at 0 uA reaches the right point directly, so the circuit has no
 second stable state: the fallback ends before the tens of picofarads on vref and the loop capacitor
-have settled. Newton, gmin and source stepping all fail from ngspice's zero start below about
-3 uA and all converge at 3 uA and above (tt, code 7, exploration), so this is a convergence path of
-the solver and not a cause in the circuit that we could find.
+have settled. Newton, gmin and source stepping all failed from ngspice's zero start below about
+3 uA and converged at 3 uA and above (tt, code 7, exploration).
 
-Every bench that reads a figure of the filter (response, function, noise, startup) now runs at 0
-and at 5 uA. Each solves the 5 uA point first, which converges directly, and seeds its runs with
-those node voltages (``.nodeset``); each run still solves its own point, and the driver still
-refuses any log with the transient-op fallback. ``tests/test_benches.py`` runs the unseeded dark
-point, expects the refusal, and checks that the seeded one lands on the 5 uA vref within 5 mV.
-At tt the two ends differ by 0.3 kHz in f0 and 0.01 dB in function gain.
+Part of the cause was in the circuit. The PMOS that fed the vcasn diode copied the vcasp diode
+Xda, which runs at a large overdrive on purpose, so it needed a large Vds and sat in triode over
+much of the solver's path (and at high current in the real circuit, as the note on the cascode-bias copy shows).
+With that branch fed from a plain mirror, the dark point converges plainly at every code, at 0 and
+5 uA, at tt, slow, fast and at ss, wcs, 3.0 V, 85 C on the extracted OTAs; at ff, bcs, 3.6 V,
+-40 C five codes at 0 uA still fall back (exploration, all 16 codes at each of those corners).
+
+Every bench that reads a figure of the filter (response, function, noise, startup) runs at 0 and
+at 5 uA, so both ends of the photocurrent range are judged. Each solves the 5 uA point first and
+seeds its runs with those node voltages (``.nodeset``), and each run still solves its own point.
+The driver refuses any log with the transient-op fallback, and ``tests/test_ngspice.py`` checks
+that on a deck with no DC solution. At tt the two ends differ by 0.3 kHz in f0 and 0.01 dB in
+function gain.
 
 Headroom at the slow process, hot
 ---------------------------------
@@ -184,13 +190,13 @@ made, each on the circuits of commit c8d5333 with only the change named, and mea
    to +4 mV and the row to -95 mV (Xpb), but HD3 at ff, bcs, 3.6 V, -40 C went to -48.9 dBc
    against the row's -50 (``signoff sim crossings/crossings.toml distortion --corner ff_bcs_m40c``).
 
-The third attempt shows the trade directly: the same input overdrive sets HD3 cold on the fast
-process and the input stack hot on the slow one. The row stays open with its best figure, the
-design as it stands (-207 mV on the extracted OTAs, sign-off run of the README's results). The
+A fourth change, made for the code-15 cases below, fed the vcasn branch from a plain PMOS mirror
+and took Xpb out of the count, which raised the row to -131 mV. The tails themselves stay 124 mV
+short. The third attempt shows the trade directly: the same input overdrive sets HD3 cold on the
+fast process and the input stack hot on the slow one. The row stays open with its best figure, the
+design as it stands (-131 mV on the extracted OTAs, sign-off run of the README's results). The
 plan's four code-15 cases are rows too (``headroom_code15`` at slow and fast,
-``headroom_code15_ss_hot``, ``headroom_code15_ff_low``). At the fast corner code 15 carries about
-2.8 times the current of code 3, which the trim picks there, and the cascode-bias branch and then
-the output cascodes leave saturation (-326 mV). Those three
+``headroom_code15_ss_hot``, ``headroom_code15_ff_low``), and the next note covers them. Those three
 rows have had no attempt of their own yet.
 
 Replica offset
@@ -218,6 +224,25 @@ the circuits of commit c8d5333 with only the change named:
 
 The exact 7-finger copy at V_R = 100 mV stays, and the offset stays open in signoff/pending with
 the best figure of the three attempts.
+
+Cascode-bias copy left saturation at high current
+-------------------------------------------------
+
+At code 15 the fast corner carries about 2.8 times the current of code 3, which the trim picks
+there. The headroom row at code 15 read -326 mV at the fast corner (extracted, ``signoff sim
+signoff/bandpass.toml headroom``, circuits of commit 6e0c485). The worst device was Xpb, the PMOS
+that fed the vcasn diode as a copy of the vcasp diode Xda. Xda runs at a large overdrive on
+purpose, to give the PMOS mirrors their Vds margin, so any copy of it needs that overdrive as Vds,
+and at high current the vcasn diode left it far less. vcasn then rose to 2.66 V.
+
+The vcasn branch now takes its current from its own copies of three replica input and tail fingers
+(Xmb, Xtb) through a plain PMOS mirror (Xpn, Xpb at 0.25 V of overdrive). The same run gives
+-62 mV at fast code 15 (the output cascodes PC2o are now the worst), 130 mV at tt code 15, and
+-131 mV at ss, wcs, 3.0 V, 85 C. Power at tt rose by 0.03 mW. At the remaining fast code-15 case
+the chain from vdd through RP, the PMOS mirror, its cascode, the NMOS cascode and the NMOS
+turnaround with its RN degeneration needs about 3.5 V at 2.8 times the current, so it cannot hold
+50 mV on each device at 3.6 V without less degeneration, which the noise row needs. At ff, bcs,
+3.0 V and 85 C the lock itself leaves regulation at code 15, with the tails in triode.
 
 Start-up bench at ff, -40 C
 ---------------------------
@@ -269,9 +294,13 @@ transient-op fallback at one code, with the kit's resistor model warning that th
 Rc's internal nodes passed its vmax during the Newton iterations. Replacing Rc with an ideal 1 Ohm
 resistor, or drawing it 20 by 10 um or 40 by 20 um at the same value, let the same sample converge.
 Rc is now 20 by 10 um. The operating point stays fragile at a few codes of some samples all the
-same, so the trim search now first solves one code plainly (code 7, then the codes around it) and
-starts every code's AC run from that point, and every bench's point falls back to a start from it
-when its own plain solve fails. Every point is still Newton's own.
+same, and the OTA-alone bench of ota_resistor fell back at tt after the vcasn change below. Every
+operating point is now taken in two tries (``ngspice.converged_point``). Newton first starts from
+zero; where it fails, ngspice runs a 2 ms pseudo-transient from zero (its ``optran``, long enough
+for vref and the loop capacitor to settle) and Newton starts again from that state. The settled
+state is only a start and never a result, and a point that Newton still cannot solve fails the run.
+The trim search solves code 7 this way and starts every code's AC run from it, and every bench
+seeds its runs with its own 5 uA point.
 
 Rc is in the schematic too, because LVS compares against it, but the schematic OTAs lag less than
 the drawn ones. The schematic-only view therefore reads low: Q 3.43, 3.35 and 3.52 and 84.54,

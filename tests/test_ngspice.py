@@ -184,3 +184,54 @@ def test_read_figures_last_value_wins():
 def test_read_figures_bad_raises(log):
     with pytest.raises(DataError):
         ngspice.read_figures(log, ["f0"])
+
+
+# operating points
+
+def _fallback_build(start, control):
+    deck = (CASES / "fallback.sp").read_text()
+    head, _ = deck.split(".control", 1)
+    return head + start + ".control\nset num_threads=1\n" + control + ".endc\n.end\n"
+
+
+def test_converged_point_takes_newton_plainly_where_it_converges(tmp_path, monkeypatch):
+    calls = []
+
+    def run(deck, workdir, name="deck", timeout_s=None, settling=False):
+        calls.append((name, settling))
+        return "a = 1.5\nb = 0.25\n"
+
+    monkeypatch.setattr(ngspice, "run", run)
+    start = ngspice.converged_point(lambda start, control: start + control, tmp_path, "point")
+    assert start == ".nodeset v(a)=1.5\n.nodeset v(b)=0.25\n"
+    assert calls == [("point", False)]
+
+
+def test_converged_point_restarts_newton_from_the_settled_state(tmp_path, monkeypatch):
+    calls = []
+
+    def run(deck, workdir, name="deck", timeout_s=None, settling=False):
+        calls.append((name, settling, deck))
+        if name == "point":
+            raise SimulationError("ngspice reported:\n  Note: Transient op started\n")
+        if name == "point_settle":
+            return "a = 1.4\n"
+        return "a = 1.41\n"
+
+    monkeypatch.setattr(ngspice, "run", run)
+    start = ngspice.converged_point(lambda start, control: start + control, tmp_path, "point")
+    assert start == ".nodeset v(a)=1.41\n"
+    assert [(name, settling) for name, settling, _ in calls] == [
+        ("point", False), ("point_settle", True), ("point_settled", False)]
+    assert calls[1][2].startswith(ngspice.SETTLE + "\nop")
+    assert calls[2][2].startswith(".nodeset v(a)=1.4\nop")
+
+
+def test_converged_point_fails_where_no_operating_point_exists(tmp_path):
+    with pytest.raises(SimulationError):
+        ngspice.converged_point(_fallback_build, tmp_path, "point")
+
+
+def test_settling_run_needs_its_pseudo_transient(tmp_path):
+    with pytest.raises(SimulationError, match="no pseudo-transient"):
+        ngspice.run(RC_DECK, tmp_path, settling=True)

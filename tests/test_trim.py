@@ -143,13 +143,13 @@ def test_search_deck_needs_trim_sources():
 
 
 def test_search_picks_nearest_code(tmp_path):
-    code, table, _ = trim.search(CORNER, STANDIN, tmp_path, fixture.fixture())
+    code, table = trim.search(CORNER, STANDIN, tmp_path, fixture.fixture())
     assert [entry[0] for entry in table] == list(range(16))
     for entry_code, f0 in table:
         assert f0 == pytest.approx(standin_f0(entry_code), rel=2e-3)
     assert code == 7
 
-    code, _, _ = trim.search(CORNER, STANDIN, tmp_path, fixture.fixture(), target=0.95e6)
+    code, _ = trim.search(CORNER, STANDIN, tmp_path, fixture.fixture(), target=0.95e6)
     assert code == 4
 
 
@@ -169,21 +169,6 @@ def test_search_raises_on_a_broken_netlist(tmp_path):
         trim.search(CORNER, netlist, tmp_path / "run", fixture.fixture())
 
 
-def test_start_point_takes_the_first_code_that_converges(tmp_path, monkeypatch):
-    tried = []
-
-    def run(deck, workdir, name="deck", timeout_s=None):
-        tried.append(name)
-        if name in ("trim_point_7", "trim_point_8"):
-            raise ngspice.SimulationError("ngspice reported:\n  Note: Transient op started\n")
-        return f"bp = 1.{len(tried)}\nxdut.vref = 1.88\n"
-
-    monkeypatch.setattr(trim.ngspice, "run", run)
-    start = trim.start_point(CORNER, STANDIN, tmp_path, fixture.fixture())
-    assert tried == ["trim_point_7", "trim_point_8", "trim_point_6"]
-    assert start == ".nodeset v(bp)=1.3\n.nodeset v(xdut.vref)=1.88\n"
-
-
 def test_start_point_deck_sets_the_pins_of_its_code():
     deck = trim.point_deck(CORNER, STANDIN, fixture.fixture(), 6)
     control = deck.split(".control", 1)[1]
@@ -192,13 +177,10 @@ def test_start_point_deck_sets_the_pins_of_its_code():
     assert "op" in control.split() and "ac" not in control.split()
 
 
-def test_start_point_fails_when_no_code_converges(tmp_path, monkeypatch):
-    def run(deck, workdir, name="deck", timeout_s=None):
-        raise ngspice.SimulationError("ngspice reported:\n  Warning: source stepping failed\n")
-
-    monkeypatch.setattr(trim.ngspice, "run", run)
-    with pytest.raises(ngspice.SimulationError, match="code 15: Warning: source stepping failed"):
-        trim.start_point(CORNER, STANDIN, tmp_path, fixture.fixture())
+def test_start_point_is_the_operating_point_at_code_7(tmp_path):
+    start = trim.start_point(CORNER, STANDIN, tmp_path, fixture.fixture())
+    assert ".nodeset v(bp)=" in start
+    assert "alter vtrim3 dc=0" in (tmp_path / "trim_point.sp").read_text()
 
 
 def test_search_starts_every_code_from_the_point(tmp_path):

@@ -59,51 +59,30 @@ def deck(where, title, body, control):
     return "\n".join(lines)
 
 
-def _search_cells(where):
+def search(where, idc="5u"):
+    """Trim code at 27 C and 3.3 V with the corner's models, as the part is trimmed in production."""
     cells = where.directory / "trim_cells.spice"
     cells.write_text(f".include {where.netlist.resolve()}\n.include {TOP}\n")
-    return cells
-
-
-def search(where, idc="5u"):
-    """Trim code at 27 C and 3.3 V with the corner's models, as the part is trimmed in production.
-
-    Returns the code and the .nodeset lines the search started from, a guess for later points.
-    """
     body = dut() + "\n" + fixture(idc=idc, iac=1)
-    code, table, start = trim.search(where.header, _search_cells(where), where.directory / "trim", body)
+    code, table = trim.search(where.header, cells, where.directory / "trim", body)
     for entry, f0 in table:
         print(f"trim code {entry:2d}: f0 {f0 / 1e3:8.2f} kHz", flush=True)
-    return code, start
+    return code
 
 
-def guess(where):
-    """.nodeset lines of a point at 27 C and 3.3 V that converged plainly, for a bench with no search."""
-    folder = where.directory / "guess"
-    folder.mkdir(parents=True, exist_ok=True)
-    header = folder / "guess_header.sp"
-    header.write_text(trim.search_header(where.header.read_text(), where.header.resolve().parent))
-    return trim.start_point(header, _search_cells(where), folder, dut() + "\n" + fixture(idc="5u", iac=1))
-
-
-def seed(where, code, start=None, name="seed"):
+def seed(where, code, name="seed"):
     """Node voltages of the 5 uA point at the code, as .nodeset lines for a run at any photocurrent.
 
-    Below about 3 uA Newton, gmin and source stepping all fail from ngspice's zero start, and its
-    transient-op fallback stops before vref and the loop capacitor settle (f0 then reads 1.5 MHz at
-    tt). The 5 uA point converges directly at most corners and codes, and a run seeded with it still
-    solves its own point. Where even that point fails from zero, it starts from a point found at
-    27 C and 3.3 V (the search's, or one found here).
+    At 0 uA Newton used to fail from ngspice's zero start, and the transient-op fallback stops
+    before vref and the loop capacitor settle (f0 then read 1.5 MHz at tt). A run seeded with the
+    5 uA point still solves its own point.
     """
     body = dut() + "\n" + fixture(idc="5u", iac=None, code=code)
-    title = f"operating point at 5uA, code {code}"
-    try:
-        log = ngspice.run(deck(where, title, body, "op\nprint all\n"), where.directory, name=name)
-    except ngspice.SimulationError:
-        start = guess(where) if start is None else start
-        log = ngspice.run(deck(where, title + ", from a guess", body + start, "op\nprint all\n"),
-                          where.directory, name=f"{name}_guessed")
-    return ngspice.nodesets(log)
+
+    def build(start, control):
+        return deck(where, f"operating point at 5uA, code {code}", body + start, control)
+
+    return ngspice.converged_point(build, where.directory, name)
 
 
 def ac(where, code, idc, start, name):
@@ -133,5 +112,5 @@ def main(bench):
     sys.exit(0)
 
 
-__all__ = ["PHOTOCURRENTS", "Corner", "ac", "corner", "deck", "guess", "dut", "emit", "fixture", "label", "main", "ngspice",
+__all__ = ["PHOTOCURRENTS", "Corner", "ac", "corner", "deck", "dut", "emit", "fixture", "label", "main", "ngspice",
            "search", "seed"]

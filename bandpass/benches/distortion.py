@@ -9,9 +9,9 @@ PERIODS = 10
 
 
 def distortion(where):
-    code, guess = search(where)
+    code = search(where)
     stop = SETTLE + (PERIODS + 0.5) / TONE
-    body = dut() + "\n" + fixture(tran=f"sin(5u 10u {TONE:g})", code=code) + seed(where, code, guess)
+    body = dut() + "\n" + fixture(tran=f"sin(5u 10u {TONE:g})", code=code) + seed(where, code)
     control = f"save v(bp)\ntran 2n {stop:g} 0 2n\nwrdata distortion.txt v(bp)\n"
     ngspice.run(deck(where, "distortion", body, control), where.directory, name="distortion")
     data = ngspice.read_wrdata(where.directory / "distortion.txt", ["v(bp)"])

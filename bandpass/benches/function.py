@@ -14,9 +14,9 @@ def centre(where, code, idc, start):
 
 
 def function(where):
-    code, guess = search(where)
+    code = search(where)
     emit("code", code)
-    start = seed(where, code, guess)
+    start = seed(where, code)
     for idc in PHOTOCURRENTS:
         frequency = centre(where, code, idc, start)
 

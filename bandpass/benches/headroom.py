@@ -29,8 +29,8 @@ def margin_table(values, paths):
     return table
 
 
-def margins(where, code, saturated, guess):
-    start = seed(where, code, guess, name=f"seed_{code}")
+def margins(where, code, saturated):
+    start = seed(where, code, name=f"seed_{code}")
     body = dut() + "\n" + fixture(idc="5u", iac=None, code=code) + start
     probes = [f"print @{path}[vds] @{path}[vdss] @{path}[ids]" for path, _, _, _ in saturated]
     log = ngspice.run(deck(where, f"headroom at code {code}", body, "op\n" + "\n".join(probes)),
@@ -44,11 +44,11 @@ def margins(where, code, saturated, guess):
 
 
 def headroom(where):
-    code, guess = search(where)
+    code = search(where)
     saturated = [d for d in netlist.devices([where.netlist, TOP]) if d[2] not in TRIODE.get(d[1], set())]
     emit("code", code)
-    emit("margin_mv", margins(where, code, saturated, guess) * 1e3)
-    emit("margin_code15_mv", margins(where, TOP_CODE, saturated, guess) * 1e3)
+    emit("margin_mv", margins(where, code, saturated) * 1e3)
+    emit("margin_code15_mv", margins(where, TOP_CODE, saturated) * 1e3)
 
 
 if __name__ == "__main__":

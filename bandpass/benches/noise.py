@@ -23,10 +23,10 @@ def contributions(log_text, gain):
 
 
 def noise(where):
-    code, guess = search(where)
+    code = search(where)
     emit("code", code)
 
-    start = seed(where, code, guess)
+    start = seed(where, code)
 
     for idc in PHOTOCURRENTS:
         body = dut() + "\n" + fixture(idc=idc, iac=1, code=code) + start

@@ -65,7 +65,7 @@ def characterise(folder, where):
     models, netlist = header(folder, where), cells(folder)
     whole = folder / "whole.spice"
     whole.write_text(f".include {netlist}\n.include {TOP}\n")
-    code, _, _ = trim.search(models, whole, folder / "trim", dut() + "\n" + fixture(idc="5u", iac=1))
+    code, _ = trim.search(models, whole, folder / "trim", dut() + "\n" + fixture(idc="5u", iac=1))
     print(f"mos_{where.process} res_{where.res} cap_{where.cap} {where.vdd:g} V {where.temp:g} C, "
           f"trim code {code} (found at 27 C and 3.3 V)")
     print(f"{'ota':4} {'cell':13} {'Gm uS':>8} {'phase deg':>10} {'HD3 dBc':>8} {'gout nS':>8}")

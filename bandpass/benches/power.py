@@ -11,10 +11,10 @@ PERIODS = 10
 
 
 def power(where):
-    code, guess = search(where)
+    code = search(where)
     stop = SETTLE + (PERIODS + 0.5) / TONE
     # The photodiode hangs on the bench's own vdd node, so Vsense carries the IP's current alone.
-    start = seed(where, code, guess)
+    start = seed(where, code)
     body = (dut("vdd_ip") + "\nVsense vdd vdd_ip 0\n" + fixture(tran=f"sin(5u 10u {TONE:g})", code=code)
             + start)
     control = f"save i(vsense)\ntran 2n {stop:g} 0 5n\nwrdata power.txt i(vsense)\n"

@@ -5,9 +5,9 @@ from .common import PHOTOCURRENTS, ac, emit, label, main, search, seed
 
 
 def response(where):
-    code, guess = search(where)
+    code = search(where)
     emit("code", code)
-    start = seed(where, code, guess)
+    start = seed(where, code)
     for idc in PHOTOCURRENTS:
         frequency, response = ac(where, code, idc, start, "response")
         f0, peak = measure.peak(frequency, response)

@@ -61,19 +61,23 @@ def cells(where, cell):
     return path
 
 
-def deck(where, cell):
-    control = (f"ac lin 1 {TONE:g} {TONE:g}\n"
-               "let y = i(vout)\n"
-               f"wrdata {cell}_ac.txt y\n")
+def deck(where, cell, control=None, start=""):
+    if control is None:
+        control = (f"ac lin 1 {TONE:g} {TONE:g}\n"
+                   "let y = i(vout)\n"
+                   f"wrdata {cell}_ac.txt y\n")
     text = bench(cell, CODE, "dc 0 ac 1", control, where.header.resolve(), cells(where, cell), where.vdd)
     if IDEAL_REFERENCE not in text:
         raise RuntimeError(f"the OTA bench no longer has '{IDEAL_REFERENCE}' to replace")
     sink = "\n".join(["Vss vss 0 0", f"Biref iref vss I = {SINK}", "Rref iref vss 10meg"])
-    return text.replace(IDEAL_REFERENCE, sink)
+    return text.replace(IDEAL_REFERENCE, sink).replace("\n.control\n", "\n" + start + ".control\n", 1)
 
 
 def run(where, cell):
-    ngspice.run(deck(where, cell), where.directory, name=f"{cell}_gm")
+    # the lock alone converges from zero at some corners only, so the AC run starts from its point
+    start = ngspice.converged_point(lambda guess, control: deck(where, cell, control, guess),
+                                    where.directory, f"{cell}_point")
+    ngspice.run(deck(where, cell, start=start), where.directory, name=f"{cell}_gm")
     data = ngspice.read_wrdata(where.directory / f"{cell}_ac.txt", ["y"])
     gm, phase = gm_phase(data["scale"], data["y"])
     print(f"{cell} at {where.name}, code {CODE}, {where.vdd:g} V, {where.temp:g} C")

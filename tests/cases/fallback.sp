@@ -1,7 +1,6 @@
-* operating point that only the transient-op fallback reaches: the current source has no zero
-V1 in 0 dc 1
-R1 in a 1k
-Ba a 0 I = 2e-3*u(v(a)-0.5) - 1e-3
+* operating point that only the transient-op fallback reaches: the load never takes the source's current
+Ia 0 a dc 1m
+Ba a 0 I = 0.4m*(1+tanh(v(a)))
 C1 a 0 1n
 .control
 set num_threads=1
