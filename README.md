@@ -14,6 +14,9 @@ one cell (25 fingers for g2 and g3, 7 for g1). A replica of g1 inside bias_trim 
 rppd resistor, so every transconductance follows that resistor, and a 4-bit current DAC on the
 static trim pins scales all three OTAs together from 0.70 to 1.30 in steps of 0.04.
 
+The two OTA cells and the capacitor array are drawn in Magic and extracted, and the filter is
+signed off on those extracted netlists with bias_trim as schematic.
+
 ```
                         vdd
                          |
@@ -25,7 +28,7 @@ static trim pins scales all three OTAs together from 0.70 to 1.30 in steps of 0.
                       | g1  |      | g2  |      | g3  |        |
                       +--+--+      +--+--+      +--+--+       vss
                          |            |            |
-                       vref           lp ----------+---- C2 ---- vss
+                       vref           lp ----------+---- Rc --- C2 --- vss
 
   iref, trim[3:0] --> bias_trim --> vref, vtail, vcasn, vcasp (to g1, g2, g3)
 ```
@@ -35,9 +38,11 @@ and drives lp. g3 senses lp against vref and drives bp with the opposite sign, w
 
     Z(s) = (1/C1) s / (s^2 + s g1/C1 + g2 g3/(C1 C2)),   f0 = g2/(2 pi C),   Q = g2/g1.
 
-The gyrator's excess phase at 1 MHz (about 0.9 degrees for g2 and g3 together, `make ota` at tt) raises Q above
-g2/g1, so the finger ratio is 25:7 (3.57) rather than 3.82, which puts Q at 3.77 to 3.82 over the
-corners (schematic, sign-off run of the results below).
+Each drawn OTA lags 1.0 to 1.4 degrees at 1 MHz (extracted, `signoff run signoff/ota_gyrator.toml`
+and `signoff/ota_resistor.toml`), and the gyrator turns that lag into a negative conductance on bp
+that raised Q from 3.79 to 4.2. Rc, about 134 Ohm of rppd in series with C2 inside cap_array, gives
+back g2 g3 Rc of damping, which puts Q at 3.70 to 3.88 over the corners with the 25:7 finger ratio
+(extracted, results below). The design notes give the figures on the way.
 
 ## Ports
 
@@ -50,42 +55,63 @@ corners (schematic, sign-off run of the results below).
 | trim0 to trim3 | static digital in | trim code = trim0 + 2 trim1 + 4 trim2 + 8 trim3, levels vss and vdd |
 
 The IP contains no logic. The trim pins drive the DAC's switch gates directly, so there is no
-decoder, register, clock or digital flow. The code is chosen once for each process corner at 27 C
-and 3.3 V, by simulating all 16 codes and taking the one whose peak lies nearest 1.0 MHz.
+decoder, register, clock or digital flow. The code is chosen once for each part at 27 C and 3.3 V,
+by simulating all 16 codes and taking the one whose peak lies nearest 1.0 MHz. Every bench repeats
+that search at its own process and passive corner, and every mismatch sample does it again for
+itself.
 
 ## Results
 
-Every figure below is from the schematic, simulated by `signoff run signoff/bandpass.toml` of
-2026-12-25 on the circuits of commit eb69ea6 (SIGNOFF OPEN: every binding row is met except the
-model row, which is pending). Corners: tt (mos_tt, typical passives, 3.3 V,
-27 C), slow (mos_ss, wcs passives, 3.0 V, -40 C) and fast (mos_ff, bcs passives, 3.6 V, 85 C), each
-trimmed at 27 C and 3.3 V (codes 7, 12 and 2).
+Every figure below is from `signoff run signoff/bandpass.toml` of 2026-12-25 on commit ce0eac6,
+with ota_gyrator, ota_resistor and cap_array extracted from their layouts (capacitance) and
+bias_trim as schematic with estimated wire loads. The run ends SIGNOFF OPEN: every locked row is
+met except the model row, which is pending, and four of the project's own headroom rows are missed
+and pending. Corners: tt (mos_tt, typical passives, 3.3 V, 27 C), slow (mos_ss, wcs passives,
+3.0 V, -40 C) and fast (mos_ff, bcs passives, 3.6 V, 85 C), each trimmed at 27 C and 3.3 V (codes
+7, 12 and 3). Figures are worst values over the codes, the two ends of the photocurrent range
+(0 and 5 uA) or the samples that a bench runs.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| Centre frequency after trim | 950 to 1050 kHz | 1000.9 | 1012.7 | 968.5 | met |
-| Pole-Q | 3.247 to 4.393 | 3.786 | 3.766 | 3.819 | met |
-| Centre gain after trim | 83.9 to 86.9 dBohm | 85.40 | 84.52 | 86.57 | met |
-| HD3, 10 uA peak at 1 MHz on 5 uA DC | at most -50 dBc | -62.3 | -59.3 | -63.4 | met |
-| HD3, stretch | at most -60 dBc | -62.3 | -59.3 | -63.4 | missed at slow (stretch) |
-| HD3 at ff, bcs, 3.6 V, -40 C (own row) | at most -50 dBc | | | -50.9 | met |
-| Input-referred noise at 1 MHz, 0 and 5 uA DC | at most 10 pA/rtHz | 8.70 | 7.77 | 9.16 | met |
-| Supply power | at most 3.0 mW, tt | 2.82 | | | met |
-| Function: transimpedance at f0 in a transient | 83.9 to 86.9 dBohm | 85.47 | 84.60 | 86.64 | met |
-| Phase margin of the Gm lock, codes 0, 7, 15 | at least 60 deg | 70.1 | 72.8 | 69.7 | met |
-| Settling after a 10 us or 1 ms supply ramp, codes 0, 7, 15 | at most 100 us | 20.6 | 15.3 | 31.7 | met |
-| Centre frequency, 10 mismatch samples at tt | 950 to 1050 kHz | 982.5 to 1011.7 | | | met |
-| Pole-Q, 10 mismatch samples at tt | 3.247 to 4.393 | 3.754 to 3.804 | | | met |
-| Centre gain, 10 mismatch samples at tt | 83.9 to 86.9 dBohm | 85.24 to 85.52 | | | met |
-| Smallest Vds - Vdsat at rest (own row) | at least 50 mV | 170 | 76 | 87 | met |
+| Centre frequency after trim (kHz), extracted | 950 to 1050 | 984.5 | 997.9 | 998.5 | met |
+| Pole-Q, extracted | 3.247 to 4.393 | 3.782 | 3.700 | 3.884 | met |
+| Centre gain after trim (dBohm), extracted | 83.9 to 86.9 | 85.44 | 84.40 | 86.33 | met |
+| HD3, 10 uA peak at 1 MHz on 5 uA DC (dBc), extracted | at most -50 | -63.4 | -60.4 | -63.0 | met |
+| HD3, stretch (dBc), extracted | at most -60 | -63.4 | -60.4 | -63.0 | met (stretch) |
+| HD3 at ff, bcs, 3.6 V, -40 C (dBc), extracted, own row | at most -50 | | | -50.5 | met |
+| Input-referred noise at 1 MHz, 0 and 5 uA DC (pA/rtHz), extracted | at most 10 | 8.65 | 7.73 | 9.49 | met |
+| Supply power (mW), extracted, tt | at most 3.0 | 2.85 | | | met |
+| Function: transimpedance at f0 in a transient (dBohm), extracted | 83.9 to 86.9 | 85.51 | 84.48 | 86.39 | met |
+| Phase margin of the Gm lock, codes 0, 7, 15 (deg), extracted | at least 60 | 70.7 | 73.2 | 70.2 | met |
+| Settling after a 10 us or 1 ms supply ramp, codes 0, 7, 15 (us), extracted | at most 100 | 20.2 | 15.3 | 28.7 | met |
+| Centre frequency, 10 mismatch samples at tt (kHz), extracted | 950 to 1050 | 984.7 to 1024.1 | | | met |
+| Pole-Q, 10 mismatch samples at tt, extracted | 3.247 to 4.393 | 3.736 to 3.819 | | | met |
+| Centre gain, 10 mismatch samples at tt (dBohm), extracted | 83.9 to 86.9 | 85.12 to 85.42 | | | met |
+| Smallest Vds - Vdsat at rest (mV), own row | at least 50 | 170 | 76 | 87 | met |
+| The same at ss, wcs, 3.0 V, 85 C (mV), own row | at least 50 | | -131 | | missed, pending |
+| The same at code 15 (mV), own row | at least 50 | | 76 | -62 | missed at fast, pending |
+| The same at code 15, ss, wcs, 3.0 V, 85 C (mV), own row | at least 50 | | -203 | | missed, pending |
+| The same at code 15, ff, bcs, 3.0 V, 85 C (mV), own row | at least 50 | | | -233 | missed, pending |
 | Model centre frequency against the transistors | at most 2 % | | | | pending: no model yet |
 | Dynamic range from the model | at least 64 dB | | | | pending: no model yet (stretch) |
 
-Figures are worst values over the codes, photocurrents or samples that a bench runs. No figure
-comes from an extracted layout or from the model, because neither exists yet. At the crossings of
-the ranges (`make crossings`, crossings/table.md) every row above that was run there holds except
-the headroom row at ss, wcs, 3.0 V, 85 C (-207 mV), which is listed in signoff/pending with the
-other open items. The datasheet (doc/datasheet.rst) has the details and plots.
+Each drawn block has its own sign-off (`signoff run signoff/ota_gyrator.toml` and the like, same
+date and commit), all ending SIGNOFF PASS with zero DRC errors and an LVS match:
+
+| Block | Area (um2) | Wiring (fF) | Row | tt | slow | fast |
+|---|---|---|---|---|---|---|
+| ota_gyrator | 48256 | 2378 | Gm at 1 MHz, code 7, 175 to 240 uS | 203.4 | 187.7 | 223.5 |
+| ota_resistor | 18109 | 768 | Gm at 1 MHz, code 7, 49 to 67 uS | 56.98 | 52.55 | 62.61 |
+| cap_array | 99044 | 552 | C1, 25.17 to 32.69 pF | 29.25 | 32.13 | 26.38 |
+| | | | C2, 27.69 to 35.96 pF | 32.15 | 35.30 | 29.00 |
+
+The project's own measurement of LU.b and the wide-metal spacing rules (`make kit-rules`) passes on
+all three layouts (largest distance to a substrate tie 5.7 um in the OTAs against 20 um). The
+schematic-only view, which nothing signs off, reads lower Q and gain, because Rc is in the
+schematic but the schematic OTAs lag less than the drawn ones (design notes). At the crossings of
+the ranges (`make crossings`, crossings/table.md) the rows run there hold except the headroom
+cases above, the start-up bench where the lock cannot regulate at code 15, and one of ten mismatch
+samples at the fast corner that runs out of trim codes (1054 kHz), all listed in signoff/pending. The datasheet (doc/datasheet.rst) has the details and plots.
 
 ## Running it
 
@@ -98,17 +124,22 @@ and the tests, including the whole sign-off at every corner, are
 
     bash .ci/run
 
-`.ci/run` installs what it uses (make from Debian if it is missing, numpy and pytest into a venv), then
-runs `make all` (netlists from the xschem schematics into build/) and `make test` (pytest, then
-`signoff run signoff/bandpass.toml`, then the pending list).
+`.ci/run` installs what it uses (make from Debian if it is missing, numpy, pytest and klayout into a
+venv), then runs `make all` and `make test`. `make all` writes the netlists from the xschem
+schematics into build/, the three layouts from Magic Tcl into build/gds/ (`make layout`) and their
+capacitance extractions into build/pex/ (`make extracted`). `make test` runs pytest, the kit-rule
+script on every GDS, `signoff run` on each configuration (bandpass, ota_gyrator, ota_resistor,
+cap_array) and prints the pending list.
 
 `signoff` is a tool this project needs but does not contain. Its last line decides: only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
-signoff/pending with its reason, which is the state of this first cut. The configuration
+signoff/pending with its reason, which is the state of this design. The configuration
 signoff/bandpass.toml includes signoff/bandpass.limits.toml, the locked copy of the
 specification's rows, and adds the benches, the project's own rows and one planted fault, a slip
 a designer could make: tests/faults/swapped_zero_resistor.patch exchanges w and l of the lock's
-nulling resistor, and signoff checks that the phase-margin row then fails.
+nulling resistor, and signoff checks that the phase-margin row then fails. signoff/cap_array.toml
+carries the layout fault: tests/faults/c1_unit_on_lp.patch moves one C1 unit of the array's
+pattern table onto C2, and signoff checks that the array's LVS then fails.
 
 Longer runs are make targets outside CI. `make ota` prints each OTA's Gm, phase and HD3 at 1 MHz
 and its output conductance at tt, and `make offset` the replica's input offset over ten mismatch
@@ -116,16 +147,19 @@ seeds. `make crossings` runs the response, distortion, noise, headroom and start
 crossings of the specification's ranges (crossings/crossings.toml) and copies its table to
 crossings/table.md. `make schematics` types the xschem schematics out again
 from their device tables. The plots in doc/ are drawn by `python3 doc/plots.py` from the files of
-the last sign-off run (it needs matplotlib, which nothing else uses).
+the last sign-off run (it needs matplotlib, which nothing else uses), and the layout pictures by
+`layout/png.py` (klayout module).
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | xschem/ | one device table (.cir, hand-written) for each leaf cell, and the xschem schematic and symbol typed out from it by draw.py; cap_array.cir is typed out by cap_units.py |
-| spice/bandpass.spice | the top level, hand-written, with estimated wire loads |
+| layout/ | Magic Tcl scripts of the drawn cells (ota.tcl for both OTAs, cap_array.tcl), the extraction script and finger merge (extract.tcl, extracted.py), the EXTBlock step, the kit-rule script and the picture script |
+| spice/bandpass.spice | the top level, hand-written, with estimated wire loads on bias_trim's outputs |
 | bandpass/ | measurements, the ngspice driver, the trim search and the benches (bandpass/benches/) |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| benches/ | the capacitor array's own deck |
+| signoff/ | the sign-off configurations, the locked limits, the drawn blocks' shared corners and the pending list |
 | crossings/ | the configuration and the last table of the crossing runs |
-| tests/ | pytest tests of the measurements, the benches' helpers and the kit facts the design relies on; tests/faults/ holds the planted fault |
-| doc/ | datasheet, design review, design notes and plots |
+| tests/ | pytest tests of the measurements, the benches' helpers, the extraction merge, the kit-rule script and the kit facts the design relies on; tests/faults/ holds the planted faults |
+| doc/ | datasheet, design review, design notes, plots and layout pictures |
