@@ -240,9 +240,20 @@ The vcasn branch now takes its current from its own copies of three replica inpu
 -62 mV at fast code 15 (the output cascodes PC2o are now the worst), 130 mV at tt code 15, and
 -131 mV at ss, wcs, 3.0 V, 85 C. Power at tt rose by 0.03 mW. At the remaining fast code-15 case
 the chain from vdd through RP, the PMOS mirror, its cascode, the NMOS cascode and the NMOS
-turnaround with its RN degeneration needs about 3.5 V at 2.8 times the current, so it cannot hold
-50 mV on each device at 3.6 V without less degeneration, which the noise row needs. At ff, bcs,
-3.0 V and 85 C the lock itself leaves regulation at code 15, with the tails in triode.
+turnaround with its RN degeneration needs about 3.5 V at 2.8 times the current. At ff, bcs, 3.0 V
+and 85 C and at ss, wcs, 3.0 V and 85 C the lock itself leaves regulation at code 15, with the
+tails in triode. Two more attempts were made on the three code-15 rows, each on commit 28a6ba6 with
+only the change named (``signoff sim signoff/bandpass.toml headroom --schematic``):
+
+1. PMOS cascodes twice as wide, for less Vdsat. Worse: -76 mV at fast, because the wider cascode
+   also takes less Vsg, and Q fell by 0.01.
+2. The NMOS turnaround's degeneration RN 25% shorter (and its copy Xrq in the vcasn branch). Fast
+   code 15 went to -67 mV, now set by the cascode-bias branch (Xma) and the replica's NMOS
+   cascode; ss hot at code 15 to -132 mV and ff at 3.0 V to -127 mV, both set by the tails. But the
+   input noise rose by 0.26 pA/rtHz at tt and at fast (schematic, 9.16 to 9.42 at fast), which would
+   leave the hottest crossing at about 10.0 against the noise limit. Dropped.
+
+The three rows stay open with the figures of the first change, which is kept.
 
 Start-up bench at ff, -40 C
 ---------------------------
@@ -303,9 +314,9 @@ The trim search solves code 7 this way and starts every code's AC run from it, a
 seeds its runs with its own 5 uA point.
 
 Rc is in the schematic too, because LVS compares against it, but the schematic OTAs lag less than
-the drawn ones. The schematic-only view therefore reads low: Q 3.43, 3.35 and 3.52 and 84.54,
-83.72 and 85.66 dBohm at tt, slow and fast (``signoff sim signoff/bandpass.toml response
---schematic``). Its slow gain is under the 83.9 limit. Only the extracted view is signed off, and
+the drawn ones. The schematic-only view therefore reads low: Q 3.44, 3.36 and 3.53 and 84.58,
+83.53 and 85.91 dBohm at tt, slow and fast (``signoff sim signoff/bandpass.toml response
+--schematic``, commit 28a6ba6). Its slow gain is under the 83.9 limit. Only the extracted view is signed off, and
 the model still to come must carry the excess phase.
 
 Extracted filter ran ten times slower

@@ -33,8 +33,7 @@ First review
      - serious at fast
      - Symmetrical OTA: both input drains on diode loads, cascoded 1:1 mirrors to the output branch.
      - headroom bench (smallest Vds - Vdsat with the device's name, project row ``headroom``), CI;
-       distortion bench at fast, CI. The four headroom cases of the plan at code 15 are not run
-       yet.
+       distortion bench at fast, CI. The plan's code-15 cases are project rows (see A2 below).
    * - R3
      - HD3 is worst cold with bcs capacitors (estimated -47.9 dBc with magnitudes, -53 dBc as vectors).
      - serious until measured
@@ -48,10 +47,8 @@ First review
      - serious
      - Headroom is to be checked at code 15 for ss with wcs at 3.0 V at both temperature ends and ff
        at 85 C at 3.0 and 3.6 V.
-     - headroom bench at the three CI corners and, through ``make crossings``, at ss 3.0 V 85 C,
-       where it fails (-207 mV, the tails and the cascode-bias copy leave saturation at rest while
-       f0, Q, gain, HD3 and noise still meet their rows) and at ff 3.0 V 85 C (88 mV). The failure
-       and the four code-15 cases stand in signoff/pending.
+     - headroom bench at the three CI corners, and the project rows ``headroom_ss_hot`` and the
+       three code-15 rows in CI, all four missed (see A2 below) and listed in signoff/pending.
    * - R5
      - Gain and function had no budget; at slow with +4% of f0 error the transimpedance at 1 MHz is
        83.82 dBohm, under the function row.
@@ -64,10 +61,10 @@ First review
      - serious
      - V_R = 100 mV, the replica sized for at most 3 mV of offset (one sigma), the offset counted in
        the trim range.
-     - response mismatch rows (10 samples at tt), CI; ten samples at slow through
-       ``make crossings`` (f0 990 to 1027 kHz, gain 84.39 to 84.67 dBohm, all met). The replica
-       offset is 5.7 mV one sigma (``make offset``), over the 3 mV aimed at, and is listed in
-       signoff/pending.
+     - response mismatch rows (10 samples at tt), CI; ten samples at slow and at fast through
+       ``make crossings`` (slow 982.1 to 1018.6 kHz, all met; at fast one sample runs out of codes
+       at 1054 kHz). The replica offset is 5.7 mV one sigma (``make offset``), over the 3 mV aimed
+       at, and both are listed in signoff/pending (see A3 below).
    * - R7
      - Undegenerated mirrors put the noise at 10.4 to 10.6 pA/rtHz.
      - serious
@@ -139,11 +136,14 @@ Cases found in the first cut's results, with the repair and the test that now co
    * - A2
      - Headroom at ss, wcs, 3.0 V, 85 C was -207 mV, and the plan's four code-15 cases were not run.
      - serious
-     - Three attempts (vref up, shorter tails, shorter input devices) found no room without losing
-       HD3 cold at ff; the input overdrive under the lock is about 1 V there.
-     - project rows ``headroom_ss_hot`` (with the three attempts), ``headroom_code15``,
-       ``headroom_code15_ss_hot`` and ``headroom_code15_ff_low``, CI; all four are missed and stand
-       in signoff/pending.
+     - The vcasn branch now has its own plain PMOS mirror, which took the cascode-bias copy out of
+       triode (ss hot -131 mV, fast code 15 -62 mV). Further attempts (vref up, shorter tails,
+       shorter input devices, wider cascodes, less NMOS degeneration) found no room without losing
+       HD3 cold at ff or noise; the input overdrive under the lock is about 1 V hot on the slow
+       process.
+     - project rows ``headroom_ss_hot``, ``headroom_code15``, ``headroom_code15_ss_hot`` and
+       ``headroom_code15_ff_low``, CI; all four are missed and stand in signoff/pending with their
+       attempts in the design notes.
    * - A3
      - The replica's offset was 5.7 mV one sigma against 3 mV, and the mismatch rows did not print
        each sample's code.
@@ -151,7 +151,7 @@ Cases found in the first cut's results, with the repair and the test that now co
      - Three attempts (V_R = 200 mV, the same with new cascode-bias sizes, a 25-finger replica);
        the best reached 2.86% of V_R but broke the headroom row. The design keeps V_R = 100 mV.
      - ``make offset``; the response bench prints each sample's code beside its f0, Q and gain;
-       listed in signoff/pending.
+       listed in signoff/pending with the best figure.
 
 Third review: the changed plan
 ------------------------------
