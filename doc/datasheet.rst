@@ -20,10 +20,11 @@ Each OTA is a Krummenacher-Joehl pair with a separate tail under each input devi
 devices between the sources (K = 0.13). Both input drains sit on rppd-degenerated PMOS diodes, and
 cascoded 1:1 mirrors bring the two currents to the output, so the output node touches no input
 device. The linear range comes from the input overdrive, which is why the input devices are long.
-Drawn, each OTA lags 1.0 to 1.4 degrees at 1 MHz against 0.45 degrees on the schematic, from the
-wiring on its mirror nodes. The gyrator turns that lag into a negative conductance on bp, and the
+Drawn, each OTA lags 1.0 to 1.4 degrees at 1 MHz (extracted, the block runs under Blocks) against
+0.45 degrees on the schematic (``make ota``, under Blocks), from the wiring on its mirror nodes. The gyrator turns that lag into a negative conductance on bp, and the
 phase-lead resistor Rc (rppd, 20 by 10 um, about 134 Ohm) in series with C2 gives back g2 g3 Rc of
-damping, which holds Q at 3.70 to 3.88 over the corners.
+damping, which holds Q at 3.70 to 3.88 over the corners (extracted, the run under Electrical
+characteristics).
 
 bias_trim holds a replica of g1 at Gm = d k / R_REF, with V_R = 100 mV across its inputs, k = 50/87
 and R_REF = 9.975 kOhm of rppd. The replica output is the virtual ground of a PMOS-input error
@@ -198,8 +199,8 @@ bias_trim at code 7, with 1 V of AC on the input and the output held at a buffer
 
 The areas are 48256 um2 (ota_gyrator), 18109 um2 (ota_resistor) and 99044 um2 (cap_array), with
 2378, 768 and 552 fF of extracted wiring. The project's own measurement of LU.b and the wide-metal
-spacing rules (``make kit-rules``) passes on all three, the farthest N+ area lying 5.7 um from a
-substrate tie in the OTAs.
+spacing rules (``make kit-rules`` in ``make test`` of the same date and commit) passes on all three,
+the farthest N+ area lying 5.7 um from a substrate tie in the OTAs.
 
 Each OTA alone on the schematic at tt with bias_trim at code 7 (``make ota``, 2026-12-25, commit
 ce0eac6), 185 mV at 1 MHz on its input:

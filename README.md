@@ -39,8 +39,9 @@ and drives lp. g3 senses lp against vref and drives bp with the opposite sign, w
     Z(s) = (1/C1) s / (s^2 + s g1/C1 + g2 g3/(C1 C2)),   f0 = g2/(2 pi C),   Q = g2/g1.
 
 Each drawn OTA lags 1.0 to 1.4 degrees at 1 MHz (extracted, `signoff run signoff/ota_gyrator.toml`
-and `signoff/ota_resistor.toml`), and the gyrator turns that lag into a negative conductance on bp
-that raised Q from 3.79 to 4.2. Rc, about 134 Ohm of rppd in series with C2 inside cap_array, gives
+and `signoff/ota_resistor.toml` of 2026-12-25 on commit ce0eac6), and the gyrator turns that lag
+into a negative conductance on bp that raised Q from 3.79 to 4.2 (extracted, the run named in the
+design notes, section "Extracted excess phase raised Q"). Rc, about 134 Ohm of rppd in series with C2 inside cap_array, gives
 back g2 g3 Rc of damping, which puts Q at 3.70 to 3.88 over the corners with the 25:7 finger ratio
 (extracted, results below). The design notes give the figures on the way.
 
@@ -106,7 +107,8 @@ date and commit), all ending SIGNOFF PASS with zero DRC errors and an LVS match:
 | | | | C2, 27.69 to 35.96 pF | 32.15 | 35.30 | 29.00 |
 
 The project's own measurement of LU.b and the wide-metal spacing rules (`make kit-rules`) passes on
-all three layouts (largest distance to a substrate tie 5.7 um in the OTAs against 20 um). The
+all three layouts (largest distance to a substrate tie 5.7 um in the OTAs against 20 um, `make test`
+of 2026-12-25 on commit ce0eac6). The
 schematic-only view, which nothing signs off, reads lower Q and gain, because Rc is in the
 schematic but the schematic OTAs lag less than the drawn ones (design notes). At the crossings of
 the ranges (`make crossings`, crossings/table.md) the rows run there hold except the headroom
