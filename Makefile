@@ -8,9 +8,13 @@ NETLISTS := $(CELLS:%=build/%.spice)
 
 .PHONY: all netlists layout extracted kit-rules schematics test pytest signoff pending function ota offset crossings clean
 
-all: netlists layout extracted
+all: netlists layout extracted build/ota.osdi
 
 netlists: $(NETLISTS)
+
+build/ota.osdi: model/ota.va
+	@mkdir -p build
+	openvaf $< -o $@
 
 # xschem exits 1 without a netlist when HOME has no .xschem folder
 build/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
@@ -75,7 +79,7 @@ pytest: netlists
 # every configuration runs, and the target fails if any of them failed
 CONFIGS := bandpass ota_gyrator ota_resistor cap_array
 
-signoff: netlists layout extracted
+signoff: netlists layout extracted build/ota.osdi
 	@status=0; for config in $(CONFIGS); do \
 		signoff run signoff/$$config.toml || status=1; \
 	done; exit $$status
@@ -98,6 +102,12 @@ crossings: netlists layout extracted
 	signoff run crossings/crossings.toml; status=$$?; \
 		{ echo "make crossings on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- xschem layout spice bandpass signoff crossings/crossings.toml Makefile || echo ', circuits or benches modified'), $$(date -u +%Y-%m-%d)"; \
 		echo; cat build/signoff/crossings/spec/table.md; } > crossings/table.md; exit $$status
+
+# HD3 of the model filter at every corner, outside CI; the record is written whether or not a run passed
+.PHONY: sweep-hd3
+
+sweep-hd3: netlists layout extracted build/ota.osdi
+	$(PYTHON) -m bandpass.sweeps_hd3 --record doc/records/hd3.md --runs build/work_hd3
 
 clean:
 	rm -rf build

@@ -341,3 +341,31 @@ The first run on the extracted cells stopped the loop bench with "unknown subckt
 The bench rebuilt the cell list from the netlist's ``.include`` lines only, and the extracted cells
 stand inline in that netlist. It now replaces just the bias_trim include and keeps the rest, and a
 test covers both.
+
+Verilog-A model not loaded by signoff
+-------------------------------------
+
+The model (model/ota.va, compiled by ``make build/ota.osdi``) is named in the configuration's
+``[spice] osdi`` key, but that key only reaches the start-up file that signoff writes for its own
+decks. ``ngspice.run`` copies the PDK's .spiceinit beside every deck of a command bench, and
+ngspice reads that one instead, so a test deck of the model filter run that way stopped with
+"Unknown model type ota". The model bench and the HD3 sweep therefore load the model in each of
+their decks with ``pre_osdi``, which ngspice runs before it reads the circuit.
+
+With each OTA fitted at its corner and trim code, the model filter lands 0.4 to 0.65% above the
+transistor filter in f0 (limit 2%) and about 1% below it in Q
+(``signoff sim signoff/bandpass.toml model --corner tt``, then slow and fast, at 5 uA):
+
+======  ====  ====================  ====================  ====================  =============
+Corner  Code  f0 (kHz), model and   Q, model and          Noise at 1 MHz        Dynamic range
+              transistors           transistors           (pA/rtHz)             (dB)
+======  ====  ====================  ====================  ====================  =============
+tt      7     989.8 and 984.8       3.740 and 3.782       8.61 and 8.65         64.9
+slow    12    1002.5 and 998.2      3.666 and 3.700       7.70 and 7.73         65.8
+fast    3     1004.7 and 998.9      3.826 and 3.879       9.44 and 9.49         64.2
+======  ====  ====================  ====================  ====================  =============
+
+At 0 uA the f0 error is 0.50 to 0.65%. We have not traced the constant offset in f0 yet. The
+bias generator is not modelled, so vref is an ideal source in the model filter and the OTAs are
+fitted with ideal sources on their inputs. The noise of vref is then missing from the model, and
+the noise of the shared bias lines is counted in each OTA as if it were independent.
