@@ -103,6 +103,43 @@ crossings: netlists layout extracted
 		{ echo "make crossings on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- xschem layout spice bandpass signoff crossings/crossings.toml Makefile || echo ', circuits or benches modified'), $$(date -u +%Y-%m-%d)"; \
 		echo; cat build/signoff/crossings/spec/table.md; } > crossings/table.md; exit $$status
 
+# long transistor sweeps, outside CI; each writes its record in doc/records/ from its own run folder
+.PHONY: sweeps sweep-codes sweep-temperature sweep-noise sweep-mismatch plots
+
+SWEEP_RUNS := build/work_sweeps
+SWEEP_COMMIT = $$(git rev-parse --short HEAD)$$(test -z "$$(git status --porcelain --untracked-files=no -- xschem layout spice bandpass signoff)" || echo ', circuits or benches modified')
+MISMATCH_SAMPLES ?= 100
+MISMATCH_JOBS ?= 3
+comma := ,
+
+# $(1) sweep, $(2) signoff sim arguments, $(3) more for the record; it is written whether or not the run passed
+define sweep
+	@mkdir -p $(SWEEP_RUNS) doc/records
+	@command="signoff sim signoff/bandpass.toml $(2) --out $(SWEEP_RUNS)/$(1)"; \
+		commit="$(SWEEP_COMMIT)"; date=$$(date -u +%Y-%m-%d); \
+		echo "$$command"; $$command > $(SWEEP_RUNS)/$(1).log 2>&1; status=$$?; \
+		$(PYTHON) -m bandpass.sweeps $(1) --run $(SWEEP_RUNS)/$(1) --log $(SWEEP_RUNS)/$(1).log \
+			--status $$status --command "make $@: $$command" --commit "$$commit" --date $$date $(3) || status=1; \
+		exit $$status
+endef
+
+sweeps: sweep-codes sweep-temperature sweep-noise sweep-mismatch
+
+sweep-codes: netlists layout extracted
+	$(call sweep,codes,codes --corner tt$(comma)slow$(comma)fast -j 1)
+
+sweep-temperature: netlists layout extracted
+	$(call sweep,temperature,response --corner tt$(comma)slow$(comma)fast --samples 0 --at temp=-40$(comma)-10$(comma)27$(comma)55$(comma)85 -j 1)
+
+sweep-noise: netlists layout extracted
+	$(call sweep,noise,spectrum --corner tt$(comma)slow$(comma)fast -j 1)
+
+sweep-mismatch: netlists layout extracted
+	$(call sweep,mismatch,response --corner tt$(comma)slow --samples $(MISMATCH_SAMPLES) -j $(MISMATCH_JOBS),--samples $(MISMATCH_SAMPLES))
+
+plots:
+	$(PYTHON) doc/plots.py
+
 # HD3 of the model filter at every corner, outside CI; the record is written whether or not a run passed
 .PHONY: sweep-hd3
 
