@@ -1,8 +1,4 @@
-"""HD3 of the model filter against amplitude and DC photocurrent, with one transistor point per curve.
-
-signoff runs it at one corner as the bench model_hd3; with --record it runs that bench at every
-corner and writes the record (make sweep-hd3).
-"""
+"""HD3 of the model filter against amplitude and DC photocurrent, with one transistor point per curve."""
 
 import argparse
 import datetime
@@ -115,6 +111,10 @@ def record(path, runs):
         "Each corner's model is fitted by the model bench at that corner and trim code. Every figure is",
         "HD3 of v(bp) at 1 MHz in dBc, by DFT over 10 periods after 20 us. The transistor figure is the",
         "extracted filter at 10 uA peak on 5 uA DC, the condition of the distortion bench.",
+        "",
+        "The model's third-order term is an odd cubic about zero differential input, so the DC",
+        "photocurrent, which only moves g3's input by about 25 mV at 5 uA, leaves the model's HD3 flat.",
+        "Only the transistor point checks the model at one DC level.",
         "",
         "## Against amplitude, on 5 uA DC",
         "",
