@@ -107,7 +107,7 @@ crossings: netlists layout extracted
 .PHONY: sweeps sweep-codes sweep-temperature sweep-noise sweep-mismatch plots
 
 SWEEP_RUNS := build/work_sweeps
-SWEEP_COMMIT = $$(git rev-parse --short HEAD)$$(test -z "$$(git status --porcelain --untracked-files=no -- xschem layout spice bandpass signoff)" || echo ', circuits or benches modified')
+SWEEP_COMMIT = $$(git rev-parse --short HEAD)$$(changed=$$(git status --porcelain --untracked-files=no -- xschem layout spice bandpass signoff | cut -c4- | paste -sd' '); test -z "$$changed" || echo " with circuits or benches modified ($$changed)")
 MISMATCH_SAMPLES ?= 100
 MISMATCH_JOBS ?= 3
 comma := ,

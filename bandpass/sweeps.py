@@ -13,6 +13,7 @@ import numpy as np
 
 from . import ngspice
 from .measure import MeasureError
+from .trim import CODES
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "bandpass.limits.toml"
@@ -21,7 +22,6 @@ CSV_FOLDER = ROOT / "build" / "work_sweeps"
 
 CORNERS = ("tt", "slow", "fast")
 MISMATCH_CORNERS = ("tt", "slow")
-CODES = range(16)
 TEMPERATURES = (-40, -10, 27, 55, 85)
 PHOTOCURRENTS = ("0A", "5uA")
 NOISE_FILES = {"0A": "spectrum_0", "5uA": "spectrum_5u"}
@@ -375,9 +375,9 @@ def _read_run(folder, parser, where):
 
 
 def _limits():
-    rows = {row["name"]: row for row in tomllib.loads(LIMITS.read_text())["spec"]}
-    corners = {corner["name"]: corner for corner in tomllib.loads(LIMITS.read_text())["corner"]}
-    return rows, corners
+    limits = tomllib.loads(LIMITS.read_text())
+    return ({row["name"]: row for row in limits["spec"]},
+            {corner["name"]: corner for corner in limits["corner"]})
 
 
 def _condition(corner):
