@@ -1,6 +1,6 @@
 # Magic layout of ota_gyrator (25 fingers) or ota_resistor (7 fingers), chosen by OTA_CELL
 
-# finger sizes in um (w/ng and l of xschem/ota_gyrator.cir)
+# finger sizes in um (w/ng and l of xschem/ota_gyrator.sch)
 set input   {0.35 2.7}
 set triode  {1.3 1.35}
 set tail    {5.6 2.0}

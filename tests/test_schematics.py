@@ -1,4 +1,5 @@
 import importlib.util
+import re
 from pathlib import Path
 
 import pytest
@@ -26,3 +27,61 @@ def test_table_with_plain_element_raises(tmp_path):
     (tmp_path / "bad.cir").write_text(".subckt bad a b\nR1 a b 1k\n.ends\n")
     with pytest.raises(draw.TableError):
         draw.drawings(tmp_path)
+
+
+# netlists of the hand-drawn cells against their recorded devices
+ROOT = FOLDER.parent
+CASES = ROOT / "tests" / "cases" / "schematics"
+DRAWN = ["ota_gyrator", "ota_resistor", "bias_trim"]
+
+
+def device_lines(text):
+    return sorted(line.strip() for line in text.splitlines()
+                  if line.strip() and not line.startswith(("*", ".")))
+
+
+def recorded(cell):
+    lines = (CASES / f"{cell}.devices").read_text().splitlines()
+    assert lines[0].startswith("# generated from build/"), f"{cell}.devices has no source line"
+    return sorted(lines[1:])
+
+
+def symbol_ports(cell):
+    return re.findall(r"^B 5 .*\{name=(\S+) dir=", (FOLDER / f"{cell}.sym").read_text(), re.M)
+
+
+@pytest.mark.parametrize("cell", DRAWN)
+def test_netlist_has_the_recorded_devices(cell):
+    netlist = ROOT / "build" / f"{cell}.spice"
+    assert netlist.is_file(), f"{netlist} is missing: run make netlists"
+    text = netlist.read_text()
+    assert device_lines(text) == recorded(cell)
+    header = next(line for line in text.splitlines() if line.startswith(".subckt"))
+    assert header.split()[2:] == symbol_ports(cell)
+
+
+def test_device_lines_see_a_changed_width():
+    lines = recorded("bias_trim")
+    changed = [line.replace("w=1u l=50u", "w=2u l=50u") if line.startswith("Xrz ") else line for line in lines]
+    assert device_lines("\n".join(changed)) != lines
+
+
+def rppd_ohms(w, l):
+    # the kit's rppd value with b=0 and m=1, w and l in metres
+    return 70.0e-6 / w + 260.0 * l / (w + 6.0e-9)
+
+
+def si(value):
+    scale = {"k": 1e3, "u": 1e-6}
+    return float(value[:-1]) * scale[value[-1]] if value[-1] in scale else float(value)
+
+
+@pytest.mark.parametrize("cell", DRAWN)
+def test_shown_resistor_values_follow_the_kit(cell):
+    found = 0
+    for attributes in re.findall(r"^C \{sg13g2_pr/rppd\.sym\} .*\{(.*)\}$", (FOLDER / f"{cell}.sch").read_text(), re.M):
+        fields = dict(item.split("=", 1) for item in attributes.split())
+        expected = rppd_ohms(si(fields["w"]), si(fields["l"]))
+        assert abs(si(fields["value"]) - expected) < 0.01 * expected, f"{fields['name']}: {fields['value']}"
+        found += 1
+    assert found

@@ -156,7 +156,7 @@ the last sign-off run (it needs matplotlib, which nothing else uses), and the la
 
 | Path | Contents |
 |---|---|
-| xschem/ | one device table (.cir, hand-written) for each leaf cell, and the xschem schematic and symbol typed out from it by draw.py; cap_array.cir is typed out by cap_units.py |
+| xschem/ | the hand-drawn xschem schematics and symbols of ota_gyrator, ota_resistor and bias_trim, and cap_array's schematic and symbol, typed out by draw.py from cap_array.cir, which cap_units.py writes |
 | layout/ | Magic Tcl scripts of the drawn cells (ota.tcl for both OTAs, cap_array.tcl), the extraction script and finger merge (extract.tcl, extracted.py), the EXTBlock step, the kit-rule script and the picture script |
 | spice/bandpass.spice | the top level, hand-written, with estimated wire loads on bias_trim's outputs |
 | bandpass/ | measurements, the ngspice driver, the trim search and the benches (bandpass/benches/) |
