@@ -482,19 +482,35 @@ def codes_record(run_folder):
 
 
 def _temperature_folder(run_folder, corner, temp):
-    return run_folder / "spec" / "response" / f"{corner}_temp_{temp}"
+    """signoff names the folder after the value as it reads it (tt_temp_-40.0)."""
+    base = run_folder / "spec" / "response"
+    found = []
+    for folder in base.glob(f"{corner}_temp_*"):
+        try:
+            value = float(folder.name[len(f"{corner}_temp_"):])
+        except ValueError:
+            continue
+        if value == temp:
+            found.append(folder)
+    if len(found) > 1:
+        raise ParseError(f"{len(found)} run folders for {corner} at {temp} C")
+    return found[0] if found else base / f"{corner}_temp_{temp}"
 
 
 def temperature_record(run_folder):
     rows, corners = _limits()
     failures = []
     table = []
+    drift = []
     data = []
     for corner in CORNERS:
         at_27 = None
         for temp in TEMPERATURES:
             where = f"{corner}, {temp} C"
-            run = _read_run(_temperature_folder(run_folder, corner, temp), parse_response_log, where)
+            try:
+                run = _read_run(_temperature_folder(run_folder, corner, temp), parse_response_log, where)
+            except ParseError as error:
+                run = Run(where, error=str(error))
             if run.error:
                 failures.append((where, run.error))
             line = [corner, temp, "" if run.code is None else run.code]
@@ -508,11 +524,14 @@ def temperature_record(run_folder):
                 if temp == 27 and label == "5uA":
                     at_27 = f0
             table.append(line)
-        drift = [row for row in data if row[0] == corner and row[2] == "5uA"]
-        if at_27 and drift:
-            worst = max(drift, key=lambda row: abs(row[4] - at_27))
-            table.append([corner, "largest f0 change from 27 C at 5 uA", "",
-                          f"{100 * (worst[4] - at_27) / at_27:+.2f} % at {worst[1]} C", "", "", "", "", ""])
+        lit = [row for row in data if row[0] == corner and row[2] == "5uA"]
+        if at_27 and lit:
+            worst = max(lit, key=lambda row: abs(row[4] - at_27))
+            f0s = [row[4] for row in lit]
+            drift.append([corner, lit[0][3], f"{min(f0s):.1f} to {max(f0s):.1f}",
+                          f"{100 * (worst[4] - at_27) / at_27:+.2f} % at {worst[1]} C"])
+        else:
+            drift.append([corner, "", "not measured", "not measured"])
 
     header = ["Corner", "Temperature (C)", "Code"]
     for label in PHOTOCURRENTS:
@@ -526,6 +545,8 @@ def temperature_record(run_folder):
         "A value outside its row's limits is marked (out). The limits are "
         f"{rows['f0']['min']} to {rows['f0']['max']} kHz for f0, {rows['q']['min']} to {rows['q']['max']} "
         f"for Q and {rows['gain']['min']} to {rows['gain']['max']} dBohm for the gain.",
+        "",
+        _table(["Corner", "Code", "f0 at 5 uA (kHz)", "Largest change from 27 C"], drift),
         "",
         _table(header, table),
     ]

@@ -289,3 +289,18 @@ def test_main_writes_record_and_fails(tmp_path, monkeypatch):
     assert "commit abc1234, 2026-12-25. It exited with 1." in text
     assert "- tt, -40 C: no " in text
     assert "- signoff sim: signoff sim stopped" in text
+
+
+def test_temperature_folders_by_value(tmp_path, monkeypatch):
+    monkeypatch.setattr(sweeps, "CSV_FOLDER", tmp_path / "csv")
+    for corner in sweeps.CORNERS:
+        for temp in sweeps.TEMPERATURES:
+            folder = tmp_path / "spec" / "response" / f"{corner}_temp_{float(temp)}"
+            folder.mkdir(parents=True)
+            (folder / "command.log").write_text(RESPONSE_LOG)
+    text, failures = sweeps.temperature_record(tmp_path)
+    assert failures == []
+    assert "| slow | -10 | 4 | 1023.7 | 3.799 | 85.13 | 1024.1 | 3.796 | 85.12 |" in text
+    (tmp_path / "spec" / "response" / "fast_temp_55").mkdir()
+    _, failures = sweeps.temperature_record(tmp_path)
+    assert failures == [("fast, 55 C", "2 run folders for fast at 55 C")]
