@@ -113,13 +113,16 @@ MISMATCH_JOBS ?= 3
 comma := ,
 
 # $(1) sweep, $(2) signoff sim arguments, $(3) more for the record; it is written whether or not the run passed
+# signoff sim includes build/bias_trim.spice where it lies, so a netlist rebuilt during the run is flagged.
 define sweep
 	@mkdir -p $(SWEEP_RUNS) doc/records
 	@command="signoff sim signoff/bandpass.toml $(2) --out $(SWEEP_RUNS)/$(1)"; \
 		commit="$(SWEEP_COMMIT)"; date=$$(date -u +%Y-%m-%d); \
+		sums="$$(cksum $(NETLISTS) $(PEX) 2>&1)"; \
 		echo "$$command"; $$command > $(SWEEP_RUNS)/$(1).log 2>&1; status=$$?; \
+		test "$$sums" = "$$(cksum $(NETLISTS) $(PEX) 2>&1)" || moved=--netlists-changed; \
 		$(PYTHON) -m bandpass.sweeps $(1) --run $(SWEEP_RUNS)/$(1) --log $(SWEEP_RUNS)/$(1).log \
-			--status $$status --command "make $@: $$command" --commit "$$commit" --date $$date $(3) || status=1; \
+			--status $$status --command "make $@: $$command" --commit "$$commit" --date $$date $$moved $(3) || status=1; \
 		exit $$status
 endef
 

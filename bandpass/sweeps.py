@@ -717,6 +717,8 @@ def main(argv=None):
     parser.add_argument("--commit", required=True)
     parser.add_argument("--date", required=True)
     parser.add_argument("--samples", type=int, default=100)
+    parser.add_argument("--netlists-changed", action="store_true",
+                        help="the netlists under build/ differed at the end of the run from its start")
     parser.add_argument("--record", type=Path, help="default doc/records/ and the sweep's file")
     args = parser.parse_args(argv)
 
@@ -730,6 +732,9 @@ def main(argv=None):
         body, failures = mismatch_record(args.run, args.samples)
     if args.status != 0:
         failures += _log_tail(args.log)
+    if args.netlists_changed:
+        failures.append(("netlists", "a netlist under build/ was rebuilt during the run, so its runs may differ "
+                                     "in circuit or in mismatch draw"))
 
     title, rest = body.split("\n", 1)
     rest = rest.strip() + "\n\n## Failures\n\n" + _failures(failures)
