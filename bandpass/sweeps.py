@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import ngspice
+from . import ngspice, trim
 from .measure import MeasureError
 from .trim import CODES
 
@@ -27,6 +27,7 @@ PHOTOCURRENTS = ("0A", "5uA")
 NOISE_FILES = {"0A": "spectrum_0", "5uA": "spectrum_5u"}
 NOISE_POINTS = (10e3, 100e3, 1e6, 10e6)
 NOISE_VECTOR = "inoise_spectrum"
+SEARCH_AGREEMENT = 0.005
 
 
 class ParseError(ValueError):
@@ -258,6 +259,7 @@ class Run:
     error: str | None = None
     figures: dict = field(default_factory=dict)
     failed_items: dict = field(default_factory=dict)
+    search: dict = field(default_factory=dict)
 
 
 def parse_codes_log(text, where="codes"):
@@ -304,9 +306,14 @@ def parse_response_log(text, where="response"):
     chosen = []
     for line in lines:
         line = line.strip()
-        if not line or _TRIM.match(line) or _FIGURE.match(line):
+        if not line or _FIGURE.match(line):
             continue
-        if match := _CODE.match(line):
+        if match := _TRIM.match(line):
+            code = int(match.group(1))
+            if code in run.search:
+                raise ParseError(f"{where}: trim code {code} appears twice")
+            run.search[code] = float(match.group(2))
+        elif match := _CODE.match(line):
             chosen.append(int(match.group(1)))
         elif match := _RESPONSE.match(line):
             label = match.group(1)
@@ -325,6 +332,8 @@ def parse_response_log(text, where="response"):
         missing = [label for label in PHOTOCURRENTS if label not in run.figures]
         if missing:
             raise ParseError(f"{where}: no response at {', '.join(missing)}")
+        if run.code not in run.search:
+            raise ParseError(f"{where}: the trim search lists no f0 for its code {run.code}")
     return run
 
 
@@ -638,6 +647,15 @@ def mismatch_record(run_folder, samples):
                 summary.append([corner, f"{name} at {label}", stats.count, f"{stats.minimum:.{digits}f}",
                                 f"{stats.maximum:.{digits}f}", f"{stats.mean:.{digits}f}", f"{stats.sigma:.{digits + 1}f}"])
 
+        # At a corner run at the search's own conditions the search and the response see the same part.
+        same = corners[corner]["temp"] == trim.SEARCH_TEMP and corners[corner]["vdd"] == trim.SEARCH_VDD
+        for sample, run in good:
+            searched = run.search[run.code]
+            lit = run.figures["5uA"][0]
+            if same and abs(lit - searched) > SEARCH_AGREEMENT * searched:
+                failures.append((f"{corner} sample {sample}", f"the trim search read {searched:.1f} kHz at code "
+                                 f"{run.code} and the response {lit:.1f} kHz at 5 uA"))
+
         out = []
         for sample, run in good:
             f0s = [run.figures[label][0] for label in PHOTOCURRENTS]
@@ -651,11 +669,12 @@ def mismatch_record(run_folder, samples):
         table = []
         for sample, run in runs:
             if run.error:
-                table.append([sample, "failed", "", "", "", ""])
+                table.append([sample, "failed", "", "", "", "", ""])
                 continue
             f0_dark, f0_lit = run.figures["0A"][0], run.figures["5uA"][0]
             _, q, gain = run.figures["5uA"]
-            table.append([sample, run.code, f"{f0_dark:.1f}", f"{f0_lit:.1f}", f"{q:.3f}", f"{gain:.2f}"])
+            table.append([sample, run.code, f"{run.search[run.code]:.1f}", f"{f0_dark:.1f}", f"{f0_lit:.1f}",
+                          f"{q:.3f}", f"{gain:.2f}"])
 
         sections += [
             f"## {corner}, {_condition(corners[corner])}",
@@ -665,7 +684,8 @@ def mismatch_record(run_folder, samples):
             (f"Samples outside {low} to {high} kHz: " + "; ".join(out) + ".") if out
             else f"Every sample that ran lies inside {low} to {high} kHz.",
             "",
-            _table(["Sample", "Code", "f0 at 0A (kHz)", "f0 at 5uA (kHz)", "Q at 5uA", "gain at 5uA (dBohm)"], table),
+            _table(["Sample", "Code", "f0 in the search (kHz)", "f0 at 0A (kHz)", "f0 at 5uA (kHz)", "Q at 5uA",
+                    "gain at 5uA (dBohm)"], table),
             "",
         ]
 
@@ -675,7 +695,10 @@ def mismatch_record(run_folder, samples):
         f"Each of {samples} mismatch samples at tt and at slow is trimmed for itself at 27 C and 3.3 V "
         "and then run at the corner, on the extracted OTAs and capacitor array with bias_trim as "
         "schematic (the response bench). Sigma is the sample standard deviation. A sample counts as "
-        "outside the window when its f0 at either photocurrent is.",
+        "outside the window when its f0 at either photocurrent is. The search column is the f0 that "
+        "the trim search read at the chosen code, at 27 C and 3.3 V. At tt, whose own conditions those "
+        f"are, a response more than {100 * SEARCH_AGREEMENT:g} % away from it is listed as a failure, because "
+        "the two runs must then have seen different parts.",
         "",
         _table(["Corner", "Figure", "Samples", "Min", "Max", "Mean", "Sigma"], summary),
         "",

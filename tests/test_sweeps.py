@@ -221,6 +221,7 @@ def test_codes_log_with_traceback_keeps_error():
 
 
 RESPONSE_LOG = """trim code  0: f0   841.54 kHz
+trim code  4: f0  1024.15 kHz
 code = 4
 response at 0A, code 4: f0 1023.74 kHz, Q 3.7994, gain 85.129 dBohm
 f0_khz = 1023.74
@@ -245,6 +246,8 @@ def test_response_log():
     RESPONSE_LOG.replace("code 4: f0 1024.14", "code 5: f0 1024.14"),
     RESPONSE_LOG.replace("Q 3.7994", "Q nan"),
     RESPONSE_LOG + "warning: something\n",
+    RESPONSE_LOG.replace("trim code  4: f0  1024.15 kHz\n", ""),
+    RESPONSE_LOG + "trim code  0: f0   841.54 kHz\n",
 ])
 def test_response_log_garbled(text):
     with pytest.raises(sweeps.ParseError):
@@ -304,3 +307,23 @@ def test_temperature_folders_by_value(tmp_path, monkeypatch):
     (tmp_path / "spec" / "response" / "fast_temp_55").mkdir()
     _, failures = sweeps.temperature_record(tmp_path)
     assert failures == [("fast, 55 C", "2 run folders for fast at 55 C")]
+
+
+def _sample(tmp_path, corner, sample, text):
+    folder = tmp_path / "spec" / "response" / f"{corner}_sample_{sample}"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text(text)
+
+
+def test_mismatch_record(tmp_path, monkeypatch):
+    monkeypatch.setattr(sweeps, "CSV_FOLDER", tmp_path / "csv")
+    low = RESPONSE_LOG.replace("1024.14 kHz", "940.00 kHz")
+    # the search read 1024.15 kHz, so at tt a response of 940 kHz is a different part
+    for corner in sweeps.MISMATCH_CORNERS:
+        _sample(tmp_path, corner, 1, RESPONSE_LOG)
+        _sample(tmp_path, corner, 2, low)
+    text, failures = sweeps.mismatch_record(tmp_path, 3)
+    assert [where for where, _ in failures] == ["tt sample 3", "tt sample 2", "slow sample 3"]
+    assert "Samples outside 950 to 1050 kHz: 2 (code 4, 1023.7 kHz at 0A, 940.0 kHz at 5uA)." in text
+    assert "| tt | f0 (kHz) at 5uA | 2 | 940.0 | 1024.1 | 982.1 | 59.50 |" in text
+    assert "| 3 | failed |" in text
