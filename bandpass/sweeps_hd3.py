@@ -37,12 +37,13 @@ def model_hd3(where, cards, vref, code, idc_ua, peak_ua):
     return measure.hd3_dbc(data["scale"], data["v(bp)"], TONE, SETTLE, PERIODS)
 
 
-def transistor_hd3(where, code, start):
-    body = dut() + "\n" + fixture(tran=f"sin({AMPLITUDE_DC_UA}u {DC_AMPLITUDE_UA}u {TONE:g})", code=code) + start
+def transistor_hd3(where, code, start, idc_ua, peak_ua):
+    name = f"hd3_transistors_{tag(peak_ua)}ua_on_{tag(idc_ua)}ua"
+    body = dut() + "\n" + fixture(tran=f"sin({idc_ua:g}u {peak_ua:g}u {TONE:g})", code=code) + start
     stop = SETTLE + (PERIODS + 0.5) / TONE
-    control = f"save v(bp)\ntran 2n {stop:g} 0 2n\nwrdata hd3_transistors.txt v(bp)\n"
-    ngspice.run(deck(where, "hd3 of the transistor filter", body, control), where.directory, name="hd3_transistors")
-    data = ngspice.read_wrdata(where.directory / "hd3_transistors.txt", ["v(bp)"])
+    control = f"save v(bp)\ntran 2n {stop:g} 0 2n\nwrdata {name}.txt v(bp)\n"
+    ngspice.run(deck(where, "hd3 of the transistor filter", body, control), where.directory, name=name)
+    data = ngspice.read_wrdata(where.directory / f"{name}.txt", ["v(bp)"])
     return measure.hd3_dbc(data["scale"], data["v(bp)"], TONE, SETTLE, PERIODS)
 
 
@@ -57,7 +58,9 @@ def sweep(where):
         emit(f"amplitude_{tag(peak)}ua_hd3_dbc", model_hd3(where, cards, level["vref"], code, AMPLITUDE_DC_UA, peak), 5)
     for idc in PHOTOCURRENTS_UA:
         emit(f"dc_{tag(idc)}ua_hd3_dbc", model_hd3(where, cards, level["vref"], code, idc, DC_AMPLITUDE_UA), 5)
-    emit("transistor_hd3_dbc", transistor_hd3(where, code, start), 5)
+    # one transistor point per curve, away from the other curve's point on the DC curve
+    emit("transistor_hd3_dbc", transistor_hd3(where, code, start, AMPLITUDE_DC_UA, DC_AMPLITUDE_UA), 5)
+    emit("transistor_dc_0ua_hd3_dbc", transistor_hd3(where, code, start, 0, DC_AMPLITUDE_UA), 5)
 
 
 # record of every corner
@@ -88,7 +91,7 @@ def run_corner(corner, runs):
     log = out / "spec" / BENCH / corner / "command.log"
     found = figures(log.read_text(errors="replace")) if log.is_file() else {}
     error = ""
-    if done.returncode != 0 or "transistor_hd3_dbc" not in found:
+    if done.returncode != 0 or not {"transistor_hd3_dbc", "transistor_dc_0ua_hd3_dbc"} <= found.keys():
         lines = (done.stdout + done.stderr).strip().splitlines()
         error = f"exit {done.returncode}: " + " / ".join(lines[-3:]) if lines else f"exit {done.returncode}, no output"
     return " ".join(command), found, error
@@ -110,11 +113,12 @@ def record(path, runs):
         "",
         "Each corner's model is fitted by the model bench at that corner and trim code. Every figure is",
         "HD3 of v(bp) at 1 MHz in dBc, by DFT over 10 periods after 20 us. The transistor figure is the",
-        "extracted filter at 10 uA peak on 5 uA DC, the condition of the distortion bench.",
+        "extracted filter at 10 uA peak on 5 uA DC, the condition of the distortion bench, for the",
+        "amplitude curve, and at 10 uA peak on 0 uA DC for the DC curve.",
         "",
         "The model's third-order term is an odd cubic about zero differential input, so the DC",
         "photocurrent, which only moves g3's input by about 25 mV at 5 uA, leaves the model's HD3 flat.",
-        "Only the transistor point checks the model at one DC level.",
+        "The transistor points at 0 and 5 uA show how far the transistors' HD3 depends on it.",
         "",
         "## Against amplitude, on 5 uA DC",
         "",
@@ -136,8 +140,8 @@ def record(path, runs):
     for idc in PHOTOCURRENTS_UA:
         lines.append(f"| {idc:g} | " + " | ".join(cell(results[corner][1], f"dc_{tag(idc)}ua_hd3_dbc")
                                                  for corner in CORNERS) + " |")
-    lines.append(f"| {AMPLITUDE_DC_UA:g}, transistors | "
-                 + " | ".join(cell(results[corner][1], "transistor_hd3_dbc") for corner in CORNERS) + " |")
+    lines.append("| 0, transistors | "
+                 + " | ".join(cell(results[corner][1], "transistor_dc_0ua_hd3_dbc") for corner in CORNERS) + " |")
     failures = [(corner, error) for corner, (_, _, error) in results.items() if error]
     lines += ["", "## Failed runs", ""]
     lines += [f"- {corner}: {error}" for corner, error in failures] or ["None."]
