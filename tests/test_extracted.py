@@ -28,7 +28,7 @@ def test_fingers_merge_with_schematic_names_and_orientation():
     assert "as=8e-13" in devices["XT"] and "ps=4e-06" in devices["XT"]
     assert devices["XR"] == "XR vdd out vss rppd w=1e-06 l=1e-05 b=0 m=1"
     assert set(devices) == {"XM1", "XT", "XR", "XM2", "XB"}
-    assert total == pytest.approx(4.75e-15)
+    assert total == pytest.approx(4.75e-15, rel=1e-9, abs=0)
 
 
 def test_a_side_with_no_diffusion_is_not_left_to_the_model():
@@ -39,9 +39,9 @@ def test_a_side_with_no_diffusion_is_not_left_to_the_model():
 def test_wiring_is_summed_per_net_pair_and_floating_nets_are_tied():
     capacitors = {tuple(line.split()[1:3]): float(line.split()[3])
                   for line in extracted.reduce(RAW, SCHEMATIC)[0].splitlines() if line.startswith("Cw")}
-    assert capacitors[("s", "vss")] == pytest.approx(3e-15)
-    assert capacitors[("out", "s")] == pytest.approx(0.5e-15)
-    assert capacitors[("vss", "w_r_1_head")] == pytest.approx(0.25e-15)
+    assert capacitors[("s", "vss")] == pytest.approx(3e-15, rel=1e-9, abs=0)
+    assert capacitors[("out", "s")] == pytest.approx(0.5e-15, rel=1e-9, abs=0)
+    assert capacitors[("vss", "w_r_1_head")] == pytest.approx(0.25e-15, rel=1e-9, abs=0)
     assert "Rfloat0 w_r_1_head vss 1e15" in extracted.reduce(RAW, SCHEMATIC)[0]
 
 

@@ -11,23 +11,28 @@ from bandpass.benches import model as bench
 ROOT = Path(__file__).resolve().parents[1]
 
 
+def approx(expected, rel):
+    # pytest's default absolute tolerance of 1e-12 would pass any femtofarad or noise figure
+    return pytest.approx(expected, rel=rel, abs=0)
+
+
 # odd polynomial fit
 
 def test_odd_fit_recovers_offset_linear_and_cubic_terms():
     voltage = np.linspace(-0.2, 0.2, 81)
     current = -40e-9 + 203e-6 * voltage - 67e-6 * voltage ** 3
     offset, (linear, cubic) = model.odd_fit(voltage, current)
-    assert offset == pytest.approx(-40e-9, rel=1e-9)
-    assert linear == pytest.approx(203e-6, rel=1e-9)
-    assert cubic == pytest.approx(-67e-6, rel=1e-9)
+    assert offset == approx(-40e-9, rel=1e-9)
+    assert linear == approx(203e-6, rel=1e-9)
+    assert cubic == approx(-67e-6, rel=1e-9)
 
 
 def test_odd_fit_ignores_an_even_term():
     voltage = np.linspace(-0.2, 0.2, 81)
     current = 200e-6 * voltage + 30e-6 * voltage ** 2 + 80e-6 * voltage ** 3
     _, (linear, cubic) = model.odd_fit(voltage, current)
-    assert linear == pytest.approx(200e-6, rel=1e-3)
-    assert cubic == pytest.approx(80e-6, rel=1e-3)
+    assert linear == approx(200e-6, rel=1e-3)
+    assert cubic == approx(80e-6, rel=1e-3)
 
 
 @pytest.mark.parametrize("voltage, current, order", [
@@ -46,8 +51,8 @@ def test_odd_fit_refuses_bad_sweeps(voltage, current, order):
 
 def test_excess_pole_from_the_lag():
     lag = math.degrees(math.atan(1e6 / 48e6))
-    assert model.excess_pole(-lag, 1e6) == pytest.approx(48e6, rel=1e-9)
-    assert model.pole_magnitude(1e6, 48e6) == pytest.approx(1 / math.hypot(1, 1 / 48), rel=1e-12)
+    assert model.excess_pole(-lag, 1e6) == approx(48e6, rel=1e-9)
+    assert model.pole_magnitude(1e6, 48e6) == approx(1 / math.hypot(1, 1 / 48), rel=1e-12)
 
 
 @pytest.mark.parametrize("phase", [1.2, 0.0, -90.0, float("nan"), "lag"])
@@ -60,8 +65,8 @@ def test_excess_pole_refuses_a_lead_or_garbage(phase):
 
 def test_capacitance_from_the_current_into_the_node():
     current = complex(1e-9, 2 * math.pi * 1e6 * 300e-15)
-    assert model.capacitance(1e6, current) == pytest.approx(300e-15, rel=1e-12)
-    assert model.capacitance(1e6, 2 * current, voltage=2.0) == pytest.approx(300e-15, rel=1e-12)
+    assert model.capacitance(1e6, current) == approx(300e-15, rel=1e-12)
+    assert model.capacitance(1e6, 2 * current, voltage=2.0) == approx(300e-15, rel=1e-12)
 
 
 @pytest.mark.parametrize("current", [complex(0, -1.9e-6), 1.9e-6, complex("nan")])
@@ -78,15 +83,15 @@ FREQUENCY = np.logspace(4, 7, 61)
 def test_white_flicker_fit_recovers_both_terms():
     density = np.sqrt(2.7e-23 + 5.3e-18 / FREQUENCY)
     white, flicker = model.white_flicker_fit(FREQUENCY, density)
-    assert white == pytest.approx(2.7e-23, rel=1e-9)
-    assert flicker == pytest.approx(5.3e-18, rel=1e-9)
+    assert white == approx(2.7e-23, rel=1e-9)
+    assert flicker == approx(5.3e-18, rel=1e-9)
 
 
 def test_white_flicker_fit_without_flicker():
     density = np.sqrt(4e-24 * (1 + FREQUENCY / 1e9))
     white, flicker = model.white_flicker_fit(FREQUENCY, density)
     assert flicker == 0.0
-    assert white == pytest.approx(4e-24, rel=0.01)
+    assert white == approx(4e-24, rel=0.01)
 
 
 @pytest.mark.parametrize("frequency, density", [
@@ -105,7 +110,7 @@ def test_integrated_noise_of_a_white_band():
     frequency = np.logspace(3, 8, 501)
     density = np.full(frequency.size, 8e-12)
     rms = model.integrated_noise(frequency, density, 1e4, 1e7)
-    assert rms == pytest.approx(8e-12 * math.sqrt(1e7 - 1e4), rel=1e-9)
+    assert rms == approx(8e-12 * math.sqrt(1e7 - 1e4), rel=1e-9)
 
 
 def test_integrated_noise_refuses_a_band_outside_the_sweep():
@@ -115,7 +120,7 @@ def test_integrated_noise_refuses_a_band_outside_the_sweep():
 
 def test_spot_density_between_points():
     density = 1e-11 * (FREQUENCY / 1e4) ** -0.5
-    assert model.spot_density(FREQUENCY, density, 3.3e5) == pytest.approx(1e-11 * 33 ** -0.5, rel=1e-9)
+    assert model.spot_density(FREQUENCY, density, 3.3e5) == approx(1e-11 * 33 ** -0.5, rel=1e-9)
     with pytest.raises(model.MeasureError):
         model.spot_density(FREQUENCY, density, 2e7)
 
@@ -125,7 +130,7 @@ def test_noise_bandwidth_of_a_biquad_is_pi_over_2_f0_over_q():
     q = 3.82
     response = 1.0 / (1.0 + 1j * q * (frequency / 1e6 - 1e6 / frequency))
     bandwidth = model.noise_bandwidth(frequency, 2e4 * response, 2e4)
-    assert bandwidth == pytest.approx(math.pi / 2 * 1e6 / q, rel=2e-3)
+    assert bandwidth == approx(math.pi / 2 * 1e6 / q, rel=2e-3)
 
 
 def test_noise_bandwidth_refuses_a_low_peak():
@@ -205,16 +210,66 @@ def test_compiled_model_gives_back_its_parameters(tmp_path):
     ac = ngspice.read_wrdata(tmp_path / "ac.txt", ["i(vout)", "i(vinp)"])
     output = ac["i(vout)"][0]
     pole = model.excess_pole(math.degrees(np.angle(output)), 1e6)
-    assert pole == pytest.approx(48e6, rel=1e-3)
-    assert abs(output) / model.pole_magnitude(1e6, pole) == pytest.approx(200e-6, rel=1e-4)
-    assert model.capacitance(1e6, -ac["i(vinp)"][0]) == pytest.approx(300e-15, rel=1e-4)
+    assert pole == approx(48e6, rel=1e-3)
+    assert abs(output) / model.pole_magnitude(1e6, pole) == approx(200e-6, rel=1e-4)
+    assert model.capacitance(1e6, -ac["i(vinp)"][0]) == approx(300e-15, rel=1e-4)
 
     dc = ngspice.read_wrdata(tmp_path / "dc.txt", ["i(vout)"])
     _, (linear, cubic) = model.odd_fit(dc["scale"], dc["i(vout)"])
-    assert linear == pytest.approx(200e-6, rel=1e-3)
-    assert cubic == pytest.approx(-67e-6, rel=1e-2)
+    assert linear == approx(200e-6, rel=1e-3)
+    assert cubic == approx(-67e-6, rel=1e-2)
 
     noise = ngspice.read_wrdata(tmp_path / "noise.txt", ["onoise_spectrum"])
     white, flicker = model.white_flicker_fit(noise["scale"], noise["onoise_spectrum"])
-    assert white == pytest.approx(2.7e-23, rel=1e-3)
-    assert flicker == pytest.approx(5.3e-18, rel=1e-3)
+    assert white == approx(2.7e-23, rel=1e-3)
+    assert flicker == approx(5.3e-18, rel=1e-3)
+
+
+# the bench's own control and reading code on the compiled model
+
+LEVELS = {"bp": 1.88, "lp": 1.905, "vref": 1.88}
+# unequal pin capacitances and a go that carries current, so a swapped or doubled term shows
+KNOWN = {"gm": 180e-6, "gm3": -50e-6, "go": 150e-9, "vo": 1.7, "cinp": 310e-15, "cinn": 260e-15,
+         "cout": 230e-15, "fp": 45e6, "sw": 2.5e-23, "sf": 4.0e-18, "af": 1.0}
+
+
+@pytest.fixture(scope="module")
+def compiled(tmp_path_factory):
+    osdi = tmp_path_factory.mktemp("osdi") / "ota.osdi"
+    subprocess.run(["openvaf", str(ROOT / "model" / "ota.va"), "-o", str(osdi)], check=True,
+                   capture_output=True, text=True)
+    return osdi
+
+
+@pytest.mark.parametrize("name", ["g1", "g2", "g3"])
+def test_bench_fit_gives_back_a_known_model_in_each_role(tmp_path, compiled, name):
+    role = bench.ROLES[name]
+    card = dict(KNOWN, vo=LEVELS[role.out])
+    deck = "\n".join([
+        f"* {name} role on a known model",
+        model.card("known", card),
+        f"Vinp inp 0 dc {LEVELS[role.inp]} ac 0",
+        f"Vinn inn 0 dc {LEVELS[role.inn]} ac 0",
+        f"Vout out 0 dc {LEVELS[role.out]} ac 0",
+        "Hsense sense 0 Vout 1",
+        "Nota inp inn out 0 known",
+        ".control",
+        f"pre_osdi {compiled}",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        bench.ota_control(name, role, LEVELS),
+        ".endc",
+        ".end",
+        ""])
+    ngspice.run(deck, tmp_path, name=name)
+    fitted = bench.parameters(tmp_path, name, role, LEVELS)
+    for key in ("gm", "go", "cinp", "cinn", "cout", "fp", "sw", "sf"):
+        assert fitted[key] == approx(KNOWN[key], rel=2e-3), key
+    assert fitted["gm3"] == approx(KNOWN["gm3"], rel=2e-2)
+    assert fitted["vo"] == LEVELS[role.out]
+
+
+def test_bench_fit_refuses_a_missing_run(tmp_path):
+    with pytest.raises(Exception):
+        bench.parameters(tmp_path, "g2", bench.ROLES["g2"], LEVELS)

@@ -19,6 +19,8 @@ NOISE_SWEEP = "dec 20 10k 10meg"
 FILTER_NOISE_LOW = 1e4
 FILTER_NOISE_HIGH = 1e8
 SIGNAL_PEAK = 10e-6
+# the specification's noise bandwidth, pi/2 f0/Q
+NOISE_BANDWIDTH = 411e3
 
 
 @dataclass(frozen=True)
@@ -117,9 +119,14 @@ def fit(where, name, role, level, code):
         where.directory, f"{name}_point")
     ngspice.run(ota_deck(where, name, role, level, code, ota_control(name, role, level), start),
                 where.directory, name=name)
+    return parameters(where.directory, name, role, level)
+
+
+def parameters(folder, name, role, level):
+    """Fitted parameters from the files that ota_control writes, printed as they are read."""
 
     def read(suffix, names):
-        return ngspice.read_wrdata(where.directory / f"{name}_{suffix}.txt", names)
+        return ngspice.read_wrdata(folder / f"{name}_{suffix}.txt", names)
 
     # transconductance, with the sign of the pin that is driven in the filter
     on_inp = read("inp", ["i(vout)", "i(vinp)"])
@@ -147,10 +154,10 @@ def fit(where, name, role, level, code):
     fitted = (white + flicker / noise["scale"]) ** 0.5
     misfit = float(max(abs(fitted / noise["onoise_spectrum"] - 1.0))) * 100.0
 
-    parameters = {"gm": gm_us * 1e-6 / model.pole_magnitude(TONE, pole), "gm3": cubic, "go": go,
-                  "vo": level[role.out], "cinp": cinp, "cinn": cinn, "cout": cout, "fp": pole,
-                  "sw": white, "sf": flicker, "af": 1.0}
-    emit(f"{name}_gm_us", parameters["gm"] * 1e6)
+    fitted = {"gm": gm_us * 1e-6 / model.pole_magnitude(TONE, pole), "gm3": cubic, "go": go,
+              "vo": level[role.out], "cinp": cinp, "cinn": cinn, "cout": cout, "fp": pole,
+              "sw": white, "sf": flicker, "af": 1.0}
+    emit(f"{name}_gm_us", fitted["gm"] * 1e6)
     emit(f"{name}_phase_deg", phase)
     emit(f"{name}_fp_mhz", pole / 1e6)
     emit(f"{name}_gm_dc_us", linear * 1e6)
@@ -163,12 +170,17 @@ def fit(where, name, role, level, code):
     emit(f"{name}_white_pa_rthz", math.sqrt(white) * 1e12)
     emit(f"{name}_flicker_corner_khz", flicker / white / 1e3)
     emit(f"{name}_noise_misfit_pct", misfit)
-    return parameters
+    return fitted
 
 
 def characterise(where, code, level):
     """.model cards of the three OTAs, written to the run folder and returned as text."""
-    cards = [model.card(f"ota_{name}", fit(where, name, role, level, code)) for name, role in ROLES.items()]
+    fitted = {name: fit(where, name, role, level, code) for name, role in ROLES.items()}
+
+    # go adds to g1 on bp and damps the gyrator on lp, so it must stay small against every gm
+    emit("go_pct_of_gm", max(100.0 * values["go"] / values["gm"] for values in fitted.values()))
+
+    cards = [model.card(f"ota_{name}", values) for name, values in fitted.items()]
     text = "* fitted by bandpass.benches.model at corner " + where.name + f", code {code}\n" + "\n".join(cards) + "\n"
     (where.directory / "ota_models.spice").write_text(text)
     print(text, end="", flush=True)
@@ -282,9 +294,12 @@ def bench(where):
         emit("transistor_gain_dbohm", gain_t)
         emit("in_pa_rthz", spot * 1e12)
         emit("transistor_in_pa_rthz", spot_t * 1e12)
-        emit("noise_rms_na", rms * 1e9)
+        # The row takes the spot noise over the 411 kHz noise bandwidth. The whole-band integral is
+        # printed beside it; it lacks vref's noise below f0, which the model does not carry.
         emit("noise_bandwidth_khz", bandwidth / 1e3)
-        emit("dynamic_range_db", model.dynamic_range_db(SIGNAL_PEAK, rms))
+        emit("dynamic_range_db", model.dynamic_range_db(SIGNAL_PEAK, spot * math.sqrt(NOISE_BANDWIDTH)))
+        emit("noise_rms_na", rms * 1e9)
+        emit("dynamic_range_integrated_db", model.dynamic_range_db(SIGNAL_PEAK, rms))
 
 
 if __name__ == "__main__":
