@@ -6,8 +6,14 @@ import numpy as np
 
 from .measure import MeasureError, _vector, _scalar, _same_length, _increasing
 
-# order of the .model card, as in model/ota.va
+# order of the .model cards, as in model/ota.va
 PARAMETERS = ("gm", "gm3", "go", "vo", "cinp", "cinn", "cout", "fp", "sw", "sf", "af")
+REFERENCE_PARAMETERS = ("vdc", "r", "c", "sw", "sf", "af", "ft")
+MODULES = {"ota": PARAMETERS, "reference": REFERENCE_PARAMETERS}
+
+# grid of the shaped noise fit: exponent of the low-frequency part, and pole points per decade
+EXPONENTS = np.round(np.arange(0.2, 2.0001, 0.02), 2)
+POLES_PER_DECADE = 40
 
 
 class ModelError(MeasureError):
@@ -135,14 +141,51 @@ def dynamic_range_db(signal_peak, noise_rms):
     return 20.0 * math.log10(signal_peak / noise_rms)
 
 
-def card(name, parameters):
-    """A .model line for the Verilog-A module ota, every parameter named."""
-    missing = [key for key in PARAMETERS if key not in parameters]
-    unknown = [key for key in parameters if key not in PARAMETERS]
+def card(name, parameters, module="ota"):
+    """A .model line for a Verilog-A module of model/ota.va, every parameter named."""
+    if module not in MODULES:
+        raise ModelError(f"no module {module!r} in the model")
+    names = MODULES[module]
+    missing = [key for key in names if key not in parameters]
+    unknown = [key for key in parameters if key not in names]
     if missing or unknown:
         raise ModelError(f"model {name}: missing {missing}, unknown {unknown}")
-    values = [f"{key}={_scalar(key, parameters[key]):.9g}" for key in PARAMETERS]
-    return f".model {name} ota " + " ".join(values)
+    values = [f"{key}={_scalar(key, parameters[key]):.9g}" for key in names]
+    return f".model {name} {module} " + " ".join(values)
+
+
+def shaped_noise_fit(frequency, density):
+    """sw, sf, af and ft of density^2 = sw + sf f^-af / (1 + (f/ft)^2), fitted in relative error.
+
+    af is taken from a grid of 0.02 steps and ft from a grid of 40 points a decade, from a decade
+    under the sweep to a decade over it; sw and sf are then a linear fit. Returns the four values
+    and the largest error of the fitted density, as a fraction.
+    """
+    frequency, density = _spectrum(frequency, density)
+    if frequency.size < 6:
+        raise ModelError(f"{frequency.size} points, need at least 6")
+    power = density ** 2
+    if np.any(power <= 0):
+        raise ModelError("zero noise density")
+    decades = math.log10(frequency[-1]) - math.log10(frequency[0]) + 2
+    poles = np.logspace(math.log10(frequency[0]) - 1, math.log10(frequency[-1]) + 1,
+                        int(round(decades * POLES_PER_DECADE)) + 1)
+
+    best = None
+    for exponent in EXPONENTS:
+        for pole in poles:
+            shape = frequency ** -exponent / (1.0 + (frequency / pole) ** 2)
+            basis = np.column_stack([1.0 / power, shape / power])
+            (white, low), *_ = np.linalg.lstsq(basis, np.ones_like(power), rcond=None)
+            if white <= 0 or low < 0:
+                continue
+            error = float(np.max(np.abs(np.sqrt((white + low * shape) / power) - 1.0)))
+            if best is None or error < best[0]:
+                best = (error, float(white), float(low), float(exponent), float(pole))
+    if best is None:
+        raise ModelError("no positive white and low-frequency parts fit the spectrum")
+    error, white, low, exponent, pole = best
+    return white, low, exponent, pole, error
 
 
 def _spectrum(frequency, values, complex_ok=False):

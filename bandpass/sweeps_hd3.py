@@ -27,9 +27,9 @@ def tag(value):
     return f"{value:g}".replace(".", "p")
 
 
-def model_hd3(where, cards, vref, code, idc_ua, peak_ua):
+def model_hd3(where, cards, code, idc_ua, peak_ua):
     name = f"hd3_model_{tag(peak_ua)}ua_on_{tag(idc_ua)}ua"
-    body = filter_body(cards, vref, None, code, tran=f"sin({idc_ua:g}u {peak_ua:g}u {TONE:g})")
+    body = filter_body(cards, None, code, tran=f"sin({idc_ua:g}u {peak_ua:g}u {TONE:g})")
     stop = SETTLE + (PERIODS + 0.5) / TONE
     control = f"save v(bp)\ntran 2n {stop:g} 0 2n\nwrdata {name}.txt v(bp)\n"
     ngspice.run(filter_deck(where, name, body, control), where.directory, name=name)
@@ -55,9 +55,9 @@ def sweep(where):
     cards = characterise(where, code, level)
 
     for peak in AMPLITUDES_UA:
-        emit(f"amplitude_{tag(peak)}ua_hd3_dbc", model_hd3(where, cards, level["vref"], code, AMPLITUDE_DC_UA, peak), 5)
+        emit(f"amplitude_{tag(peak)}ua_hd3_dbc", model_hd3(where, cards, code, AMPLITUDE_DC_UA, peak), 5)
     for idc in PHOTOCURRENTS_UA:
-        emit(f"dc_{tag(idc)}ua_hd3_dbc", model_hd3(where, cards, level["vref"], code, idc, DC_AMPLITUDE_UA), 5)
+        emit(f"dc_{tag(idc)}ua_hd3_dbc", model_hd3(where, cards, code, idc, DC_AMPLITUDE_UA), 5)
     # one transistor point per curve, away from the other curve's point on the DC curve
     emit("transistor_hd3_dbc", transistor_hd3(where, code, start, AMPLITUDE_DC_UA, DC_AMPLITUDE_UA), 5)
     emit("transistor_dc_0ua_hd3_dbc", transistor_hd3(where, code, start, 0, DC_AMPLITUDE_UA), 5)

@@ -52,3 +52,36 @@ module ota(inp, inn, out, vss);
         I(out, vss) <+ flicker_noise(sf, af, "flicker");
     end
 endmodule
+
+// vref of bias_trim, fitted at one corner and code by the model bench
+//
+// A Thevenin source r from vdc with c to vss. Its output current noise is a white part and a
+// low-frequency part f^-af behind one pole at ft, the R_REF mirrors' noise reaching vref through
+// the tap filter. The pole is an internal node, as the OTA's excess phase.
+
+module reference(out, vss);
+    inout out, vss;
+    electrical out, vss;
+    electrical shaped;
+
+    parameter real vdc = 0.0;                      // V, open-circuit level
+    parameter real r = 1e5 from (0:inf);           // Ohm, output resistance
+    parameter real c = 0.0 from [0:inf);           // F, out to vss
+    parameter real sw = 0.0 from [0:inf);          // A^2/Hz, white output current noise
+    parameter real sf = 0.0 from [0:inf);          // A^2 Hz^(af-1), low-frequency part at 1 Hz
+    parameter real af = 1.0 from (0:inf);          // exponent of the low-frequency part
+    parameter real ft = 1e12 from (0:inf);         // Hz, pole on the low-frequency part
+    parameter real gshaped = 1e-3 from (0:inf);    // S, scale of the internal node
+
+    analog begin
+        I(out, vss) <+ (V(out, vss) - vdc) / r;
+        I(out, vss) <+ c * ddt(V(out, vss));
+        I(out, vss) <+ white_noise(sw, "white");
+
+        // low-frequency part behind its pole, handed to out by a noiseless transconductance
+        I(shaped, vss) <+ gshaped * V(shaped, vss);
+        I(shaped, vss) <+ gshaped / (`M_TWO_PI * ft) * ddt(V(shaped, vss));
+        I(shaped, vss) <+ flicker_noise(sf, af, "low");
+        I(out, vss) <+ gshaped * V(shaped, vss);
+    end
+endmodule

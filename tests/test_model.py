@@ -273,3 +273,85 @@ def test_bench_fit_gives_back_a_known_model_in_each_role(tmp_path, compiled, nam
 def test_bench_fit_refuses_a_missing_run(tmp_path):
     with pytest.raises(Exception):
         bench.parameters(tmp_path, "g2", bench.ROLES["g2"], LEVELS)
+
+
+# vref's shaped noise and the reference module
+
+def shaped(frequency, white, low, exponent, pole):
+    return np.sqrt(white + low * frequency ** -exponent / (1 + (frequency / pole) ** 2))
+
+
+def test_shaped_noise_fit_recovers_a_known_spectrum():
+    frequency = np.logspace(4, 7, 61)
+    white, low, exponent, pole, error = model.shaped_noise_fit(
+        frequency, shaped(frequency, 2.8e-25, 7.5e-22, 0.44, 1.3335e5))
+    assert white == approx(2.8e-25, rel=0.01)
+    assert low == approx(7.5e-22, rel=0.02)
+    assert exponent == approx(0.44, rel=1e-9)
+    assert pole == approx(1.3335e5, rel=0.03)
+    assert error < 0.01
+
+
+def test_shaped_noise_fit_tells_white_from_a_plain_flicker():
+    frequency = np.logspace(4, 7, 61)
+    white, low, exponent, pole, _ = model.shaped_noise_fit(frequency, shaped(frequency, 1e-24, 2e-19, 1.0, 1e9))
+    assert white == approx(1e-24, rel=0.01)
+    assert exponent == approx(1.0, rel=1e-9)
+    # the pole then sits at the top of its grid, a decade over the sweep
+    assert pole >= 1e8
+
+
+@pytest.mark.parametrize("frequency, density", [
+    (np.logspace(4, 7, 5), np.full(5, 1e-12)),
+    (np.logspace(4, 7, 20), np.zeros(20)),
+    (np.logspace(4, 7, 20)[::-1], np.full(20, 1e-12)),
+    (np.logspace(4, 7, 20), np.full(19, 1e-12)),
+])
+def test_shaped_noise_fit_refuses_bad_spectra(frequency, density):
+    with pytest.raises(model.MeasureError):
+        model.shaped_noise_fit(frequency, density)
+
+
+REFERENCE = {"vdc": 1.88, "r": 88e3, "c": 25e-12, "sw": 2.8e-25, "sf": 7.5e-22, "af": 0.44, "ft": 1.3e5}
+
+
+def test_reference_card_names_its_module():
+    assert model.card("ref_vref", REFERENCE, module="reference").startswith(".model ref_vref reference vdc=1.88 ")
+    with pytest.raises(model.ModelError):
+        model.card("ref_vref", REFERENCE)
+    with pytest.raises(model.ModelError):
+        model.card("ref_vref", REFERENCE, module="nomodule")
+
+
+def test_bench_fit_gives_back_a_known_reference(tmp_path, compiled):
+    deck = "\n".join([
+        "* reference with known parameters",
+        model.card("known", REFERENCE, module="reference"),
+        "Nref vref 0 known",
+        "Itest 0 vref dc 0 ac 1",
+        ".control",
+        f"pre_osdi {compiled}",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        bench.reference_control(),
+        ".endc",
+        ".end",
+        ""])
+    ngspice.run(deck, tmp_path, name="ref")
+    fitted = bench.reference_parameters(tmp_path, LEVELS)
+    assert fitted["vdc"] == LEVELS["vref"]
+    assert fitted["r"] == approx(REFERENCE["r"], rel=1e-3)
+    assert fitted["c"] == approx(REFERENCE["c"], rel=1e-3)
+    assert fitted["sw"] == approx(REFERENCE["sw"], rel=0.02)
+
+    # sf, af and ft trade against each other on their grids, so the spectrum they make is compared
+    frequency = np.logspace(4, 7, 31)
+    known = shaped(frequency, REFERENCE["sw"], REFERENCE["sf"], REFERENCE["af"], REFERENCE["ft"])
+    found = shaped(frequency, fitted["sw"], fitted["sf"], fitted["af"], fitted["ft"])
+    assert np.max(np.abs(found / known - 1)) < 0.02
+
+
+def test_reference_fit_refuses_a_missing_run(tmp_path):
+    with pytest.raises(Exception):
+        bench.reference_parameters(tmp_path, LEVELS)

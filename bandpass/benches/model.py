@@ -4,6 +4,8 @@ import math
 import re
 from dataclasses import dataclass
 
+import numpy as np
+
 from .. import measure, model, ngspice
 from ..fixture import SINK, code_bits, fixture
 from .common import PHOTOCURRENTS, ROOT, ac, deck, dut, emit, label, main, search, seed
@@ -173,6 +175,86 @@ def parameters(folder, name, role, level):
     return fitted
 
 
+# vref of bias_trim alone
+
+def reference_deck(where, code, control, start=""):
+    bits = code_bits(code)
+    return "\n".join([
+        "* bias_trim alone, vref driven by a test current",
+        f".include {where.header.resolve()}",
+        f".include {where.netlist.resolve()}",
+        "",
+        "Vdd vdd 0 {vdd}",
+        "Vss vss 0 0",
+        f"Biref iref vss I = {SINK}",
+        "Rref iref vss 10meg",
+        *[f"Vt{bit} t{bit} vss {{vdd*{value}}}" for bit, value in enumerate(bits)],
+        "Xbias vdd vss iref t0 t1 t2 t3 vref vtail vcasn vcasp bias_trim",
+        "Itest vss vref dc 0 ac 1",
+        start,
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        control.rstrip("\n"),
+        ".endc",
+        ".end",
+        ""])
+
+
+def reference_control():
+    return "\n".join([
+        f"ac lin 1 {GO_FREQUENCY:g} {GO_FREQUENCY:g}",
+        "wrdata ref_r.txt v(vref)",
+        f"ac lin 1 {TONE:g} {TONE:g}",
+        "wrdata ref_c.txt v(vref)",
+        f"ac {NOISE_SWEEP}",
+        "wrdata ref_z.txt v(vref)",
+        f"noise v(vref) itest {NOISE_SWEEP}",
+        "setplot previous",
+        "wrdata ref_noise.txt onoise_spectrum",
+        ""])
+
+
+def fit_reference(where, code, level):
+    """Thevenin and noise of vref, taken from bias_trim alone at the code."""
+    start = ngspice.converged_point(lambda guess, control: reference_deck(where, code, control, guess),
+                                    where.directory, "ref_point")
+    ngspice.run(reference_deck(where, code, reference_control(), start), where.directory, name="ref")
+    return reference_parameters(where.directory, level)
+
+
+def reference_parameters(folder, level):
+    """Parameters of the reference module from the files that reference_control writes."""
+
+    def read(suffix):
+        return ngspice.read_wrdata(folder / f"ref_{suffix}.txt", ["v(vref)"])
+
+    resistance = read("r")["v(vref)"][0].real
+    if resistance <= 0:
+        raise model.ModelError(f"vref output resistance {resistance:.4g} Ohm is not positive")
+    capacitance = model.capacitance(TONE, 1.0 / read("c")["v(vref)"][0])
+
+    # the voltage noise over the measured impedance is the noise current into vref
+    impedance = read("z")
+    noise = ngspice.read_wrdata(folder / "ref_noise.txt", ["onoise_spectrum"])
+    if not np.allclose(impedance["scale"], noise["scale"], rtol=1e-9, atol=0.0):
+        raise model.ModelError("the impedance and noise sweeps of vref have different frequencies")
+    current = noise["onoise_spectrum"] / np.abs(impedance["v(vref)"])
+    white, low, exponent, pole, misfit = model.shaped_noise_fit(noise["scale"], current)
+
+    fitted = {"vdc": level["vref"], "r": resistance, "c": capacitance, "sw": white, "sf": low,
+              "af": exponent, "ft": pole}
+    emit("ref_r_kohm", resistance / 1e3)
+    emit("ref_c_pf", capacitance * 1e12)
+    emit("ref_noise_1meg_nv_rthz", model.spot_density(noise["scale"], noise["onoise_spectrum"], TONE) * 1e9)
+    emit("ref_white_pa_rthz", math.sqrt(white) * 1e12)
+    emit("ref_low_exponent", exponent)
+    emit("ref_low_pole_khz", pole / 1e3)
+    emit("ref_noise_misfit_pct", misfit * 100.0)
+    return fitted
+
+
 def characterise(where, code, level):
     """.model cards of the three OTAs, written to the run folder and returned as text."""
     fitted = {name: fit(where, name, role, level, code) for name, role in ROLES.items()}
@@ -181,6 +263,7 @@ def characterise(where, code, level):
     emit("go_pct_of_gm", max(100.0 * values["go"] / values["gm"] for values in fitted.values()))
 
     cards = [model.card(f"ota_{name}", values) for name, values in fitted.items()]
+    cards.append(model.card("ref_vref", fit_reference(where, code, level), module="reference"))
     text = "* fitted by bandpass.benches.model at corner " + where.name + f", code {code}\n" + "\n".join(cards) + "\n"
     (where.directory / "ota_models.spice").write_text(text)
     print(text, end="", flush=True)
@@ -189,13 +272,13 @@ def characterise(where, code, level):
 
 # the filter of three models
 
-def filter_body(cards, vref, idc, code, tran=None):
+def filter_body(cards, idc, code, tran=None):
     """The model filter with the extracted cap_array, the bench's photodiode and load."""
     lines = [
         cards.rstrip("\n"),
         "",
-        "* bias_trim is not modelled: vref is held at the transistor filter's own level",
-        f"Vref vref vss dc {vref:.9g}",
+        "* vref from the fitted reference, whose level is the transistor filter's own",
+        "Nref vref vss ref_vref",
         "Ng1 vref bp bp vss ota_g1",
         "Ng2 bp vref lp vss ota_g2",
         "Ng3 vref lp bp vss ota_g3",
@@ -226,7 +309,7 @@ def filter_deck(where, title, body, control):
         ""])
 
 
-def model_response(where, cards, vref, idc, code):
+def model_response(where, cards, idc, code):
     """f0, peak, Q, input noise at 1 MHz, rms input noise and noise bandwidth of the model filter."""
     name = f"model_{idc}"
     control = "\n".join([
@@ -238,7 +321,7 @@ def model_response(where, cards, vref, idc, code):
         "setplot previous",
         f"wrdata {name}_noise.txt inoise_spectrum onoise_spectrum",
         ""])
-    ngspice.run(filter_deck(where, f"model filter at {label(idc)}", filter_body(cards, vref, idc, code), control),
+    ngspice.run(filter_deck(where, f"model filter at {label(idc)}", filter_body(cards, idc, code), control),
                       where.directory, name=name)
     narrow = ngspice.read_wrdata(where.directory / f"{name}_ac.txt", ["v(bp)"])
     f0, peak = measure.peak(narrow["scale"], narrow["v(bp)"])
@@ -279,7 +362,7 @@ def bench(where):
     cards = characterise(where, code, level)
 
     for idc in PHOTOCURRENTS:
-        f0, peak, q, spot, rms, bandwidth = model_response(where, cards, level["vref"], idc, code)
+        f0, peak, q, spot, rms, bandwidth = model_response(where, cards, idc, code)
         f0_t, q_t, gain_t, spot_t = transistors[idc]
         error = (f0 - f0_t) / f0_t * 100.0
         print(f"model at {label(idc)}, code {code}: f0 {f0 / 1e3:.2f} kHz against {f0_t / 1e3:.2f} kHz "
