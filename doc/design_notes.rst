@@ -342,8 +342,8 @@ The bench rebuilt the cell list from the netlist's ``.include`` lines only, and 
 stand inline in that netlist. It now replaces just the bias_trim include and keeps the rest, and a
 test covers both.
 
-Verilog-A model not loaded by signoff
--------------------------------------
+Verilog-A model not loaded in the command benches
+-------------------------------------------------
 
 The model (model/ota.va, compiled by ``make build/ota.osdi``) is named in the configuration's
 ``[spice] osdi`` key, but that key only reaches the start-up file that signoff writes for its own
@@ -351,6 +351,9 @@ decks. ``ngspice.run`` copies the PDK's .spiceinit beside every deck of a comman
 ngspice reads that one instead, so a test deck of the model filter run that way stopped with
 "Unknown model type ota". The model bench and the HD3 sweep therefore load the model in each of
 their decks with ``pre_osdi``, which ngspice runs before it reads the circuit.
+
+Model against the transistors
+-----------------------------
 
 With each OTA fitted at its corner and trim code, the model filter lands 0.4 to 0.65% above the
 transistor filter in f0 (limit 2%) and about 1% below it in Q
@@ -369,3 +372,77 @@ At 0 uA the f0 error is 0.50 to 0.65%. We have not traced the constant offset in
 bias generator is not modelled, so vref is an ideal source in the model filter and the OTAs are
 fitted with ideal sources on their inputs. The noise of vref is then missing from the model, and
 the noise of the shared bias lines is counted in each OTA as if it were independent.
+
+Planted fault on the model
+--------------------------
+
+The second circuit fault had to move a figure of the model. A fault in an OTA schematic would not
+do, since the benches simulate the OTAs as extracted from their layouts, so it sits in bias_trim,
+the one block simulated as schematic. We tried three slips on a copy of the netlists at 617e62b's
+circuits:
+
+* The vref capacitors Xcr1 to Xcr3 drawn at 7.5 by 7.5 um. The transistor filter's Q rose to 5.4
+  and its noise to 11.8 pA/rtHz at tt. The model holds vref ideal and its fit drives each OTA
+  against vref, so it cannot see this slip, and the transistors' f0 moved only from 984.5 to
+  983 kHz, far too little for model_f0. The model bench was not run on it.
+* The vtail capacitors Xct1 and Xct2 drawn at 7.5 by 7.5 um. The noise at the fast corner rose only
+  from 9.49 to 9.66 pA/rtHz, because the tails' noise is common to both sides of each pair.
+* The vcasn diode Xdb at w = 13.5 um in place of 1.35 um. vcasn drops and the NMOS turnaround and
+  output sinks leave saturation. The model bench on that copy fitted g1's go at 996 nS (39 nS
+  without the fault) and its excess phase at -4.6 degrees (-1.4), and its model_f0 read 2.007% at
+  0 uA. The transistor filter's Q rose to 4.79 and its gain to 87.46 dBohm at tt, and the headroom
+  row read -389 mV.
+
+The third is kept as tests/faults/vcasn_diode_width.patch and aimed at the Q row, which the short
+response bench judges. The model_f0 row only just caught it, so it is not the row the fault names.
+
+Photodiode capacitance
+----------------------
+
+The design takes 2 pF of photodiode out of C1. On a copy of the bench fixture with 3 pF, the
+response bench met every row at the three corners. With 5 pF the slow corner trimmed to code 14
+and its gain read 83.81 dBohm, under the limit of 83.9, because the trim raises g1 with g2 to
+recentre f0 (``signoff sim signoff/bandpass.toml response --samples 0`` on 617e62b's circuits).
+The datasheet therefore allows 2 to 3 pF. This is not a row of the specification, which names
+2 pF.
+
+Dynamic range left out the bias noise below f0
+----------------------------------------------
+
+The model bench first took the dynamic range from the model's output noise integrated from 10 kHz
+to 100 MHz and referred to the input by the centre gain (64.9, 65.8 and 64.2 dB at tt, slow and
+fast, ``signoff run signoff/bandpass.toml`` on 617e62b). A reading of the model against the
+transistors' noise record showed that the model's input noise is 2 to 3 times too low below
+about 300 kHz. At 100 kHz three quarters of the transistors' noise power at bp comes from
+bias_trim (the R_REF source and sink mirrors Xnsink, Xndac, Xpfeed and Xpsrc, reaching vref through
+the tap), which the model, with vref ideal, does not carry. Only near f0 do the two agree (within
+0.6% at 1 MHz).
+
+The row now takes the specification's figure, the model's input noise at 1 MHz over the 411 kHz
+noise bandwidth. The whole-band integral is printed beside it as
+``model.dynamic_range_integrated_db``.
+
+vref then got a model of its own, the module reference in model/ota.va: a Thevenin source with c
+to vss and an output noise current, fitted from bias_trim alone at the corner's code. bias_trim's
+vref looks like 88 kOhm with 25.5 pF at tt, and the current that its voltage noise implies is
+white above about 1 MHz and rises below with an exponent of about 0.5 behind a pole near 150 kHz
+(the tap filter). A plain white-plus-flicker fit could not follow that, so the low-frequency part
+has its exponent and pole fitted on a grid; the fit holds the density within 2.9% at every corner.
+With it the model's input noise follows the transistors' within 16% from 10 kHz to 10 MHz at tt,
+against 2.7 times under before, and the whole-band dynamic range reads 63.7, 64.2 and 63.2 dB at
+tt, slow and fast, as on the transistors' own spectrum (``signoff sim signoff/bandpass.toml model
+--corner tt,slow,fast`` on 3be05c8). That misses 64 dB at tt and fast, which the stretch row,
+judged on the specification's figure (65.1, 66.1 and 64.3 dB), does not show. f0, Q and the gain
+of the model filter did not move with vref's impedance, so the 0.5% offset in f0 does not come
+from vref.
+
+Test tolerances at femto scale
+------------------------------
+
+pytest's approx has an absolute tolerance of 1e-12 by default. Every capacitance in femtofarads and
+every noise density in A^2/Hz therefore passed whatever its value: a copy of the model with cinn
+doubled still passed its round-trip test, and so would the extraction test's wiring capacitances.
+The tests of the model and of the extraction merge now set the absolute tolerance to zero. A copy of
+the model with go, cinp, cinn, sw or sf doubled, cout halved or the output's sign swapped now fails
+the round trip, which also runs the bench's own control and reading code on a known model in the
+g1, g2 and g3 roles.

@@ -174,10 +174,11 @@ to one reviewer who had no part in it and read only the specification and that p
        read lower still.
      - serious
      - Not fixed in the circuit: the signed figures come from the extracted view, which meets
-       every row. The schematic-only figures are printed as such in the design notes, and the
-       model is to carry the OTAs' excess phase as a pole.
+       every row. The schematic-only figures are printed as such in the design notes. The model
+       carries each extracted OTA's excess phase as the pole fp (42 to 51 MHz), and its Q lands
+       1.0 to 1.5% under the transistors'.
      - ``signoff sim signoff/bandpass.toml response --schematic`` (figures in the design notes);
-       the model rows in signoff/pending
+       the model bench and its model_f0 row (CI)
    * - 5
      - The plan says the code is chosen once per process corner, which would leave a 1 sigma
        replica offset at 946 or 1060 kHz.
@@ -217,3 +218,55 @@ conductance on bp stays positive up to about 37 MHz), Rc at the crossings, the t
 against the gain margin, R_REF's coefficient across the resistor corners, rhigh's voltage
 coefficient and flicker noise, the reference current's tolerance, the bias loop (R_REF and Rc lie
 outside it), and a second operating point at 0 uA.
+
+Review of the model
+-------------------
+
+One reviewer who had no part in the model read the specification, the model, its fit, the model
+bench, the HD3 sweep, their tests, the model fault and the records, and worked by hand calculation
+on the existing run outputs and by test runs on altered copies of the model. The findings:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - The dynamic range integrated the model's noise over 10 kHz to 100 MHz, but below about
+       300 kHz the model's input noise is 2 to 3 times under the transistors', because the model
+       has no vref noise. With the transistors' spectrum the integral would read about 1 dB lower.
+     - serious for the claim (the row is a stretch row)
+     - The row takes the specification's figure (spot noise at 1 MHz over 411 kHz), and the
+       whole-band integral is printed beside it. vref got a model fitted from bias_trim alone
+       (impedance and shaped noise), after which the model's spectrum follows the transistors'
+       within 16% at tt (design notes).
+     - model bench (CI), ``model.dynamic_range_db`` and ``model.dynamic_range_integrated_db``;
+       the reference round trip in tests/test_model.py
+   * - 11
+     - The figure did not follow the specification's words for the noise bandwidth.
+     - minor
+     - As in 10.
+     - model bench (CI)
+   * - 12
+     - The round-trip test passed with go, cinn or cout doubled, and the bench's own reading code
+       had no known-answer test.
+     - minor
+     - The fit's reading code is split from its runs and tested on a compiled model with known
+       parameters in the g1, g2 and g3 roles. The cause was pytest's default absolute tolerance,
+       also fixed in the extraction tests (design notes).
+     - tests/test_model.py, tests/test_extracted.py
+   * - 13
+     - No row showed that the model fault moves a figure of the model.
+     - minor
+     - A project row bounds the fitted output conductance at 0.5% of gm
+       (``model_output_conductance``), and the same patch is a second fault entry aimed at it.
+     - the two vcasn_diode_width fault entries (CI)
+
+Looked for and not shown: sign and unit errors in the model and the fit, gm counted twice at 5 uA
+(0.06%), go read at 1 kHz rather than 1 MHz (under 0.03% of Q), the input referral of the noise,
+silent fallbacks of the model bench, and the model figures quoted in the README and the datasheet.
+The 0.5% offset of the model's f0 was not traced.

@@ -139,6 +139,27 @@ def mismatch(out):
     fig.savefig(out)
 
 
+def hd3(out):
+    """HD3 of the model filter against amplitude on 5 uA DC, from the make sweep-hd3 runs."""
+    amplitudes = (2, 5, 10, 15, 20)
+    fig, ax = plt.subplots(figsize=(5.5, 3.2), dpi=DPI)
+    for number, corner in enumerate(CORNERS):
+        log = (ROOT / "build" / "work_hd3" / corner / "spec" / "model_hd3" / corner / "command.log").read_text()
+        found = dict(line.split(" = ") for line in log.splitlines() if " = " in line and line.count("=") == 1)
+        values = [float(found[f"amplitude_{peak}ua_hd3_dbc"]) for peak in amplitudes]
+        ax.plot(amplitudes, values, "o-", color=f"C{number}", label=f"{corner}, model")
+        ax.plot([10], [float(found["transistor_hd3_dbc"])], "x", color=f"C{number}", markersize=9,
+                label=f"{corner}, transistors")
+    ax.axhline(-50, color="0.3", lw=0.8)
+    ax.set_xlabel("input at 1 MHz (uA peak), 5 uA DC")
+    ax.set_ylabel("HD3 (dBc)")
+    ax.grid(True, alpha=0.3)
+    ax.legend(ncol=2, fontsize=7)
+    ax.set_title("HD3 of the model filter, with the extracted filter at 10 uA (model_hd3 bench)", fontsize=8)
+    fig.tight_layout()
+    fig.savefig(out)
+
+
 PLOTS = {
     "response.png": response,
     "function.png": function,
@@ -146,6 +167,7 @@ PLOTS = {
     "temperature.png": temperature,
     "noise.png": noise,
     "mismatch.png": mismatch,
+    "hd3.png": hd3,
 }
 
 

@@ -1,6 +1,6 @@
 # HD3 of the model filter
 
-Made by `make sweep-hd3` on commit 2790624, 2026-12-25, which ran
+Made by `make sweep-hd3` on commit 3be05c8, 2026-12-25, which ran
 
     signoff sim signoff/bandpass.toml model_hd3 --corner tt --out build/work_hd3/tt
     signoff sim signoff/bandpass.toml model_hd3 --corner slow --out build/work_hd3/slow
