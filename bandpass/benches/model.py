@@ -55,10 +55,11 @@ def levels(start):
 
 # each OTA alone
 
-def ota_deck(where, name, role, level, code, control, start=""):
+def biased_deck(where, title, code, lines, control, start=""):
+    """A deck with bias_trim at the code, fed as in the filter, around the given lines."""
     bits = code_bits(code)
-    lines = [
-        f"* {role.cell} alone as {name}",
+    return "\n".join([
+        f"* {title}",
         f".include {where.header.resolve()}",
         f".include {where.netlist.resolve()}",
         "",
@@ -69,12 +70,7 @@ def ota_deck(where, name, role, level, code, control, start=""):
         *[f"Vt{bit} t{bit} vss {{vdd*{value}}}" for bit, value in enumerate(bits)],
         "Xbias vdd vss iref t0 t1 t2 t3 vref vtail vcasn vcasp bias_trim",
         "",
-        "* pins at their levels in the filter at 5 uA, output current sensed as a voltage",
-        f"Vinp inp vss dc {level[role.inp]:.9g} ac 0",
-        f"Vinn inn vss dc {level[role.inn]:.9g} ac 0",
-        f"Vout out vss dc {level[role.out]:.9g} ac 0",
-        "Hsense sense vss Vout 1",
-        f"Xota inp inn out vtail vcasn vcasp vdd vss {role.cell}",
+        *lines,
         start,
         ".control",
         "set num_threads=1",
@@ -83,8 +79,17 @@ def ota_deck(where, name, role, level, code, control, start=""):
         control.rstrip("\n"),
         ".endc",
         ".end",
-        ""]
-    return "\n".join(lines)
+        ""])
+
+
+def ota_deck(where, name, role, level, code, control, start=""):
+    return biased_deck(where, f"{role.cell} alone as {name}", code, [
+        "* pins at their levels in the filter at 5 uA, output current sensed as a voltage",
+        f"Vinp inp vss dc {level[role.inp]:.9g} ac 0",
+        f"Vinn inn vss dc {level[role.inn]:.9g} ac 0",
+        f"Vout out vss dc {level[role.out]:.9g} ac 0",
+        "Hsense sense vss Vout 1",
+        f"Xota inp inn out vtail vcasn vcasp vdd vss {role.cell}"], control, start)
 
 
 def ota_control(name, role, level):
@@ -178,28 +183,8 @@ def parameters(folder, name, role, level):
 # vref of bias_trim alone
 
 def reference_deck(where, code, control, start=""):
-    bits = code_bits(code)
-    return "\n".join([
-        "* bias_trim alone, vref driven by a test current",
-        f".include {where.header.resolve()}",
-        f".include {where.netlist.resolve()}",
-        "",
-        "Vdd vdd 0 {vdd}",
-        "Vss vss 0 0",
-        f"Biref iref vss I = {SINK}",
-        "Rref iref vss 10meg",
-        *[f"Vt{bit} t{bit} vss {{vdd*{value}}}" for bit, value in enumerate(bits)],
-        "Xbias vdd vss iref t0 t1 t2 t3 vref vtail vcasn vcasp bias_trim",
-        "Itest vss vref dc 0 ac 1",
-        start,
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        control.rstrip("\n"),
-        ".endc",
-        ".end",
-        ""])
+    return biased_deck(where, "bias_trim alone, vref driven by a test current", code,
+                       ["Itest vss vref dc 0 ac 1"], control, start)
 
 
 def reference_control():
