@@ -125,11 +125,12 @@ def record(path, runs):
         "| Peak (uA) | " + " | ".join(CORNERS) + " |",
         "|---|" + "---|" * len(CORNERS),
     ]
-    for peak in AMPLITUDES_UA:
-        lines.append(f"| {peak:g} | " + " | ".join(cell(results[corner][1], f"amplitude_{tag(peak)}ua_hd3_dbc")
-                                                   for corner in CORNERS) + " |")
-    lines.append(f"| {DC_AMPLITUDE_UA:g}, transistors | "
-                 + " | ".join(cell(results[corner][1], "transistor_hd3_dbc") for corner in CORNERS) + " |")
+
+    def row(label, name):
+        return f"| {label} | " + " | ".join(cell(results[corner][1], name) for corner in CORNERS) + " |"
+
+    lines += [row(f"{peak:g}", f"amplitude_{tag(peak)}ua_hd3_dbc") for peak in AMPLITUDES_UA]
+    lines.append(row(f"{DC_AMPLITUDE_UA:g}, transistors", "transistor_hd3_dbc"))
     lines += [
         "",
         "## Against DC photocurrent, at 10 uA peak",
@@ -137,11 +138,8 @@ def record(path, runs):
         "| DC (uA) | " + " | ".join(CORNERS) + " |",
         "|---|" + "---|" * len(CORNERS),
     ]
-    for idc in PHOTOCURRENTS_UA:
-        lines.append(f"| {idc:g} | " + " | ".join(cell(results[corner][1], f"dc_{tag(idc)}ua_hd3_dbc")
-                                                 for corner in CORNERS) + " |")
-    lines.append("| 0, transistors | "
-                 + " | ".join(cell(results[corner][1], "transistor_dc_0ua_hd3_dbc") for corner in CORNERS) + " |")
+    lines += [row(f"{idc:g}", f"dc_{tag(idc)}ua_hd3_dbc") for idc in PHOTOCURRENTS_UA]
+    lines.append(row("0, transistors", "transistor_dc_0ua_hd3_dbc"))
     failures = [(corner, error) for corner, (_, _, error) in results.items() if error]
     lines += ["", "## Failed runs", ""]
     lines += [f"- {corner}: {error}" for corner, error in failures] or ["None."]

@@ -446,3 +446,14 @@ The tests of the model and of the extraction merge now set the absolute toleranc
 the model with go, cinp, cinn, sw or sf doubled, cout halved or the output's sign swapped now fails
 the round trip, which also runs the bench's own control and reading code on a known model in the
 g1, g2 and g3 roles.
+
+Mismatch sweep saw a netlist rebuilt part-way
+---------------------------------------------
+
+The first 100-sample mismatch run read one tt sample at 918.2 kHz after its own trim search had
+found 981.9 kHz at the same code. signoff includes build/bias_trim.spice where it lies rather than
+a copy, and the make prerequisites of another run had rebuilt that netlist from the redrawn
+schematic while the sweep was going. That run was discarded. The sweep targets now take a checksum
+of every netlist before and after the run and flag a change in the record, and the mismatch record
+lists any tt sample whose response lies more than 0.5% from its own search. The committed record
+comes from a second run with no change flagged.

@@ -48,15 +48,14 @@ def deck(where, title, body, control):
              "",
              body.rstrip("\n"),
              "",
-             ".control",
-             "set num_threads=1",
-             "set wr_singlescale",
-             "set wr_vecnames",
-             control.rstrip("\n"),
-             ".endc",
-             ".end",
-             ""]
+             *control_block(control)]
     return "\n".join(lines)
+
+
+def control_block(control, first=()):
+    """The .control block every deck ends with: one thread, wrdata with a header, then the run."""
+    return [".control", *first, "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+            control.rstrip("\n"), ".endc", ".end", ""]
 
 
 def search(where, idc="5u"):
@@ -112,5 +111,5 @@ def main(bench):
     sys.exit(0)
 
 
-__all__ = ["PHOTOCURRENTS", "Corner", "ac", "corner", "deck", "dut", "emit", "fixture", "label", "main", "ngspice",
+__all__ = ["PHOTOCURRENTS", "Corner", "ac", "control_block", "corner", "deck", "dut", "emit", "fixture", "label", "main", "ngspice",
            "search", "seed"]

@@ -8,7 +8,7 @@ import numpy as np
 
 from .. import measure, model, ngspice
 from ..fixture import SINK, code_bits, fixture
-from .common import PHOTOCURRENTS, ROOT, ac, deck, dut, emit, label, main, search, seed
+from .common import PHOTOCURRENTS, ROOT, ac, control_block, deck, dut, emit, label, main, search, seed
 from .transconductance import gm_phase
 
 OSDI = ROOT / "build" / "ota.osdi"
@@ -72,14 +72,7 @@ def biased_deck(where, title, code, lines, control, start=""):
         "",
         *lines,
         start,
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        control.rstrip("\n"),
-        ".endc",
-        ".end",
-        ""])
+        *control_block(control)])
 
 
 def ota_deck(where, name, role, level, code, control, start=""):
@@ -283,15 +276,7 @@ def filter_deck(where, title, body, control):
         "",
         body.rstrip("\n"),
         "",
-        ".control",
-        f"pre_osdi {OSDI}",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        control.rstrip("\n"),
-        ".endc",
-        ".end",
-        ""])
+        *control_block(control, first=[f"pre_osdi {OSDI}"])])
 
 
 def model_response(where, cards, idc, code):
