@@ -104,12 +104,14 @@ crossings: netlists layout extracted
 		echo; cat build/signoff/crossings/spec/table.md; } > crossings/table.md; exit $$status
 
 # long transistor sweeps, outside CI; each writes its record in doc/records/ from its own run folder
-.PHONY: sweeps sweep-codes sweep-temperature sweep-noise sweep-mismatch plots
+.PHONY: sweeps sweep-codes sweep-temperature sweep-noise sweep-mismatch sweep-fixed-code plots
 
 SWEEP_RUNS := build/work_sweeps
 SWEEP_COMMIT = $$(git rev-parse --short HEAD)$$(changed=$$(git status --porcelain --untracked-files=no -- xschem layout spice bandpass signoff | cut -c4- | paste -sd' '); test -z "$$changed" || echo " with circuits or benches modified ($$changed)")
 MISMATCH_SAMPLES ?= 100
 MISMATCH_JOBS ?= 3
+FIXED_CODE_SAMPLES ?= 30
+FIXED_CODE_JOBS ?= 3
 comma := ,
 
 # $(1) sweep, $(2) signoff sim arguments, $(3) more for the record; it is written whether or not the run passed
@@ -126,7 +128,7 @@ define sweep
 		exit $$status
 endef
 
-sweeps: sweep-codes sweep-temperature sweep-noise sweep-mismatch
+sweeps: sweep-codes sweep-temperature sweep-noise sweep-mismatch sweep-fixed-code
 
 sweep-codes: netlists layout extracted
 	$(call sweep,codes,codes --corner tt$(comma)slow$(comma)fast -j 1)
@@ -139,6 +141,10 @@ sweep-noise: netlists layout extracted
 
 sweep-mismatch: netlists layout extracted
 	$(call sweep,mismatch,response --corner tt$(comma)slow --samples $(MISMATCH_SAMPLES) -j $(MISMATCH_JOBS),--samples $(MISMATCH_SAMPLES))
+
+# f0 spread at code 7 without the trim search
+sweep-fixed-code: netlists layout extracted
+	$(call sweep,fixed_code,fixed_code --corner tt --samples $(FIXED_CODE_SAMPLES) -j $(FIXED_CODE_JOBS),--samples $(FIXED_CODE_SAMPLES))
 
 plots:
 	$(PYTHON) doc/plots.py

@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from . import ngspice, trim
+from .benches.fixed_code import CODE as FIXED_CODE
 from .measure import MeasureError
 from .trim import CODES
 
@@ -28,6 +29,9 @@ NOISE_FILES = {"0A": "spectrum_0", "5uA": "spectrum_5u"}
 NOISE_POINTS = (10e3, 100e3, 1e6, 10e6)
 NOISE_VECTOR = "inoise_spectrum"
 SEARCH_AGREEMENT = 0.005
+FIXED_CODE_CORNER = "tt"
+FIXED_CODE_LABEL = "5uA"
+FIXED_CODE_SIGMA_PERCENT = 2.5
 
 
 class ParseError(ValueError):
@@ -210,6 +214,24 @@ def statistics(values):
                       float(values.std(ddof=1)))
 
 
+def spread_percent(values):
+    """Sample standard deviation in percent of the mean."""
+    stats = statistics(values)
+    if stats.mean <= 0:
+        raise MeasureError(f"mean {stats.mean:.6g} is not positive, so a spread in percent means nothing")
+    return 100.0 * stats.sigma / stats.mean
+
+
+def extremes(labels, values):
+    """(label, value) of the lowest and of the highest value; the first of equal values wins."""
+    labels = list(labels)
+    values = _finite("values", values, 1)
+    if len(labels) != values.size:
+        raise MeasureError(f"{len(labels)} labels but {values.size} values")
+    low, high = int(np.argmin(values)), int(np.argmax(values))
+    return (labels[low], float(values[low])), (labels[high], float(values[high]))
+
+
 def outside(values, low, high):
     """Indices of values below low or above high."""
     values = _finite("values", values, 1)
@@ -299,8 +321,11 @@ def parse_codes_log(text, where="codes"):
     return run
 
 
-def parse_response_log(text, where="response"):
-    """A response bench log: chosen code and {photocurrent: (f0 kHz, Q, gain dBohm)}."""
+def parse_response_log(text, where="response", photocurrents=PHOTOCURRENTS, searched=True):
+    """A response bench log: chosen code and {photocurrent: (f0 kHz, Q, gain dBohm)}.
+
+    A log of a run without the trim search (searched false) must not list one.
+    """
     lines, error = _split(text)
     run = Run(where, error=error)
     chosen = []
@@ -308,7 +333,7 @@ def parse_response_log(text, where="response"):
         line = line.strip()
         if not line or _FIGURE.match(line):
             continue
-        if match := _TRIM.match(line):
+        if searched and (match := _TRIM.match(line)):
             code = int(match.group(1))
             if code in run.search:
                 raise ParseError(f"{where}: trim code {code} appears twice")
@@ -317,7 +342,7 @@ def parse_response_log(text, where="response"):
             chosen.append(int(match.group(1)))
         elif match := _RESPONSE.match(line):
             label = match.group(1)
-            if label not in PHOTOCURRENTS or label in run.figures:
+            if label not in photocurrents or label in run.figures:
                 raise ParseError(f"{where}: unexpected or repeated photocurrent {label}")
             run.figures[label] = tuple(float(value) for value in match.group(3, 4, 5))
             if chosen and int(match.group(2)) != chosen[-1]:
@@ -329,11 +354,19 @@ def parse_response_log(text, where="response"):
     if error is None:
         if run.code is None:
             raise ParseError(f"{where}: no 'code = N' line")
-        missing = [label for label in PHOTOCURRENTS if label not in run.figures]
+        missing = [label for label in photocurrents if label not in run.figures]
         if missing:
             raise ParseError(f"{where}: no response at {', '.join(missing)}")
-        if run.code not in run.search:
+        if searched and run.code not in run.search:
             raise ParseError(f"{where}: the trim search lists no f0 for its code {run.code}")
+    return run
+
+
+def parse_fixed_code_log(text, where="fixed_code"):
+    """A fixed_code bench log: the response at 5 uA, at the fixed code and with no trim search."""
+    run = parse_response_log(text, where, photocurrents=(FIXED_CODE_LABEL,), searched=False)
+    if run.code is not None and run.code != FIXED_CODE:
+        raise ParseError(f"{where}: run at code {run.code}, not at the fixed code {FIXED_CODE}")
     return run
 
 
@@ -708,14 +741,87 @@ def mismatch_record(run_folder, samples):
     return "\n".join(text), failures
 
 
+def fixed_code_record(run_folder, samples):
+    rows, corners = _limits()
+    corner = FIXED_CODE_CORNER
+    failures = []
+    runs = []
+    for sample in range(1, samples + 1):
+        where = f"{corner} sample {sample}"
+        run = _read_run(run_folder / "spec" / "fixed_code" / f"{corner}_sample_{sample}", parse_fixed_code_log, where)
+        if run.error:
+            failures.append((where, run.error))
+        runs.append((sample, run))
+    good = [(sample, run.figures[FIXED_CODE_LABEL]) for sample, run in runs if not run.error]
+
+    summary = []
+    for index, name, digits in ((0, "f0 (kHz)", 1), (1, "Q", 3), (2, "gain (dBohm)", 2)):
+        try:
+            stats = statistics([figures[index] for _, figures in good])
+        except MeasureError as error:
+            failures.append((f"{corner}, {name}", str(error)))
+            continue
+        summary.append([name, stats.count, f"{stats.minimum:.{digits}f}", f"{stats.maximum:.{digits}f}",
+                        f"{stats.mean:.{digits}f}", f"{stats.sigma:.{digits + 1}f}"])
+
+    target = f"The project's target for the fixed-code spread is at most {FIXED_CODE_SIGMA_PERCENT:g} % one sigma"
+    f0s = [figures[0] for _, figures in good]
+    try:
+        stats = statistics(f0s)
+        percent = spread_percent(f0s)
+        (low_sample, low), (high_sample, high) = extremes([sample for sample, _ in good], f0s)
+        verdict = "met" if percent <= FIXED_CODE_SIGMA_PERCENT else "missed"
+        spread = [f"The f0 sigma is {stats.sigma:.2f} kHz, {percent:.2f} % of the mean of {stats.mean:.1f} kHz. "
+                  f"{target}: {verdict}.",
+                  "",
+                  f"Lowest f0 {low:.1f} kHz (sample {low_sample}), highest {high:.1f} kHz (sample {high_sample})."]
+    except MeasureError as error:
+        failures.append((f"{corner}, f0 sigma", str(error)))
+        spread = [f"The f0 sigma was not measured (see Failures). {target}: not judged."]
+
+    table = []
+    data = []
+    for sample, run in runs:
+        if run.error:
+            table.append([sample, "failed", "", ""])
+            continue
+        f0, q, gain = run.figures[FIXED_CODE_LABEL]
+        table.append([sample, f"{f0:.1f}", f"{q:.3f}", f"{gain:.2f}"])
+        data.append([corner, sample, FIXED_CODE, f0, q, gain])
+
+    ran = len(good)
+    text = [
+        "# Centre frequency at a fixed trim code over mismatch",
+        "",
+        f"Each of {samples} mismatch samples at {corner} ({_condition(corners[corner])}) is run at code "
+        f"{FIXED_CODE} without the trim search, with 5 uA of DC photocurrent, on the extracted OTAs and "
+        "capacitor array with bias_trim as schematic (the fixed_code bench). signoff draws sample N with "
+        "seed N, as for the samples of the mismatch record. Sigma is the sample standard deviation "
+        f"(n - 1). The f0 row asks for {rows['f0']['min']} to {rows['f0']['max']} kHz after trim; this "
+        "spread is what the trim has to take up.",
+        "",
+        f"{ran} of {samples} samples ran." + (f" The {samples - ran} that failed are listed under Failures "
+                                              "and left out of the figures." if ran < samples else ""),
+        "",
+        *spread,
+        "",
+        _table(["Figure", "Samples", "Min", "Max", "Mean", "Sigma"], summary),
+        "",
+        _table(["Sample", "f0 (kHz)", "Q", "gain (dBohm)"], table),
+    ]
+    _write_csv("fixed_code", ["corner", "sample", "code", "f0_khz", "q", "gain_dbohm"], data)
+    return "\n".join(text), failures
+
+
 RECORD_FILES = {"codes": "f0_codes.md", "temperature": "temperature.md", "noise": "noise.md",
-                "mismatch": "mismatch.md"}
+                "mismatch": "mismatch.md", "fixed_code": "fixed_code.md"}
 
 
 def _head(args):
     note = "" if args.status == 0 else f" It exited with {args.status}."
     return "\n".join([
-        f"Generated by bandpass/sweeps.py from `make sweep-{args.sweep}` on commit {args.commit}, {args.date}.{note}",
+        f"Generated by bandpass/sweeps.py from `make sweep-{args.sweep.replace('_', '-')}` on commit {args.commit}, "
+        f"{args.date}.{note}",
         "",
         "    " + args.command,
         "",
@@ -751,6 +857,8 @@ def main(argv=None):
         body, failures = temperature_record(args.run)
     elif args.sweep == "noise":
         body, failures = noise_record(args.run)
+    elif args.sweep == "fixed_code":
+        body, failures = fixed_code_record(args.run, args.samples)
     else:
         body, failures = mismatch_record(args.run, args.samples)
     if args.status != 0:

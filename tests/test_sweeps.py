@@ -177,6 +177,29 @@ def test_statistics_bad_input(values):
         sweeps.statistics(values)
 
 
+def test_spread_percent_is_sample_sigma_over_mean():
+    values = [970.0, 990.0, 1010.0, 1030.0]
+    sample = math.sqrt(2000 / 3) / 1000 * 100
+    population = math.sqrt(2000 / 4) / 1000 * 100
+    assert sweeps.spread_percent(values) == pytest.approx(sample, rel=1e-9)
+    assert sweeps.spread_percent(values) == pytest.approx(2.582, abs=1e-3)
+    assert abs(sweeps.spread_percent(values) - population) > 0.3
+
+
+@pytest.mark.parametrize("values", [[1000.0], [-1.0, -2.0], [1000.0, float("nan")]])
+def test_spread_percent_bad_input(values):
+    with pytest.raises(MeasureError):
+        sweeps.spread_percent(values)
+
+
+def test_extremes_either_order():
+    assert sweeps.extremes([1, 2, 3], [990.0, 1010.0, 1000.0]) == ((1, 990.0), (2, 1010.0))
+    assert sweeps.extremes([1, 2, 3], [1010.0, 990.0, 1000.0]) == ((2, 990.0), (1, 1010.0))
+    assert sweeps.extremes([4, 5], [1000.0, 1000.0]) == ((4, 1000.0), (4, 1000.0))
+    with pytest.raises(MeasureError):
+        sweeps.extremes([1, 2], [1000.0])
+
+
 def test_outside_window():
     assert sweeps.outside([949.0, 950.0, 1000.0, 1050.0, 1051.0], 950, 1050) == [0, 4]
     assert sweeps.outside([1051.0, 949.0], 950, 1050) == [0, 1]
@@ -327,3 +350,120 @@ def test_mismatch_record(tmp_path, monkeypatch):
     assert "Samples outside 950 to 1050 kHz: 2 (code 4, 1023.7 kHz at 0A, 940.0 kHz at 5uA)." in text
     assert "| tt | f0 (kHz) at 5uA | 2 | 940.0 | 1024.1 | 982.1 | 59.50 |" in text
     assert "| 3 | failed |" in text
+
+
+FIXED_CODE_LOG = """code = 7
+response at 5uA, code 7: f0 995.65 kHz, Q 3.7583, gain 85.276 dBohm
+f0_khz = 995.648
+q = 3.75831
+gain_dbohm = 85.2763
+"""
+
+
+def _fixed_code_log(f0):
+    return FIXED_CODE_LOG.replace("f0 995.65 kHz", f"f0 {f0:.2f} kHz")
+
+
+def test_fixed_code_log():
+    run = sweeps.parse_fixed_code_log(FIXED_CODE_LOG)
+    assert run.code == sweeps.FIXED_CODE == 7 and run.error is None
+    assert run.figures == {"5uA": (995.65, 3.7583, 85.276)}
+
+
+@pytest.mark.parametrize("text", [
+    FIXED_CODE_LOG.replace("code = 7\n", ""),
+    FIXED_CODE_LOG.replace("code = 7", "code = 8").replace("code 7:", "code 8:"),
+    FIXED_CODE_LOG.replace("code 7:", "code 8:"),
+    FIXED_CODE_LOG.replace("response at 5uA", "response at 0A"),
+    FIXED_CODE_LOG.split("response at")[0],
+    FIXED_CODE_LOG.replace("Q 3.7583", "Q nan"),
+    FIXED_CODE_LOG + "response at 5uA, code 7: f0 995.65 kHz, Q 3.7583, gain 85.276 dBohm\n",
+    "trim code  7: f0   995.65 kHz\n" + FIXED_CODE_LOG,
+    FIXED_CODE_LOG + "code = 7\n",
+    FIXED_CODE_LOG + "stray line\n",
+    "",
+])
+def test_fixed_code_log_garbled(text):
+    with pytest.raises(sweeps.ParseError):
+        sweeps.parse_fixed_code_log(text)
+
+
+def test_fixed_code_log_with_traceback_keeps_error():
+    text = "code = 7\nTraceback (most recent call last):\n  File x\nSimulationError: no convergence\n"
+    run = sweeps.parse_fixed_code_log(text)
+    assert run.error == "SimulationError: no convergence"
+    assert run.figures == {}
+
+
+def _fixed_code_sample(tmp_path, sample, text):
+    folder = tmp_path / "spec" / "fixed_code" / f"tt_sample_{sample}"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text(text)
+
+
+def test_fixed_code_record_lists_failed_samples(tmp_path, monkeypatch):
+    monkeypatch.setattr(sweeps, "CSV_FOLDER", tmp_path / "csv")
+    _fixed_code_sample(tmp_path, 1, _fixed_code_log(1000.0))
+    _fixed_code_sample(tmp_path, 2, _fixed_code_log(1020.0))
+    _fixed_code_sample(tmp_path, 3, FIXED_CODE_LOG.replace("gain 85.276", "gain x"))
+    _fixed_code_sample(tmp_path, 5, "code = 7\nTraceback (most recent call last):\nRuntimeError: boom\n")
+    text, failures = sweeps.fixed_code_record(tmp_path, 5)
+    assert [where for where, _ in failures] == ["tt sample 3", "tt sample 4", "tt sample 5"]
+    assert failures[2][1] == "RuntimeError: boom"
+    assert "2 of 5 samples ran. The 3 that failed are listed under Failures" in text
+    for sample in (3, 4, 5):
+        assert f"| {sample} | failed |" in text
+    assert "| 2 | 1020.0 | 3.758 | 85.28 |" in text
+    assert "| f0 (kHz) | 2 | 1000.0 | 1020.0 | 1010.0 | 14.14 |" in text
+
+
+def test_fixed_code_record_sigma_and_target(tmp_path, monkeypatch):
+    monkeypatch.setattr(sweeps, "CSV_FOLDER", tmp_path / "csv")
+    # sample sigma 14.14 kHz is 1.40 % of 1010 kHz; the population sigma would read 0.99 %
+    _fixed_code_sample(tmp_path, 1, _fixed_code_log(1000.0))
+    _fixed_code_sample(tmp_path, 2, _fixed_code_log(1020.0))
+    text, failures = sweeps.fixed_code_record(tmp_path, 2)
+    assert failures == []
+    assert "2 of 2 samples ran.\n" in text
+    assert "The f0 sigma is 14.14 kHz, 1.40 % of the mean of 1010.0 kHz." in text
+    assert "at most 2.5 % one sigma: met." in text
+    assert "Lowest f0 1000.0 kHz (sample 1), highest 1020.0 kHz (sample 2)." in text
+
+
+def test_fixed_code_record_target_missed_and_worst_in_either_order(tmp_path, monkeypatch):
+    monkeypatch.setattr(sweeps, "CSV_FOLDER", tmp_path / "csv")
+    # 35.36 kHz of 1025 kHz is 3.45 %
+    _fixed_code_sample(tmp_path, 1, _fixed_code_log(1050.0))
+    _fixed_code_sample(tmp_path, 2, _fixed_code_log(1000.0))
+    text, failures = sweeps.fixed_code_record(tmp_path, 2)
+    assert failures == []
+    assert "The f0 sigma is 35.36 kHz, 3.45 % of the mean of 1025.0 kHz." in text
+    assert "at most 2.5 % one sigma: missed." in text
+    assert "Lowest f0 1000.0 kHz (sample 2), highest 1050.0 kHz (sample 1)." in text
+
+
+def test_fixed_code_record_with_one_sample_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(sweeps, "CSV_FOLDER", tmp_path / "csv")
+    _fixed_code_sample(tmp_path, 1, FIXED_CODE_LOG)
+    text, failures = sweeps.fixed_code_record(tmp_path, 2)
+    assert [where for where, _ in failures] == ["tt sample 2", "tt, f0 (kHz)", "tt, Q", "tt, gain (dBohm)",
+                                                "tt, f0 sigma"]
+    assert "1 of 2 samples ran." in text
+    assert "one sigma: not judged." in text
+    assert ": met." not in text and ": missed." not in text
+
+
+def test_main_writes_fixed_code_record(tmp_path, monkeypatch):
+    monkeypatch.setattr(sweeps, "CSV_FOLDER", tmp_path / "csv")
+    _fixed_code_sample(tmp_path, 1, _fixed_code_log(1000.0))
+    _fixed_code_sample(tmp_path, 2, _fixed_code_log(1020.0))
+    record = tmp_path / "record.md"
+    status = sweeps.main(["fixed_code", "--run", str(tmp_path), "--log", str(tmp_path / "sim.log"), "--status", "0",
+                          "--command", "make sweep-fixed-code: signoff sim ...", "--commit", "abc1234",
+                          "--date", "2026-12-25", "--samples", "2", "--record", str(record)])
+    assert status == 0
+    text = record.read_text()
+    assert text.startswith("# Centre frequency at a fixed trim code over mismatch\n")
+    assert "from `make sweep-fixed-code` on commit abc1234, 2026-12-25." in text
+    assert "    make sweep-fixed-code: signoff sim ..." in text
+    assert text.endswith("## Failures\n\nNo run failed.\n")
