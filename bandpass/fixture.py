@@ -16,7 +16,7 @@ def code_bits(code):
     return [(code >> bit) & 1 for bit in range(TRIM_BITS)]
 
 
-def fixture(idc="5u", iac=1, tran=None, code_params=True, code=0):
+def fixture(idc="5u", iac=1, tran=None, code_params=True, code=0, supply_ac=None):
     bits = code_bits(code)
     if tran is not None:
         photocurrent = _value(tran)
@@ -25,15 +25,24 @@ def fixture(idc="5u", iac=1, tran=None, code_params=True, code=0):
         if iac is not None:
             photocurrent += f" ac {_value(iac)}"
 
+    if supply_ac is None:
+        supplies = ["* supplies", "Vdd vdd 0 {vdd}"]
+        cathode = "vdd"
+    else:
+        # The trim pins already hang on sources of their own, so only the photodiode moves to a
+        # quiet copy of the supply.
+        supplies = ["* supplies, AC on vdd alone", f"Vdd vdd 0 dc {{vdd}} ac {_value(supply_ac)}",
+                    "Vpd vpd 0 {vdd}"]
+        cathode = "vpd"
+
     lines = [
-        "* supplies",
-        "Vdd vdd 0 {vdd}",
+        *supplies,
         "Vss vss 0 0",
         "",
-        "* photodiode, cathode on vdd",
-        f"Ipd vdd bp {photocurrent}",
-        "Cpd vdd bp 2p",
-        "Rpd vdd bp 100meg",
+        f"* photodiode, cathode on {cathode}",
+        f"Ipd {cathode} bp {photocurrent}",
+        f"Cpd {cathode} bp 2p",
+        f"Rpd {cathode} bp 100meg",
         "",
         "* reference current sink",
         "* 10 uA that fades out below 0.3 V like a real sink, so a slow supply ramp never drives iref",
