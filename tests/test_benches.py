@@ -61,6 +61,21 @@ def test_noise_contributions_empty_log_raises():
         noise.contributions("inoise_spectrum = 1e-12\n", 1e4)
 
 
+def test_vref_density_and_largest_devices_in_nv():
+    total, largest = noise.output_density(LOG)
+    assert total == pytest.approx(160.0)
+    assert largest == [("n.xdut.xg3.xt1.nsg13_hv_nmos", pytest.approx(60.0)),
+                       ("n.xdut.xg2.xm1.nsg13_hv_nmos", pytest.approx(40.0)),
+                       ("n.xdut.xg1.xrp1.nr1", pytest.approx(20.0))]
+
+
+def test_vref_density_without_a_total_or_devices_raises():
+    with pytest.raises(ngspice.DataError):
+        noise.output_density(LOG.replace("onoise_spectrum", "onoise_total"))
+    with pytest.raises(ValueError, match="no device contributions"):
+        noise.output_density("onoise_spectrum = 3.7e-09\n")
+
+
 def test_startup_ramps_supply_reference_and_pins():
     text = startup.ramped(fixture(idc="5u", iac=None, code=5), 1e-3)
     assert "Vdd vdd 0 pwl(0 0 0.001 {vdd})" in text
