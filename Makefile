@@ -3,7 +3,7 @@ override PDK := ihp-sg13g2
 export PDK_ROOT PDK
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
-CELLS := ota_gyrator ota_resistor bias_trim cap_array
+CELLS := ota_gyrator ota_resistor ota_replica bias_trim cap_array
 NETLISTS := $(CELLS:%=build/%.spice)
 
 .PHONY: all netlists layout extracted kit-rules schematics test pytest signoff pending function ota offset crossings clean

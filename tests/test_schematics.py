@@ -32,7 +32,7 @@ def test_table_with_plain_element_raises(tmp_path):
 # netlists of the hand-drawn cells against their recorded devices
 ROOT = FOLDER.parent
 CASES = ROOT / "tests" / "cases" / "schematics"
-DRAWN = ["ota_gyrator", "ota_resistor", "bias_trim"]
+DRAWN = ["ota_gyrator", "ota_resistor", "ota_replica", "bias_trim"]
 
 
 def device_lines(text):
@@ -62,7 +62,7 @@ def test_netlist_has_the_recorded_devices(cell):
 
 def test_device_lines_see_a_changed_width():
     lines = recorded("bias_trim")
-    changed = [line.replace("w=1u l=50u", "w=2u l=50u") if line.startswith("Xrz ") else line for line in lines]
+    changed = [line.replace("w=1u l=125u", "w=2u l=125u") if line.startswith("Xrz ") else line for line in lines]
     assert device_lines("\n".join(changed)) != lines
 
 

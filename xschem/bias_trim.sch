@@ -4,23 +4,24 @@ K {}
 V {}
 S {}
 E {}
-T {bias_trim: Gm lock, trim DAC, vref and cascode biases (hand-drawn)} -300 -780 0 0 0.5 0.5 {}
-T {Branches from left to right: reference mirror, R_REF and the replica, DAC, error amplifier and loop capacitor,
-vtail clamp, cascode bias and vref divider. NMOS bodies are on vss and PMOS bodies on vdd, through hidden labels
-on every B pin. R is the kit's rppd formula at the drawn w and l.} -300 -730 0 0 0.25 0.25 {}
+T {bias_trim: Gm lock on a 10-finger replica, trim DAC, filtered vref and cascode biases (hand-drawn)} -300 -900 0 0 0.5 0.5 {}
+T {Groups from left to right: reference mirror, R_REF and the replica, DAC, followers and error amplifier with the loop capacitor,
+x clamp, vcasp and vcasn branches, the 28-unit divider, the three-section vref filter and its precharge. NMOS bodies are on vss
+and PMOS bodies on vdd, through hidden labels on every B pin. R is the kit's rppd formula at the drawn w and l.} -300 -850 0 0 0.25 0.25 {}
 
 N -300 -600 20 -600 {}
 N 20 -600 560 -600 {}
 N 560 -600 1000 -600 {}
-N 1000 -600 2700 -600 {}
-N 2700 -600 4660 -600 {}
-N 4660 -600 4960 -600 {}
-N 4960 -600 5300 -600 {}
-N 5300 -600 5830 -600 {}
-N 5830 -600 6060 -600 {}
-N 6060 -600 6360 -600 {}
-N 6360 -600 6680 -600 {}
-N 6680 -600 7010 -600 {}
+N 1000 -600 2620 -600 {}
+N 2620 -600 3020 -600 {}
+N 3020 -600 3700 -600 {}
+N 3700 -600 6640 -600 {}
+N 6640 -600 7200 -600 {}
+N 7200 -600 7700 -600 {}
+N 7700 -600 8020 -600 {}
+N 8020 -600 8800 -600 {}
+N 8800 -600 14500 -600 {}
+N 14500 -600 14900 -600 {}
 N -300 300 20 300 {}
 N 20 300 560 300 {}
 N 560 300 1000 300 {}
@@ -29,20 +30,28 @@ N 1300 300 1540 300 {}
 N 1540 300 1780 300 {}
 N 1780 300 2020 300 {}
 N 2020 300 2260 300 {}
-N 2260 300 2600 300 {}
-N 2600 300 2800 300 {}
-N 2800 300 3220 300 {}
-N 3220 300 3620 300 {}
-N 3620 300 4660 300 {}
-N 4660 300 5300 300 {}
-N 5300 300 5580 300 {}
-N 5580 300 6060 300 {}
-N 6060 300 6360 300 {}
-N 6360 300 6680 300 {}
-N 6680 300 7760 300 {}
-N 7760 300 8160 300 {}
-N 8160 300 8560 300 {}
-N 8560 300 8960 300 {}
+N 2260 300 2620 300 {}
+N 2620 300 3020 300 {}
+N 3020 300 3600 300 {}
+N 3600 300 3800 300 {}
+N 3800 300 4220 300 {}
+N 4220 300 4620 300 {}
+N 4620 300 7200 300 {}
+N 7200 300 7700 300 {}
+N 7700 300 8020 300 {}
+N 8020 300 8450 300 {}
+N 8450 300 9550 300 {}
+N 9550 300 9950 300 {}
+N 9950 300 10350 300 {}
+N 10350 300 10750 300 {}
+N 10750 300 11250 300 {}
+N 11250 300 11650 300 {}
+N 11650 300 12050 300 {}
+N 12050 300 12450 300 {}
+N 12450 300 13000 300 {}
+N 13000 300 13400 300 {}
+N 13400 300 13800 300 {}
+N 13800 300 14200 300 {}
 
 C {iopin.sym} -300 -600 0 1 {name=p0 lab=vdd}
 C {iopin.sym} -300 300 0 1 {name=p1 lab=vss}
@@ -55,6 +64,19 @@ C {iopin.sym} -300 540 0 1 {name=p7 lab=vref}
 C {iopin.sym} -300 580 0 1 {name=p8 lab=vtail}
 C {iopin.sym} -300 620 0 1 {name=p9 lab=vcasn}
 C {iopin.sym} -300 660 0 1 {name=p10 lab=vcasp}
+
+T {reference mirror} -40 -690 0 0 0.3 0.3 {}
+T {R_REF, 150 mV, centre tap to vdiv} 110 -690 0 0 0.3 0.3 {}
+T {replica} 720 -690 0 0 0.3 0.3 {}
+T {DAC} 960 -690 0 0 0.3 0.3 {}
+T {followers} 2560 -690 0 0 0.3 0.3 {}
+T {error amplifier, loop capacitor and nulling resistor} 3520 -690 0 0 0.3 0.3 {}
+T {x clamp} 6580 -690 0 0 0.3 0.3 {}
+T {vcasp} 7120 -690 0 0 0.3 0.3 {}
+T {vcasn} 7660 -690 0 0 0.3 0.3 {}
+T {divider, vdiv at 17/28 of vdd} 8760 -690 0 0 0.3 0.3 {}
+T {vref filter} 9910 -690 0 0 0.3 0.3 {}
+T {precharge} 14390 -690 0 0 0.3 0.3 {}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -520 0 0 {name=pref model=sg13_hv_pmos spiceprefix=X w=24u l=4u ng=4 m=1}
 C {lab_pin.sym} 20 -520 0 1 {name=b_pref lab=vdd hide_texts=true}
@@ -98,9 +120,9 @@ C {sg13g2_pr/rppd.sym} 220 150 0 0 {name=rcm7 model=rppd spiceprefix=X body=vss 
 N 220 180 220 200 {}
 C {lab_pin.sym} 220 190 0 0 {name=l_cm7_220_190 lab=cm7}
 C {sg13g2_pr/rppd.sym} 220 230 0 0 {name=rcm8 model=rppd spiceprefix=X body=vss w=0.5u l=50u b=0 m=1 value=25.8k}
-C {lab_pin.sym} 220 260 0 0 {name=l_vref_220_260 lab=vref}
-T {The centre tap reaches vref through 208 kOhm and has its own capacitor.
-This keeps the source and sink noise and their DC mismatch off vref.} 120 340 0 0 0.2 0.2 {}
+C {lab_pin.sym} 220 260 0 0 {name=l_vdiv_220_260 lab=vdiv}
+T {The centre tap reaches the divider node vdiv through 208 kOhm and has its own capacitor.
+This keeps the source and sink noise and their DC mismatch off vdiv and vref.} 120 340 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 540 -520 0 0 {name=psrc model=sg13_hv_pmos spiceprefix=X w=24u l=4u ng=4 m=1}
 C {lab_pin.sym} 560 -520 0 1 {name=b_psrc lab=vdd hide_texts=true}
@@ -119,29 +141,29 @@ N 660 -250 660 -435 {}
 N 660 -435 720 -435 {}
 N 560 -10 560 90 {}
 N 560 150 560 300 {}
-C {sg13g2_pr/rppd.sym} 560 -430 0 0 {name=rref1 model=rppd spiceprefix=X body=vss w=2u l=38.3u b=0 m=1 value=5.00k}
-T {half of 9.975 kOhm} 575 -385 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 560 -330 0 0 {name=rref2 model=rppd spiceprefix=X body=vss w=2u l=38.3u b=0 m=1 value=5.00k}
-T {half of 9.975 kOhm} 575 -285 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 560 -430 0 0 {name=rref1 model=rppd spiceprefix=X body=vss w=4u l=114.9u b=0 m=1 value=7.47k}
+T {half of 14.95 kOhm} 575 -385 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 560 -330 0 0 {name=rref2 model=rppd spiceprefix=X body=vss w=4u l=114.9u b=0 m=1 value=7.47k}
+T {150 mV at 10 uA} 575 -285 0 0 0.2 0.2 {}
 C {lab_wire.sym} 560 -470 0 1 {name=n_inp lab=inp}
 C {lab_wire.sym} 560 -160 0 1 {name=n_inn lab=inn}
 C {lab_wire.sym} 560 40 0 1 {name=n_msink lab=msink}
-C {sg13g2_pr/sg13_hv_nmos.sym} 540 -40 0 0 {name=csink model=sg13_hv_nmos spiceprefix=X w=87u l=1u ng=87 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 540 -40 0 0 {name=csink model=sg13_hv_nmos spiceprefix=X w=40u l=1u ng=40 m=1}
 C {lab_pin.sym} 560 -40 0 1 {name=b_csink lab=vss hide_texts=true}
 C {lab_pin.sym} 520 -40 0 0 {name=g_csink lab=ncas}
 T {sink cascode} 630 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 540 120 0 0 {name=nsink model=sg13_hv_nmos spiceprefix=X w=87u l=4u ng=87 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 540 120 0 0 {name=nsink model=sg13_hv_nmos spiceprefix=X w=40u l=4u ng=40 m=1}
 C {lab_pin.sym} 560 120 0 1 {name=b_nsink lab=vss hide_texts=true}
 C {lab_pin.sym} 520 120 0 0 {name=g_nsink lab=ndac}
 T {returns I_REF from R_REF} 630 110 0 0 0.2 0.2 {}
-C {ota_resistor.sym} 800 -415 0 0 {name=Xrep}
+C {ota_replica.sym} 800 -415 0 0 {name=Xrep}
 C {lab_pin.sym} 720 -395 0 0 {name=l_x_720_-395 lab=x}
 C {lab_pin.sym} 720 -355 0 0 {name=l_vtail_720_-355 lab=vtail}
 C {lab_pin.sym} 880 -475 0 1 {name=l_vcasn_880_-475 lab=vcasn}
 C {lab_pin.sym} 880 -435 0 1 {name=l_vcasp_880_-435 lab=vcasp}
 C {lab_pin.sym} 880 -395 0 1 {name=l_vdd_880_-395 lab=vdd}
 C {lab_pin.sym} 880 -355 0 1 {name=l_vss_880_-355 lab=vss}
-T {exact copy of the g1 OTA} 740 -300 0 0 0.2 0.2 {}
+T {10 fingers, 3 x larger mirrors} 740 -300 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 980 -520 0 0 {name=pfeed model=sg13_hv_pmos spiceprefix=X w=24u l=4u ng=4 m=1}
 C {lab_pin.sym} 1000 -520 0 1 {name=b_pfeed lab=vdd hide_texts=true}
@@ -161,12 +183,12 @@ N 940 120 960 120 {}
 N 1000 150 1000 300 {}
 C {lab_wire.sym} 1000 -300 0 1 {name=n_ncas lab=ncas}
 C {lab_wire.sym} 1000 65 0 1 {name=n_ndac lab=ndac}
-C {sg13g2_pr/sg13_hv_nmos.sym} 980 -40 0 0 {name=ndc model=sg13_hv_nmos spiceprefix=X w=87u l=1u ng=87 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 980 -40 0 0 {name=ndc model=sg13_hv_nmos spiceprefix=X w=40u l=1u ng=40 m=1}
 C {lab_pin.sym} 1000 -40 0 1 {name=b_ndc lab=vss hide_texts=true}
 T {cascode gate reference} 1070 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 980 120 0 0 {name=ndac model=sg13_hv_nmos spiceprefix=X w=87u l=4u ng=87 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 980 120 0 0 {name=ndac model=sg13_hv_nmos spiceprefix=X w=40u l=4u ng=40 m=1}
 C {lab_pin.sym} 1000 120 0 1 {name=b_ndac lab=vss hide_texts=true}
-T {87 units carry I_REF, k = 50/87} 1070 110 0 0 0.2 0.2 {}
+T {40 units carry I_REF, k = 50/40} 1070 110 0 0 0.2 0.2 {}
 N 1300 -260 1540 -260 {}
 N 1540 -260 1780 -260 {}
 N 1780 -260 2020 -260 {}
@@ -193,7 +215,7 @@ N 1540 150 1540 300 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1520 -170 0 0 {name=sw0 model=sg13_hv_nmos spiceprefix=X w=1u l=0.5u ng=1 m=1}
 C {lab_pin.sym} 1540 -170 0 1 {name=b_sw0 lab=vss hide_texts=true}
 C {lab_pin.sym} 1500 -170 0 0 {name=g_sw0 lab=trim0}
-T {small drop at 0.2 uA} 1610 -180 0 0 0.2 0.2 {}
+T {small drop at 0.5 uA} 1610 -180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1520 -40 0 0 {name=cbit0 model=sg13_hv_nmos spiceprefix=X w=2u l=1u ng=2 m=1}
 C {lab_pin.sym} 1540 -40 0 1 {name=b_cbit0 lab=vss hide_texts=true}
 C {lab_pin.sym} 1500 -40 0 0 {name=g_cbit0 lab=ncas}
@@ -211,7 +233,7 @@ N 1780 150 1780 300 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1760 -170 0 0 {name=sw1 model=sg13_hv_nmos spiceprefix=X w=1u l=0.5u ng=1 m=1}
 C {lab_pin.sym} 1780 -170 0 1 {name=b_sw1 lab=vss hide_texts=true}
 C {lab_pin.sym} 1740 -170 0 0 {name=g_sw1 lab=trim1}
-T {small drop at 0.4 uA} 1850 -180 0 0 0.2 0.2 {}
+T {small drop at 1 uA} 1850 -180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1760 -40 0 0 {name=cbit1 model=sg13_hv_nmos spiceprefix=X w=4u l=1u ng=4 m=1}
 C {lab_pin.sym} 1780 -40 0 1 {name=b_cbit1 lab=vss hide_texts=true}
 C {lab_pin.sym} 1740 -40 0 0 {name=g_cbit1 lab=ncas}
@@ -229,7 +251,7 @@ N 2020 150 2020 300 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 -170 0 0 {name=sw2 model=sg13_hv_nmos spiceprefix=X w=1u l=0.5u ng=1 m=1}
 C {lab_pin.sym} 2020 -170 0 1 {name=b_sw2 lab=vss hide_texts=true}
 C {lab_pin.sym} 1980 -170 0 0 {name=g_sw2 lab=trim2}
-T {small drop at 0.9 uA} 2090 -180 0 0 0.2 0.2 {}
+T {small drop at 2 uA} 2090 -180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 -40 0 0 {name=cbit2 model=sg13_hv_nmos spiceprefix=X w=8u l=1u ng=8 m=1}
 C {lab_pin.sym} 2020 -40 0 1 {name=b_cbit2 lab=vss hide_texts=true}
 C {lab_pin.sym} 1980 -40 0 0 {name=g_cbit2 lab=ncas}
@@ -247,7 +269,7 @@ N 2260 150 2260 300 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2240 -170 0 0 {name=sw3 model=sg13_hv_nmos spiceprefix=X w=2u l=0.5u ng=1 m=1}
 C {lab_pin.sym} 2260 -170 0 1 {name=b_sw3 lab=vss hide_texts=true}
 C {lab_pin.sym} 2220 -170 0 0 {name=g_sw3 lab=trim3}
-T {small drop at 1.7 uA} 2330 -180 0 0 0.2 0.2 {}
+T {small drop at 4 uA} 2330 -180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2240 -40 0 0 {name=cbit3 model=sg13_hv_nmos spiceprefix=X w=16u l=1u ng=16 m=1}
 C {lab_pin.sym} 2260 -40 0 1 {name=b_cbit3 lab=vss hide_texts=true}
 C {lab_pin.sym} 2220 -40 0 0 {name=g_cbit3 lab=ncas}
@@ -259,318 +281,382 @@ T {0.32 step} 2330 110 0 0 0.2 0.2 {}
 C {lab_wire.sym} 2260 -105 0 1 {name=n_c3 lab=c3}
 C {lab_wire.sym} 2260 40 0 1 {name=n_m3 lab=m3}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 2680 -520 0 0 {name=pea model=sg13_hv_pmos spiceprefix=X w=24u l=4u ng=4 m=1}
-C {lab_pin.sym} 2700 -520 0 1 {name=b_pea lab=vdd hide_texts=true}
-C {lab_pin.sym} 2660 -520 0 0 {name=g_pea lab=iref}
-T {10 uA error amplifier tail} 2770 -530 0 0 0.2 0.2 {}
-N 2700 -600 2700 -550 {}
-N 2700 -490 2700 -440 {}
-N 2600 -440 2700 -440 {}
-N 2700 -440 2800 -440 {}
-N 2600 -440 2600 -410 {}
-N 2800 -440 2800 -410 {}
-N 2600 -350 2600 60 {}
-N 2600 60 2600 90 {}
-N 2600 60 2700 60 {}
-N 2700 60 2700 120 {}
-N 2640 120 2700 120 {}
-N 2700 120 2760 120 {}
-N 2600 150 2600 300 {}
-N 2800 150 2800 300 {}
-N 2800 -350 2800 -200 {}
-N 2800 -200 2800 90 {}
-N 2800 -200 2880 -200 {}
-N 2880 -200 2960 -200 {}
-N 2960 -140 2960 -100 {}
-N 2960 -100 3220 -100 {}
-N 3220 -100 3620 -100 {}
-N 3620 -100 4020 -100 {}
-N 4020 -100 4420 -100 {}
-N 3220 -200 3620 -200 {}
-N 3620 -200 4020 -200 {}
-N 4020 -200 4420 -200 {}
-C {lab_wire.sym} 2650 -440 0 0 {name=n_eas lab=eas}
-C {lab_wire.sym} 2600 -100 0 0 {name=n_ead lab=ead}
-C {lab_pin.sym} 2880 -200 0 0 {name=l_vtail_280_-200 lab=vtail}
-C {lab_wire.sym} 3090 -100 0 0 {name=n_cz lab=cz}
-C {lab_pin.sym} 3220 -200 0 0 {name=l_x_620_-200 lab=x}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2580 -380 0 0 {name=ea1 model=sg13_hv_pmos spiceprefix=X w=20u l=1u ng=4 m=1}
-C {lab_pin.sym} 2600 -380 0 1 {name=b_ea1 lab=vdd hide_texts=true}
-C {lab_pin.sym} 2560 -380 0 0 {name=g_ea1 lab=vref}
-T {gm near 80 uS} 2515 -390 0 1 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2820 -380 0 1 {name=ea2 model=sg13_hv_pmos spiceprefix=X w=20u l=1u ng=4 m=1}
-C {lab_pin.sym} 2800 -380 0 1 {name=b_ea2 lab=vdd hide_texts=true}
-C {lab_pin.sym} 2840 -380 0 1 {name=g_ea2 lab=x}
-T {matches Xea1} 2875 -390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2620 120 0 1 {name=en1 model=sg13_hv_nmos spiceprefix=X w=2u l=2u ng=1 m=1}
-C {lab_pin.sym} 2600 120 0 1 {name=b_en1 lab=vss hide_texts=true}
-T {mirror load} 2530 110 0 1 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2780 120 0 0 {name=en2 model=sg13_hv_nmos spiceprefix=X w=2u l=2u ng=1 m=1}
-C {lab_pin.sym} 2800 120 0 1 {name=b_en2 lab=vss hide_texts=true}
-T {matches Xen1} 2870 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2960 -170 0 0 {name=rz model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1 value=13.0k}
-T {cancels the right-half-plane zero} 3050 -180 0 0 0.2 0.2 {}
-T {loop capacitor, four units, 36 pF in all} 3020 -80 0 0 0.2 0.2 {}
-T {filter vtail noise at 1 MHz, two units} 3240 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3220 -130 0 0 {name=cl1 model=cap_cmim spiceprefix=X w=75u l=80u m=1}
-N 3220 -160 3220 -200 {}
-C {sg13g2_pr/cap_cmim.sym} 3620 -130 0 0 {name=cl2 model=cap_cmim spiceprefix=X w=75u l=80u m=1}
-N 3620 -160 3620 -200 {}
-C {sg13g2_pr/cap_cmim.sym} 4020 -130 0 0 {name=cl3 model=cap_cmim spiceprefix=X w=75u l=80u m=1}
-N 4020 -160 4020 -200 {}
-C {sg13g2_pr/cap_cmim.sym} 4420 -130 0 0 {name=cl4 model=cap_cmim spiceprefix=X w=75u l=80u m=1}
-N 4420 -160 4420 -200 {}
-C {sg13g2_pr/cap_cmim.sym} 3220 60 0 0 {name=ct1 model=cap_cmim spiceprefix=X w=75u l=75u m=1}
-N 3220 30 3220 0 {}
-N 3220 90 3220 300 {}
-C {lab_pin.sym} 3220 0 0 1 {name=l_vtail_620_0 lab=vtail}
-C {sg13g2_pr/cap_cmim.sym} 3620 60 0 0 {name=ct2 model=cap_cmim spiceprefix=X w=75u l=75u m=1}
-N 3620 30 3620 0 {}
-N 3620 90 3620 300 {}
-C {lab_pin.sym} 3620 0 0 1 {name=l_vtail_1020_0 lab=vtail}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2600 -200 0 0 {name=fr model=sg13_hv_nmos spiceprefix=X w=6u l=4u ng=2 m=1}
+C {lab_pin.sym} 2620 -200 0 1 {name=b_fr lab=vss hide_texts=true}
+C {lab_pin.sym} 2580 -200 0 0 {name=g_fr lab=vref}
+T {shifts vref down by one Vgs} 2690 -210 0 0 0.2 0.2 {}
+N 2620 -600 2620 -230 {}
+N 2620 -170 2620 90 {}
+N 2620 150 2620 300 {}
+C {lab_wire.sym} 2620 -40 0 1 {name=n_sr lab=sr}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2600 120 0 0 {name=fs model=sg13_hv_nmos spiceprefix=X w=6u l=8u ng=6 m=1}
+C {lab_pin.sym} 2620 120 0 1 {name=b_fs lab=vss hide_texts=true}
+C {lab_pin.sym} 2580 120 0 0 {name=g_fs lab=ndac}
+T {matches Xft} 2690 110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3000 -200 0 0 {name=fx model=sg13_hv_nmos spiceprefix=X w=6u l=4u ng=2 m=1}
+C {lab_pin.sym} 3020 -200 0 1 {name=b_fx lab=vss hide_texts=true}
+C {lab_pin.sym} 2980 -200 0 0 {name=g_fx lab=x}
+T {matches Xfr} 3090 -210 0 0 0.2 0.2 {}
+N 3020 -600 3020 -230 {}
+N 3020 -170 3020 90 {}
+N 3020 150 3020 300 {}
+C {lab_wire.sym} 3020 -40 0 1 {name=n_xs lab=xs}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3000 120 0 0 {name=ft model=sg13_hv_nmos spiceprefix=X w=6u l=8u ng=6 m=1}
+C {lab_pin.sym} 3020 120 0 1 {name=b_ft lab=vss hide_texts=true}
+C {lab_pin.sym} 2980 120 0 0 {name=g_ft lab=ndac}
+T {fixed 0.8 uA: the followers stay in range when vtail is far off} 3090 110 0 0 0.2 0.2 {}
+T {The followers move x and vref down by one NMOS Vgs before the PMOS pair, which leaves
+the pair's tail room at 3.0 V. The loop capacitor still runs from x to vtail through Xrz.} 2560 340 0 0 0.2 0.2 {}
 
-N 4660 -600 4660 -70 {}
-N 4660 -10 4660 40 {}
-N 4660 40 4660 90 {}
-N 4660 40 4960 40 {}
-N 4960 40 4960 -10 {}
-N 4660 150 4660 300 {}
-N 4960 -600 4960 -550 {}
-N 4960 -490 4960 -450 {}
-N 4960 -450 4960 -70 {}
-N 4960 -450 5060 -450 {}
-N 5060 -450 5060 -520 {}
-N 5000 -520 5060 -520 {}
-N 5060 -520 5260 -520 {}
-N 5300 -600 5300 -550 {}
-N 5300 -490 5300 40 {}
-N 5300 40 5300 90 {}
-N 5300 40 5380 40 {}
-N 5380 40 5380 120 {}
-N 5340 120 5380 120 {}
-N 5380 120 5540 120 {}
-N 5300 150 5300 300 {}
-N 5580 90 5580 60 {}
-N 5580 150 5580 300 {}
-N 5830 -600 5830 -230 {}
-N 5830 -170 5830 -140 {}
-C {lab_wire.sym} 4810 40 0 0 {name=n_sc lab=sc}
-C {lab_wire.sym} 4960 -300 0 1 {name=n_pd lab=pd}
-C {lab_wire.sym} 5300 -300 0 1 {name=n_nd lab=nd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4640 -40 0 0 {name=mc model=sg13_hv_nmos spiceprefix=X w=0.35u l=2.7u ng=1 m=1}
-C {lab_pin.sym} 4660 -40 0 1 {name=b_mc lab=vss hide_texts=true}
-C {lab_pin.sym} 4620 -40 0 0 {name=g_mc lab=vref}
-T {one finger of the replica input} 4730 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4640 120 0 0 {name=tc model=sg13_hv_nmos spiceprefix=X w=5.6u l=2u ng=1 m=1}
-C {lab_pin.sym} 4660 120 0 1 {name=b_tc lab=vss hide_texts=true}
-C {lab_pin.sym} 4620 120 0 0 {name=g_tc lab=vtail}
-T {one finger of the replica tail} 4730 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4940 -40 0 0 {name=det model=sg13_hv_nmos spiceprefix=X w=5u l=2u ng=5 m=1}
-C {lab_pin.sym} 4960 -40 0 1 {name=b_det lab=vss hide_texts=true}
-C {lab_pin.sym} 4920 -40 0 0 {name=g_det lab=vtail}
-T {under 20 nA at every lock} 5030 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4980 -520 0 1 {name=pd model=sg13_hv_pmos spiceprefix=X w=2u l=2u ng=1 m=1}
-C {lab_pin.sym} 4960 -520 0 1 {name=b_pd lab=vdd hide_texts=true}
-T {detector current mirror} 5080 -470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 5280 -520 0 0 {name=pm model=sg13_hv_pmos spiceprefix=X w=2u l=2u ng=1 m=1}
-C {lab_pin.sym} 5300 -520 0 1 {name=b_pm lab=vdd hide_texts=true}
-T {matches Xpd} 5370 -530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 5320 120 0 1 {name=nd model=sg13_hv_nmos spiceprefix=X w=1u l=2u ng=1 m=1}
-C {lab_pin.sym} 5300 120 0 1 {name=b_nd lab=vss hide_texts=true}
-T {sink mirror} 5230 110 0 1 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 5560 120 0 0 {name=sink model=sg13_hv_nmos spiceprefix=X w=10u l=2u ng=10 m=1}
-C {lab_pin.sym} 5580 120 0 1 {name=b_sink lab=vss hide_texts=true}
-T {takes the 10 uA below 1.15 V} 5650 110 0 0 0.2 0.2 {}
-C {lab_pin.sym} 5580 60 0 1 {name=l_vtail_920_60 lab=vtail}
-C {sg13g2_pr/sg13_hv_nmos.sym} 5810 -200 0 0 {name=xclamp model=sg13_hv_nmos spiceprefix=X w=2u l=1u ng=1 m=1}
-C {lab_pin.sym} 5830 -200 0 1 {name=b_xclamp lab=vss hide_texts=true}
-C {lab_pin.sym} 5790 -200 0 0 {name=g_xclamp lab=vxclamp}
-T {off by 0.3 V at lock} 5900 -210 0 0 0.2 0.2 {}
-C {lab_pin.sym} 5830 -140 0 1 {name=l_x_1170_-140 lab=x}
-T {Above the tails' saturation edge the replica current can fall below the code-15 target
-and hold vtail high. sc copies the replica tail drains, so Xdet turns on at that edge
-in every corner, and Xsink takes 10 times its current.} 4620 340 0 0 0.2 0.2 {}
-T {While the amplifier is saturated, the DAC pulls x low. Xxclamp stops x about
-0.3 V below vref, so recovery after a fast ramp is quick.} 4620 430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3680 -520 0 0 {name=pea model=sg13_hv_pmos spiceprefix=X w=24u l=4u ng=4 m=1}
+C {lab_pin.sym} 3700 -520 0 1 {name=b_pea lab=vdd hide_texts=true}
+C {lab_pin.sym} 3660 -520 0 0 {name=g_pea lab=iref}
+T {10 uA error amplifier tail} 3770 -530 0 0 0.2 0.2 {}
+N 3700 -600 3700 -550 {}
+N 3700 -490 3700 -440 {}
+N 3600 -440 3700 -440 {}
+N 3700 -440 3800 -440 {}
+N 3600 -440 3600 -410 {}
+N 3800 -440 3800 -410 {}
+N 3600 -350 3600 60 {}
+N 3600 60 3600 90 {}
+N 3600 60 3700 60 {}
+N 3700 60 3700 120 {}
+N 3640 120 3700 120 {}
+N 3700 120 3760 120 {}
+N 3600 150 3600 300 {}
+N 3800 150 3800 300 {}
+N 3800 -350 3800 -200 {}
+N 3800 -200 3800 90 {}
+N 3800 -200 3880 -200 {}
+N 3880 -200 3960 -200 {}
+N 3960 -140 3960 -100 {}
+N 3960 -100 4220 -100 {}
+N 4220 -100 4620 -100 {}
+N 4620 -100 5020 -100 {}
+N 5020 -100 5420 -100 {}
+N 5420 -100 5820 -100 {}
+N 5820 -100 6220 -100 {}
+N 4220 -200 4620 -200 {}
+N 4620 -200 5020 -200 {}
+N 5020 -200 5420 -200 {}
+N 5420 -200 5820 -200 {}
+N 5820 -200 6220 -200 {}
+C {lab_wire.sym} 3650 -440 0 0 {name=n_eas lab=eas}
+C {lab_wire.sym} 3600 -100 0 0 {name=n_ead lab=ead}
+C {lab_pin.sym} 3880 -200 0 0 {name=l_vtail_280_-200 lab=vtail}
+C {lab_wire.sym} 4090 -100 0 0 {name=n_cz lab=cz}
+C {lab_pin.sym} 4220 -200 0 0 {name=l_x_620_-200 lab=x}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3580 -380 0 0 {name=ea1 model=sg13_hv_pmos spiceprefix=X w=20u l=1u ng=4 m=1}
+C {lab_pin.sym} 3600 -380 0 1 {name=b_ea1 lab=vdd hide_texts=true}
+C {lab_pin.sym} 3560 -380 0 0 {name=g_ea1 lab=sr}
+T {gm near 80 uS} 3515 -390 0 1 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3820 -380 0 1 {name=ea2 model=sg13_hv_pmos spiceprefix=X w=20u l=1u ng=4 m=1}
+C {lab_pin.sym} 3800 -380 0 1 {name=b_ea2 lab=vdd hide_texts=true}
+C {lab_pin.sym} 3840 -380 0 1 {name=g_ea2 lab=xs}
+T {matches Xea1} 3875 -390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3620 120 0 1 {name=en1 model=sg13_hv_nmos spiceprefix=X w=2u l=2u ng=1 m=1}
+C {lab_pin.sym} 3600 120 0 1 {name=b_en1 lab=vss hide_texts=true}
+T {mirror load} 3530 110 0 1 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3780 120 0 0 {name=en2 model=sg13_hv_nmos spiceprefix=X w=2u l=2u ng=1 m=1}
+C {lab_pin.sym} 3800 120 0 1 {name=b_en2 lab=vss hide_texts=true}
+T {matches Xen1} 3870 110 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3960 -170 0 0 {name=rz model=rppd spiceprefix=X body=vss w=1u l=125u b=0 m=1 value=32.4k}
+T {cancels the right-half-plane zero} 4050 -180 0 0 0.2 0.2 {}
+T {loop capacitor, six units, 54 pF in all} 4020 -80 0 0 0.2 0.2 {}
+T {filter vtail noise at 1 MHz, two units} 4240 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 4220 -130 0 0 {name=cl1 model=cap_cmim spiceprefix=X w=75u l=80u m=1}
+N 4220 -160 4220 -200 {}
+C {sg13g2_pr/cap_cmim.sym} 4620 -130 0 0 {name=cl2 model=cap_cmim spiceprefix=X w=75u l=80u m=1}
+N 4620 -160 4620 -200 {}
+C {sg13g2_pr/cap_cmim.sym} 5020 -130 0 0 {name=cl3 model=cap_cmim spiceprefix=X w=75u l=80u m=1}
+N 5020 -160 5020 -200 {}
+C {sg13g2_pr/cap_cmim.sym} 5420 -130 0 0 {name=cl4 model=cap_cmim spiceprefix=X w=75u l=80u m=1}
+N 5420 -160 5420 -200 {}
+C {sg13g2_pr/cap_cmim.sym} 5820 -130 0 0 {name=cl5 model=cap_cmim spiceprefix=X w=75u l=80u m=1}
+N 5820 -160 5820 -200 {}
+C {sg13g2_pr/cap_cmim.sym} 6220 -130 0 0 {name=cl6 model=cap_cmim spiceprefix=X w=75u l=80u m=1}
+N 6220 -160 6220 -200 {}
+C {sg13g2_pr/cap_cmim.sym} 4220 60 0 0 {name=ct1 model=cap_cmim spiceprefix=X w=75u l=75u m=1}
+N 4220 30 4220 0 {}
+N 4220 90 4220 300 {}
+C {lab_pin.sym} 4220 0 0 1 {name=l_vtail_620_0 lab=vtail}
+C {sg13g2_pr/cap_cmim.sym} 4620 60 0 0 {name=ct2 model=cap_cmim spiceprefix=X w=75u l=75u m=1}
+N 4620 30 4620 0 {}
+N 4620 90 4620 300 {}
+C {lab_pin.sym} 4620 0 0 1 {name=l_vtail_1020_0 lab=vtail}
 
-N 6060 -600 6060 -470 {}
-N 6060 -410 6060 -370 {}
-N 6060 -310 6060 -270 {}
-N 6060 -270 6000 -270 {}
-N 6000 -270 6000 -340 {}
-N 6000 -340 6020 -340 {}
-N 6060 -270 6060 -200 {}
-N 6060 -200 6060 -70 {}
-N 6060 -10 6060 90 {}
-N 6060 150 6060 300 {}
-N 6360 -600 6360 -550 {}
-N 6360 -490 6360 -450 {}
-N 6360 -450 6360 -70 {}
-N 6360 -450 6460 -450 {}
-N 6460 -450 6460 -520 {}
-N 6400 -520 6460 -520 {}
-N 6460 -520 6640 -520 {}
-N 6680 -600 6680 -550 {}
-N 6680 -490 6680 -200 {}
-N 6680 -200 6680 -120 {}
-N 6680 -120 6680 -70 {}
-N 6680 -120 6620 -120 {}
-N 6620 -120 6620 -40 {}
-N 6620 -40 6640 -40 {}
-N 6680 -10 6680 90 {}
-N 6680 150 6680 300 {}
-N 6360 -10 6360 90 {}
-N 6360 150 6360 300 {}
-C {sg13g2_pr/rppd.sym} 6060 -440 0 0 {name=ra model=rppd spiceprefix=X body=vss w=0.73u l=16u b=0 m=1 value=5.75k}
-T {part of the load drop} 6150 -450 0 0 0.2 0.2 {}
-C {lab_wire.sym} 6060 -390 0 1 {name=n_ra lab=ra}
-C {lab_pin.sym} 6060 -200 0 1 {name=l_vcasp_0_-200 lab=vcasp}
-C {lab_wire.sym} 6060 40 0 1 {name=n_sa lab=sa}
-C {sg13g2_pr/sg13_hv_pmos.sym} 6040 -340 0 0 {name=da model=sg13_hv_pmos spiceprefix=X w=3u l=4u ng=1 m=1}
-C {lab_pin.sym} 6060 -340 0 1 {name=b_da lab=vdd hide_texts=true}
-T {extra Vsg for saturation margin} 6130 -350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 6040 -40 0 0 {name=ma model=sg13_hv_nmos spiceprefix=X w=1.05u l=2.7u ng=3 m=1}
-C {lab_pin.sym} 6060 -40 0 1 {name=b_ma lab=vss hide_texts=true}
-C {lab_pin.sym} 6020 -40 0 0 {name=g_ma lab=vref}
-T {three replica input fingers} 6130 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 6040 120 0 0 {name=ta model=sg13_hv_nmos spiceprefix=X w=16.8u l=2u ng=3 m=1}
-C {lab_pin.sym} 6060 120 0 1 {name=b_ta lab=vss hide_texts=true}
-C {lab_pin.sym} 6020 120 0 0 {name=g_ta lab=vtail}
-T {three replica tail fingers at their Vds} 6130 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 6380 -520 0 1 {name=pn model=sg13_hv_pmos spiceprefix=X w=12u l=1u ng=2 m=1}
-C {lab_pin.sym} 6360 -520 0 1 {name=b_pn lab=vdd hide_texts=true}
-T {0.25 V overdrive} 6470 -470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 6660 -520 0 0 {name=pb model=sg13_hv_pmos spiceprefix=X w=12u l=1u ng=2 m=1}
-C {lab_pin.sym} 6680 -520 0 1 {name=b_pb lab=vdd hide_texts=true}
-T {copies the branch into the vcasn diode} 6750 -530 0 0 0.2 0.2 {}
-C {lab_wire.sym} 6360 -300 0 1 {name=n_pn lab=pn}
-C {lab_wire.sym} 6360 40 0 1 {name=n_sb lab=sb}
-C {lab_pin.sym} 6680 -200 0 1 {name=l_vcasn_620_-200 lab=vcasn}
-C {lab_wire.sym} 6680 40 0 1 {name=n_qb lab=qb}
-C {sg13g2_pr/sg13_hv_nmos.sym} 6340 -40 0 0 {name=mb model=sg13_hv_nmos spiceprefix=X w=1.05u l=2.7u ng=3 m=1}
-C {lab_pin.sym} 6360 -40 0 1 {name=b_mb lab=vss hide_texts=true}
-C {lab_pin.sym} 6320 -40 0 0 {name=g_mb lab=vref}
-T {three replica input fingers, as Xma} 6430 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 6340 120 0 0 {name=tb model=sg13_hv_nmos spiceprefix=X w=16.8u l=2u ng=3 m=1}
-C {lab_pin.sym} 6360 120 0 1 {name=b_tb lab=vss hide_texts=true}
-C {lab_pin.sym} 6320 120 0 0 {name=g_tb lab=vtail}
-T {as Xta} 6430 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 6660 -40 0 0 {name=db model=sg13_hv_nmos spiceprefix=X w=1.35u l=3.5u ng=1 m=1}
-C {lab_pin.sym} 6680 -40 0 1 {name=b_db lab=vss hide_texts=true}
-T {extra Vgs for saturation margin} 6750 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 6680 120 0 0 {name=rq model=rppd spiceprefix=X body=vss w=0.73u l=102u b=0 m=1 value=36.1k}
-T {matches the OTA source resistor} 6770 110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6620 -200 0 0 {name=xclamp model=sg13_hv_nmos spiceprefix=X w=2u l=1u ng=1 m=1}
+C {lab_pin.sym} 6640 -200 0 1 {name=b_xclamp lab=vss hide_texts=true}
+C {lab_pin.sym} 6600 -200 0 0 {name=g_xclamp lab=d6}
+T {gate at 22/28 vdd: stops x 0.3 to 0.6 V below vref} 6710 -210 0 0 0.2 0.2 {}
+N 6640 -600 6640 -230 {}
+N 6640 -170 6640 -140 {}
+C {lab_pin.sym} 6640 -140 0 1 {name=l_x_6640_-140 lab=x}
+T {While the amplifier is saturated, the DAC pulls x low. Xxclamp stops x
+0.3 to 0.6 V below vref, so recovery after a fast ramp is quick.} 6580 340 0 0 0.2 0.2 {}
+
+N 7200 -600 7200 -470 {}
+N 7200 -410 7200 -370 {}
+N 7200 -310 7200 -270 {}
+N 7200 -270 7140 -270 {}
+N 7140 -270 7140 -340 {}
+N 7140 -340 7160 -340 {}
+N 7200 -270 7200 -200 {}
+N 7200 -200 7200 90 {}
+N 7200 150 7200 300 {}
+C {sg13g2_pr/rppd.sym} 7200 -440 0 0 {name=ra model=rppd spiceprefix=X body=vss w=0.5u l=133u b=0 m=1 value=68.5k}
+T {RP of one ota_resistor finger} 7340 -450 0 0 0.2 0.2 {}
+C {lab_wire.sym} 7200 -390 0 1 {name=n_ra lab=ra}
+C {lab_pin.sym} 7200 -200 0 1 {name=l_vcasp_7200_-200 lab=vcasp}
+C {sg13g2_pr/sg13_hv_pmos.sym} 7180 -340 0 0 {name=da model=sg13_hv_pmos spiceprefix=X w=1u l=1.9u ng=1 m=1}
+C {lab_pin.sym} 7200 -340 0 1 {name=b_da lab=vdd hide_texts=true}
+T {about 7 times weaker than a PC finger} 7270 -350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 7180 120 0 0 {name=ta model=sg13_hv_nmos spiceprefix=X w=5.6u l=2u ng=1 m=1}
+C {lab_pin.sym} 7200 120 0 1 {name=b_ta lab=vss hide_texts=true}
+C {lab_pin.sym} 7160 120 0 0 {name=g_ta lab=vtail}
+T {one tail finger into a copy of RP for one finger} 7270 110 0 0 0.2 0.2 {}
+
+N 7700 -600 7700 -550 {}
+N 7700 -490 7700 -450 {}
+N 7700 -450 7700 90 {}
+N 7700 -450 7800 -450 {}
+N 7800 -450 7800 -520 {}
+N 7740 -520 7800 -520 {}
+N 7800 -520 7980 -520 {}
+N 8020 -600 8020 -550 {}
+N 8020 -490 8020 -200 {}
+N 8020 -200 8020 -120 {}
+N 8020 -120 8020 -70 {}
+N 8020 -120 7960 -120 {}
+N 7960 -120 7960 -40 {}
+N 7960 -40 7980 -40 {}
+N 8020 -10 8020 90 {}
+N 8020 150 8020 300 {}
+N 7700 150 7700 300 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 7720 -520 0 1 {name=pn model=sg13_hv_pmos spiceprefix=X w=4u l=1u ng=1 m=1}
+C {lab_pin.sym} 7700 -520 0 1 {name=b_pn lab=vdd hide_texts=true}
+T {1:1 mirror} 7810 -470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 8000 -520 0 0 {name=pb model=sg13_hv_pmos spiceprefix=X w=4u l=1u ng=1 m=1}
+C {lab_pin.sym} 8020 -520 0 1 {name=b_pb lab=vdd hide_texts=true}
+T {copies the branch into the vcasn diode} 8090 -530 0 0 0.2 0.2 {}
+C {lab_wire.sym} 7700 -300 0 1 {name=n_pn lab=pn}
+C {lab_pin.sym} 8020 -200 0 1 {name=l_vcasn_8020_-200 lab=vcasn}
+C {lab_wire.sym} 8020 40 0 1 {name=n_qb lab=qb}
+C {sg13g2_pr/sg13_hv_nmos.sym} 7680 120 0 0 {name=tb model=sg13_hv_nmos spiceprefix=X w=5.6u l=2u ng=1 m=1}
+C {lab_pin.sym} 7700 120 0 1 {name=b_tb lab=vss hide_texts=true}
+C {lab_pin.sym} 7660 120 0 0 {name=g_tb lab=vtail}
+T {as Xta} 7770 110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 8000 -40 0 0 {name=db model=sg13_hv_nmos spiceprefix=X w=0.5u l=2.6u ng=1 m=1}
+C {lab_pin.sym} 8020 -40 0 1 {name=b_db lab=vss hide_texts=true}
+T {about 7 times weaker than an NC finger} 8090 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 8020 120 0 0 {name=rq model=rppd spiceprefix=X body=vss w=0.5u l=212u b=0 m=1 value=109k}
+T {RN of one ota_resistor finger} 8160 110 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 8450 60 0 0 {name=cpn model=cap_cmim spiceprefix=X w=75u l=75u m=1}
+N 8450 30 8450 0 {}
+N 8450 90 8450 300 {}
+C {lab_pin.sym} 8450 0 0 1 {name=l_vcasn_8450_0 lab=vcasn}
+T {vcasn decoupling, one unit} 8470 180 0 0 0.2 0.2 {}
 T {The vcasn branch takes its current from a plain PMOS mirror. A copy of Xda would
-need the large Vsd of Xda, which the vcasn diode leaves it only at low current.} 6000 340 0 0 0.2 0.2 {}
+need the large Vsd of Xda, which the vcasn diode leaves it only at low current.} 7140 340 0 0 0.2 0.2 {}
 
-N 7010 -600 7010 -570 {}
-C {sg13g2_pr/rppd.sym} 7010 -540 0 0 {name=rd1 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1 value=13.0k}
-N 7010 -510 7010 -490 {}
-C {lab_pin.sym} 7010 -500 0 0 {name=l_d1_0_-500 lab=d1}
-C {sg13g2_pr/rppd.sym} 7010 -460 0 0 {name=rd2 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1 value=13.0k}
-N 7010 -430 7010 -410 {}
-C {lab_pin.sym} 7010 -420 0 0 {name=l_d2_0_-420 lab=d2}
-C {sg13g2_pr/rppd.sym} 7010 -380 0 0 {name=rd3 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1 value=13.0k}
-N 7010 -350 7010 -330 {}
-C {lab_pin.sym} 7010 -340 0 0 {name=l_d3_0_-340 lab=d3}
-C {sg13g2_pr/rppd.sym} 7010 -300 0 0 {name=rd4 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1 value=13.0k}
-N 7010 -270 7010 -250 {}
-C {lab_pin.sym} 7010 -260 0 0 {name=l_d4_0_-260 lab=d4}
-C {sg13g2_pr/rppd.sym} 7010 -220 0 0 {name=rd5 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1 value=13.0k}
-N 7010 -190 7010 -170 {}
-C {lab_pin.sym} 7010 -180 0 0 {name=l_d5_0_-180 lab=d5}
-C {sg13g2_pr/rppd.sym} 7010 -140 0 0 {name=rd6 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1 value=13.0k}
-N 7010 -110 7010 -90 {}
-C {lab_pin.sym} 7010 -100 0 0 {name=l_d6_0_-100 lab=d6}
-C {sg13g2_pr/rppd.sym} 7010 -60 0 0 {name=rd7 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1 value=13.0k}
-N 7010 -30 7010 0 {}
-N 7010 0 7135 0 {}
-N 7135 0 7135 -590 {}
-N 7135 -590 7260 -590 {}
-N 7260 -590 7260 -570 {}
-C {lab_pin.sym} 7010 0 0 0 {name=l_vxclamp_0_0 lab=vxclamp}
-C {sg13g2_pr/rppd.sym} 7260 -540 0 0 {name=rd8 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1 value=13.0k}
-N 7260 -510 7260 -490 {}
-C {lab_pin.sym} 7260 -500 0 0 {name=l_d8_250_-500 lab=d8}
-C {sg13g2_pr/rppd.sym} 7260 -460 0 0 {name=rd9 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1 value=13.0k}
-N 7260 -430 7260 -410 {}
-C {lab_pin.sym} 7260 -420 0 0 {name=l_d9_250_-420 lab=d9}
-C {sg13g2_pr/rppd.sym} 7260 -380 0 0 {name=rd10 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1 value=13.0k}
-N 7260 -350 7260 -330 {}
-C {lab_pin.sym} 7260 -340 0 0 {name=l_d10_250_-340 lab=d10}
-C {sg13g2_pr/rppd.sym} 7260 -300 0 0 {name=rd11 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1 value=13.0k}
-N 7260 -270 7260 -250 {}
-C {lab_pin.sym} 7260 -260 0 0 {name=l_d11_250_-260 lab=d11}
-C {sg13g2_pr/rppd.sym} 7260 -220 0 0 {name=rd12 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1 value=13.0k}
-N 7260 -190 7260 -170 {}
-C {lab_pin.sym} 7260 -180 0 0 {name=l_vref_250_-180 lab=vref}
-C {sg13g2_pr/rppd.sym} 7260 -140 0 0 {name=rd13 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1 value=13.0k}
-N 7260 -110 7260 -90 {}
-C {lab_pin.sym} 7260 -100 0 0 {name=l_d13_250_-100 lab=d13}
-C {sg13g2_pr/rppd.sym} 7260 -60 0 0 {name=rd14 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1 value=13.0k}
-N 7260 -30 7260 0 {}
-N 7260 0 7385 0 {}
-N 7385 0 7385 -590 {}
-N 7385 -590 7510 -590 {}
-N 7510 -590 7510 -570 {}
-C {lab_pin.sym} 7260 0 0 0 {name=l_d14_250_0 lab=d14}
-C {sg13g2_pr/rppd.sym} 7510 -540 0 0 {name=rd15 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1 value=13.0k}
-N 7510 -510 7510 -490 {}
-C {lab_pin.sym} 7510 -500 0 0 {name=l_d15_500_-500 lab=d15}
-C {sg13g2_pr/rppd.sym} 7510 -460 0 0 {name=rd16 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1 value=13.0k}
-N 7510 -430 7510 -410 {}
-C {lab_pin.sym} 7510 -420 0 0 {name=l_d16_500_-420 lab=d16}
-C {sg13g2_pr/rppd.sym} 7510 -380 0 0 {name=rd17 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1 value=13.0k}
-N 7510 -350 7510 -330 {}
-C {lab_pin.sym} 7510 -340 0 0 {name=l_d17_500_-340 lab=d17}
-C {sg13g2_pr/rppd.sym} 7510 -300 0 0 {name=rd18 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1 value=13.0k}
-N 7510 -270 7510 -250 {}
-C {lab_pin.sym} 7510 -260 0 0 {name=l_d18_500_-260 lab=d18}
-C {sg13g2_pr/rppd.sym} 7510 -220 0 0 {name=rd19 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1 value=13.0k}
-N 7510 -190 7510 -170 {}
-C {lab_pin.sym} 7510 -180 0 0 {name=l_d19_500_-180 lab=d19}
-C {sg13g2_pr/rppd.sym} 7510 -140 0 0 {name=rd20 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1 value=13.0k}
-N 7510 -110 7510 -90 {}
-C {lab_pin.sym} 7510 -100 0 0 {name=l_d20_500_-100 lab=d20}
-C {sg13g2_pr/rppd.sym} 7510 -60 0 0 {name=rd21 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1 value=13.0k}
-N 7510 -30 7510 0 {}
-N 7510 0 7635 0 {}
-N 7635 0 7635 -590 {}
-N 7635 -590 7760 -590 {}
-N 7760 -590 7760 -570 {}
-C {lab_pin.sym} 7510 0 0 0 {name=l_d21_500_0 lab=d21}
-C {sg13g2_pr/rppd.sym} 7760 -540 0 0 {name=rd22 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1 value=13.0k}
-N 7760 -510 7760 -490 {}
-C {lab_pin.sym} 7760 -500 0 0 {name=l_d22_750_-500 lab=d22}
-C {sg13g2_pr/rppd.sym} 7760 -460 0 0 {name=rd23 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1 value=13.0k}
-N 7760 -430 7760 -410 {}
-C {lab_pin.sym} 7760 -420 0 0 {name=l_d23_750_-420 lab=d23}
-C {sg13g2_pr/rppd.sym} 7760 -380 0 0 {name=rd24 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1 value=13.0k}
-N 7760 -350 7760 -330 {}
-C {lab_pin.sym} 7760 -340 0 0 {name=l_d24_750_-340 lab=d24}
-C {sg13g2_pr/rppd.sym} 7760 -300 0 0 {name=rd25 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1 value=13.0k}
-N 7760 -270 7760 -250 {}
-C {lab_pin.sym} 7760 -260 0 0 {name=l_d25_750_-260 lab=d25}
-C {sg13g2_pr/rppd.sym} 7760 -220 0 0 {name=rd26 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1 value=13.0k}
-N 7760 -190 7760 -170 {}
-C {lab_pin.sym} 7760 -180 0 0 {name=l_d26_750_-180 lab=d26}
-C {sg13g2_pr/rppd.sym} 7760 -140 0 0 {name=rd27 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1 value=13.0k}
-N 7760 -110 7760 -90 {}
-C {lab_pin.sym} 7760 -100 0 0 {name=l_d27_750_-100 lab=d27}
-C {sg13g2_pr/rppd.sym} 7760 -60 0 0 {name=rd28 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1 value=13.0k}
-N 7760 -30 7760 300 {}
-C {sg13g2_pr/cap_cmim.sym} 8160 60 0 0 {name=cr1 model=cap_cmim spiceprefix=X w=75u l=75u m=1}
-N 8160 30 8160 0 {}
-N 8160 90 8160 300 {}
-C {lab_pin.sym} 8160 0 0 1 {name=l_vref_1150_0 lab=vref}
-C {sg13g2_pr/cap_cmim.sym} 8560 60 0 0 {name=cr2 model=cap_cmim spiceprefix=X w=75u l=75u m=1}
-N 8560 30 8560 0 {}
-N 8560 90 8560 300 {}
-C {lab_pin.sym} 8560 0 0 1 {name=l_vref_1550_0 lab=vref}
-C {sg13g2_pr/cap_cmim.sym} 8960 60 0 0 {name=cr3 model=cap_cmim spiceprefix=X w=75u l=75u m=1}
-N 8960 30 8960 0 {}
-N 8960 90 8960 300 {}
-C {lab_pin.sym} 8960 0 0 1 {name=l_vref_1950_0 lab=vref}
-T {vref noise below 5 nV at 1 MHz, three units} 8180 180 0 0 0.2 0.2 {}
-T {Xrd1 to Xrd28 are equal units, about 9 uA in all. The x clamp gate sits at
-21 of 28 units above vss and vref at 16 of 28.} 7010 340 0 0 0.2 0.2 {}
+N 8800 -600 8800 -570 {}
+C {sg13g2_pr/rppd.sym} 8800 -540 0 0 {name=rd1 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1 value=13.0k}
+N 8800 -510 8800 -490 {}
+C {lab_pin.sym} 8800 -500 0 0 {name=l_d1_0_-500 lab=d1}
+C {sg13g2_pr/rppd.sym} 8800 -460 0 0 {name=rd2 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1 value=13.0k}
+N 8800 -430 8800 -410 {}
+C {lab_pin.sym} 8800 -420 0 0 {name=l_d2_0_-420 lab=d2}
+C {sg13g2_pr/rppd.sym} 8800 -380 0 0 {name=rd3 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1 value=13.0k}
+N 8800 -350 8800 -330 {}
+C {lab_pin.sym} 8800 -340 0 0 {name=l_d3_0_-340 lab=d3}
+C {sg13g2_pr/rppd.sym} 8800 -300 0 0 {name=rd4 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1 value=13.0k}
+N 8800 -270 8800 -250 {}
+C {lab_pin.sym} 8800 -260 0 0 {name=l_d4_0_-260 lab=d4}
+C {sg13g2_pr/rppd.sym} 8800 -220 0 0 {name=rd5 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1 value=13.0k}
+N 8800 -190 8800 -170 {}
+C {lab_pin.sym} 8800 -180 0 0 {name=l_d5_0_-180 lab=d5}
+C {sg13g2_pr/rppd.sym} 8800 -140 0 0 {name=rd6 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1 value=13.0k}
+N 8800 -110 8800 -90 {}
+C {lab_pin.sym} 8800 -100 0 0 {name=l_d6_0_-100 lab=d6}
+C {sg13g2_pr/rppd.sym} 8800 -60 0 0 {name=rd7 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1 value=13.0k}
+N 8800 -30 8800 0 {}
+N 8800 0 8925 0 {}
+N 8925 0 8925 -590 {}
+N 8925 -590 9050 -590 {}
+N 9050 -590 9050 -570 {}
+C {lab_pin.sym} 8800 0 0 0 {name=l_d7_0_0 lab=d7}
+C {sg13g2_pr/rppd.sym} 9050 -540 0 0 {name=rd8 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1 value=13.0k}
+N 9050 -510 9050 -490 {}
+C {lab_pin.sym} 9050 -500 0 0 {name=l_d8_250_-500 lab=d8}
+C {sg13g2_pr/rppd.sym} 9050 -460 0 0 {name=rd9 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1 value=13.0k}
+N 9050 -430 9050 -410 {}
+C {lab_pin.sym} 9050 -420 0 0 {name=l_d9_250_-420 lab=d9}
+C {sg13g2_pr/rppd.sym} 9050 -380 0 0 {name=rd10 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1 value=13.0k}
+N 9050 -350 9050 -330 {}
+C {lab_pin.sym} 9050 -340 0 0 {name=l_d10_250_-340 lab=d10}
+C {sg13g2_pr/rppd.sym} 9050 -300 0 0 {name=rd11 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1 value=13.0k}
+N 9050 -270 9050 -250 {}
+C {lab_pin.sym} 9050 -260 0 0 {name=l_vdiv_250_-260 lab=vdiv}
+C {sg13g2_pr/rppd.sym} 9050 -220 0 0 {name=rd12 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1 value=13.0k}
+N 9050 -190 9050 -170 {}
+C {lab_pin.sym} 9050 -180 0 0 {name=l_d12_250_-180 lab=d12}
+C {sg13g2_pr/rppd.sym} 9050 -140 0 0 {name=rd13 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1 value=13.0k}
+N 9050 -110 9050 -90 {}
+C {lab_pin.sym} 9050 -100 0 0 {name=l_d13_250_-100 lab=d13}
+C {sg13g2_pr/rppd.sym} 9050 -60 0 0 {name=rd14 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1 value=13.0k}
+N 9050 -30 9050 0 {}
+N 9050 0 9175 0 {}
+N 9175 0 9175 -590 {}
+N 9175 -590 9300 -590 {}
+N 9300 -590 9300 -570 {}
+C {lab_pin.sym} 9050 0 0 0 {name=l_d14_250_0 lab=d14}
+C {sg13g2_pr/rppd.sym} 9300 -540 0 0 {name=rd15 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1 value=13.0k}
+N 9300 -510 9300 -490 {}
+C {lab_pin.sym} 9300 -500 0 0 {name=l_d15_500_-500 lab=d15}
+C {sg13g2_pr/rppd.sym} 9300 -460 0 0 {name=rd16 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1 value=13.0k}
+N 9300 -430 9300 -410 {}
+C {lab_pin.sym} 9300 -420 0 0 {name=l_d16_500_-420 lab=d16}
+C {sg13g2_pr/rppd.sym} 9300 -380 0 0 {name=rd17 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1 value=13.0k}
+N 9300 -350 9300 -330 {}
+C {lab_pin.sym} 9300 -340 0 0 {name=l_d17_500_-340 lab=d17}
+C {sg13g2_pr/rppd.sym} 9300 -300 0 0 {name=rd18 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1 value=13.0k}
+N 9300 -270 9300 -250 {}
+C {lab_pin.sym} 9300 -260 0 0 {name=l_d18_500_-260 lab=d18}
+C {sg13g2_pr/rppd.sym} 9300 -220 0 0 {name=rd19 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1 value=13.0k}
+N 9300 -190 9300 -170 {}
+C {lab_pin.sym} 9300 -180 0 0 {name=l_d19_500_-180 lab=d19}
+C {sg13g2_pr/rppd.sym} 9300 -140 0 0 {name=rd20 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1 value=13.0k}
+N 9300 -110 9300 -90 {}
+C {lab_pin.sym} 9300 -100 0 0 {name=l_d20_500_-100 lab=d20}
+C {sg13g2_pr/rppd.sym} 9300 -60 0 0 {name=rd21 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1 value=13.0k}
+N 9300 -30 9300 0 {}
+N 9300 0 9425 0 {}
+N 9425 0 9425 -590 {}
+N 9425 -590 9550 -590 {}
+N 9550 -590 9550 -570 {}
+C {lab_pin.sym} 9300 0 0 0 {name=l_d21_500_0 lab=d21}
+C {sg13g2_pr/rppd.sym} 9550 -540 0 0 {name=rd22 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1 value=13.0k}
+N 9550 -510 9550 -490 {}
+C {lab_pin.sym} 9550 -500 0 0 {name=l_d22_750_-500 lab=d22}
+C {sg13g2_pr/rppd.sym} 9550 -460 0 0 {name=rd23 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1 value=13.0k}
+N 9550 -430 9550 -410 {}
+C {lab_pin.sym} 9550 -420 0 0 {name=l_d23_750_-420 lab=d23}
+C {sg13g2_pr/rppd.sym} 9550 -380 0 0 {name=rd24 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1 value=13.0k}
+N 9550 -350 9550 -330 {}
+C {lab_pin.sym} 9550 -340 0 0 {name=l_d24_750_-340 lab=d24}
+C {sg13g2_pr/rppd.sym} 9550 -300 0 0 {name=rd25 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1 value=13.0k}
+N 9550 -270 9550 -250 {}
+C {lab_pin.sym} 9550 -260 0 0 {name=l_d25_750_-260 lab=d25}
+C {sg13g2_pr/rppd.sym} 9550 -220 0 0 {name=rd26 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1 value=13.0k}
+N 9550 -190 9550 -170 {}
+C {lab_pin.sym} 9550 -180 0 0 {name=l_d26_750_-180 lab=d26}
+C {sg13g2_pr/rppd.sym} 9550 -140 0 0 {name=rd27 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1 value=13.0k}
+N 9550 -110 9550 -90 {}
+C {lab_pin.sym} 9550 -100 0 0 {name=l_d27_750_-100 lab=d27}
+C {sg13g2_pr/rppd.sym} 9550 -60 0 0 {name=rd28 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1 value=13.0k}
+N 9550 -30 9550 300 {}
+T {Xrd1 to Xrd28 are equal units, about 9 uA in all. vdiv sits at 17 of 28 units above vss
+and d6, the gate of the x clamp and of the precharge, at 22.} 8800 340 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/cap_cmim.sym} 9950 60 0 0 {name=cd1 model=cap_cmim spiceprefix=X w=75u l=75u m=1}
+N 9950 30 9950 0 {}
+N 9950 90 9950 300 {}
+C {lab_pin.sym} 9950 0 0 1 {name=l_vdiv_9950_0 lab=vdiv}
+C {sg13g2_pr/cap_cmim.sym} 10350 60 0 0 {name=cd2 model=cap_cmim spiceprefix=X w=75u l=75u m=1}
+N 10350 30 10350 0 {}
+N 10350 90 10350 300 {}
+C {lab_pin.sym} 10350 0 0 1 {name=l_vdiv_10350_0 lab=vdiv}
+C {sg13g2_pr/cap_cmim.sym} 10750 60 0 0 {name=cd3 model=cap_cmim spiceprefix=X w=75u l=75u m=1}
+N 10750 30 10750 0 {}
+N 10750 90 10750 300 {}
+C {lab_pin.sym} 10750 0 0 1 {name=l_vdiv_10750_0 lab=vdiv}
+T {divider node, three units} 9970 180 0 0 0.2 0.2 {}
+C {lab_pin.sym} 10950 -360 0 0 {name=l_vdiv_10950_-360 lab=vdiv}
+C {sg13g2_pr/rppd.sym} 10950 -330 0 0 {name=rfa1 model=rppd spiceprefix=X body=vss w=0.5u l=50u b=0 m=1 value=25.8k}
+N 10950 -300 10950 -280 {}
+C {lab_pin.sym} 10950 -290 0 0 {name=l_fa1_10950_-290 lab=fa1}
+C {sg13g2_pr/rppd.sym} 10950 -250 0 0 {name=rfa2 model=rppd spiceprefix=X body=vss w=0.5u l=50u b=0 m=1 value=25.8k}
+N 10950 -220 10950 -200 {}
+C {lab_pin.sym} 10950 -210 0 0 {name=l_fa2_10950_-210 lab=fa2}
+C {sg13g2_pr/rppd.sym} 10950 -170 0 0 {name=rfa3 model=rppd spiceprefix=X body=vss w=0.5u l=50u b=0 m=1 value=25.8k}
+C {lab_pin.sym} 10950 -140 0 0 {name=l_vf_10950_-140 lab=vf}
+T {three 2.5 us sections: -60 dB of vdd at 1 MHz, settled in 70 us} 11090 -340 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 11250 60 0 0 {name=cf1 model=cap_cmim spiceprefix=X w=75u l=75u m=1}
+N 11250 30 11250 0 {}
+N 11250 90 11250 300 {}
+C {lab_pin.sym} 11250 0 0 1 {name=l_vf_11250_0 lab=vf}
+C {sg13g2_pr/cap_cmim.sym} 11650 60 0 0 {name=cf2 model=cap_cmim spiceprefix=X w=75u l=75u m=1}
+N 11650 30 11650 0 {}
+N 11650 90 11650 300 {}
+C {lab_pin.sym} 11650 0 0 1 {name=l_vf_11650_0 lab=vf}
+C {sg13g2_pr/cap_cmim.sym} 12050 60 0 0 {name=cf3 model=cap_cmim spiceprefix=X w=75u l=75u m=1}
+N 12050 30 12050 0 {}
+N 12050 90 12050 300 {}
+C {lab_pin.sym} 12050 0 0 1 {name=l_vf_12050_0 lab=vf}
+C {sg13g2_pr/cap_cmim.sym} 12450 60 0 0 {name=cf4 model=cap_cmim spiceprefix=X w=75u l=75u m=1}
+N 12450 30 12450 0 {}
+N 12450 90 12450 300 {}
+C {lab_pin.sym} 12450 0 0 1 {name=l_vf_12450_0 lab=vf}
+T {four units} 11270 180 0 0 0.2 0.2 {}
+C {lab_pin.sym} 12650 -360 0 0 {name=l_vf_12650_-360 lab=vf}
+C {sg13g2_pr/rppd.sym} 12650 -330 0 0 {name=rfb1 model=rppd spiceprefix=X body=vss w=0.5u l=75u b=0 m=1 value=38.7k}
+C {lab_pin.sym} 12650 -300 0 0 {name=l_vref_12650_-300 lab=vref}
+T {one unit into eight Xcr} 12790 -340 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 13000 60 0 0 {name=cr1 model=cap_cmim spiceprefix=X w=75u l=75u m=1}
+N 13000 30 13000 0 {}
+N 13000 90 13000 300 {}
+C {lab_pin.sym} 13000 0 0 1 {name=l_vref_13000_0 lab=vref}
+C {sg13g2_pr/cap_cmim.sym} 13000 -200 0 0 {name=cr5 model=cap_cmim spiceprefix=X w=75u l=75u m=1}
+N 13000 -230 13000 -260 {}
+N 13000 -170 13000 -140 {}
+C {lab_pin.sym} 13000 -260 0 1 {name=l_vref_13000_-260 lab=vref}
+C {lab_pin.sym} 13000 -140 0 1 {name=l_vss_13000_-140 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 13400 60 0 0 {name=cr2 model=cap_cmim spiceprefix=X w=75u l=75u m=1}
+N 13400 30 13400 0 {}
+N 13400 90 13400 300 {}
+C {lab_pin.sym} 13400 0 0 1 {name=l_vref_13400_0 lab=vref}
+C {sg13g2_pr/cap_cmim.sym} 13400 -200 0 0 {name=cr6 model=cap_cmim spiceprefix=X w=75u l=75u m=1}
+N 13400 -230 13400 -260 {}
+N 13400 -170 13400 -140 {}
+C {lab_pin.sym} 13400 -260 0 1 {name=l_vref_13400_-260 lab=vref}
+C {lab_pin.sym} 13400 -140 0 1 {name=l_vss_13400_-140 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 13800 60 0 0 {name=cr3 model=cap_cmim spiceprefix=X w=75u l=75u m=1}
+N 13800 30 13800 0 {}
+N 13800 90 13800 300 {}
+C {lab_pin.sym} 13800 0 0 1 {name=l_vref_13800_0 lab=vref}
+C {sg13g2_pr/cap_cmim.sym} 13800 -200 0 0 {name=cr7 model=cap_cmim spiceprefix=X w=75u l=75u m=1}
+N 13800 -230 13800 -260 {}
+N 13800 -170 13800 -140 {}
+C {lab_pin.sym} 13800 -260 0 1 {name=l_vref_13800_-260 lab=vref}
+C {lab_pin.sym} 13800 -140 0 1 {name=l_vss_13800_-140 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 14200 60 0 0 {name=cr4 model=cap_cmim spiceprefix=X w=75u l=75u m=1}
+N 14200 30 14200 0 {}
+N 14200 90 14200 300 {}
+C {lab_pin.sym} 14200 0 0 1 {name=l_vref_14200_0 lab=vref}
+C {sg13g2_pr/cap_cmim.sym} 14200 -200 0 0 {name=cr8 model=cap_cmim spiceprefix=X w=75u l=75u m=1}
+N 14200 -230 14200 -260 {}
+N 14200 -170 14200 -140 {}
+C {lab_pin.sym} 14200 -260 0 1 {name=l_vref_14200_-260 lab=vref}
+C {lab_pin.sym} 14200 -140 0 1 {name=l_vss_14200_-140 lab=vss}
+T {eight units} 13020 180 0 0 0.2 0.2 {}
+T {Each section is about 2.5 us: vdiv with Xcd1 to Xcd3, Xrfa1 to Xrfa3 with Xcf1 to Xcf4
+and Xrfb1 with Xcr1 to Xcr8.} 9950 340 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 14480 -400 0 0 {name=pre1 model=sg13_hv_nmos spiceprefix=X w=2u l=1u ng=1 m=1}
+C {lab_pin.sym} 14500 -400 0 1 {name=b_pre1 lab=vss hide_texts=true}
+C {lab_pin.sym} 14460 -400 0 0 {name=g_pre1 lab=d6}
+T {gate at 22/28 vdd, as Xxclamp} 14570 -410 0 0 0.2 0.2 {}
+N 14500 -600 14500 -430 {}
+N 14500 -370 14500 -340 {}
+C {lab_pin.sym} 14500 -340 0 1 {name=l_vf_14500_-340 lab=vf}
+C {sg13g2_pr/sg13_hv_nmos.sym} 14880 -400 0 0 {name=pre2 model=sg13_hv_nmos spiceprefix=X w=2u l=1u ng=1 m=1}
+C {lab_pin.sym} 14900 -400 0 1 {name=b_pre2 lab=vss hide_texts=true}
+C {lab_pin.sym} 14860 -400 0 0 {name=g_pre2 lab=d6}
+T {matches Xpre1} 14970 -410 0 0 0.2 0.2 {}
+N 14900 -600 14900 -430 {}
+N 14900 -370 14900 -340 {}
+C {lab_pin.sym} 14900 -340 0 1 {name=l_vref_14900_-340 lab=vref}
+T {Xpre1 and Xpre2 follow d6 and charge vf and vref while they are far
+below the divider. Like Xxclamp they let go 0.3 to 0.6 V below vref,
+so they are off at rest.} 14440 340 0 0 0.2 0.2 {}
