@@ -134,10 +134,9 @@ def test_lock_check_refuses_a_latched_point(x):
 
 def _typical(folder):
     from types import SimpleNamespace
-    from bandpass.benches.ota import header
+    from bandpass.benches.ota import CELLS, header
     cells = folder / "cells.spice"
-    cells.write_text("".join(f".include {ROOT / 'build' / cell}.spice\n"
-                             for cell in ("ota_gyrator", "ota_resistor", "bias_trim", "cap_array")))
+    cells.write_text("".join(f".include {ROOT / 'build' / cell}.spice\n" for cell in CELLS))
     where = SimpleNamespace(process="tt", res="typ", cap="typ", vdd=3.3, temp=27)
     return common.Corner(name="tt", directory=folder, header=header(folder, where), netlist=cells,
                          vdd=3.3, temp=27)
@@ -185,3 +184,30 @@ def test_loop_without_the_inner_end_raises(tmp_path):
     bias.write_text(".subckt bias_trim vdd vtail\nXrep a b x vtail c d vdd vss ota_resistor\n.ends\n")
     with pytest.raises(RuntimeError, match="xta, xtb"):
         loop.broken_cells(_loop_corner(tmp_path, f'.include "{bias}"\n'))
+
+
+def test_replica_offset_spread_in_percent_of_v_r():
+    from bandpass.benches import offset
+    mean, sigma, percent = offset.spread([0.002, -0.002, 0.004, -0.004], 0.15)
+    assert mean == pytest.approx(0.0, abs=1e-12)
+    assert sigma == pytest.approx(0.0036515, rel=1e-4)
+    assert percent == pytest.approx(2.4343, rel=1e-4)
+    # the same offsets against half the V_R read twice the percentage
+    assert offset.spread([0.002, -0.002, 0.004, -0.004], 0.075)[2] == pytest.approx(2 * percent, rel=1e-9)
+
+
+@pytest.mark.parametrize("offsets, v_r", [([0.001], 0.15), ([0.001, 0.002], 0.0), ([0.001, 0.002], -0.15)])
+def test_replica_offset_spread_refuses_bad_input(offsets, v_r):
+    from bandpass.benches import offset
+    with pytest.raises(ValueError):
+        offset.spread(offsets, v_r)
+
+
+def test_lock_error_keeps_its_sign():
+    from bandpass.benches import headroom
+    above = {"v(xdut.xbias.x)": 2.0031, "v(xdut.vref)": 2.0}
+    below = {"v(xdut.xbias.x)": 2.0, "v(xdut.vref)": 2.0031}
+    assert headroom.lock_error(above) == pytest.approx(3.1e-3, abs=1e-9)
+    assert headroom.lock_error(below) == pytest.approx(-3.1e-3, abs=1e-9)
+    with pytest.raises(KeyError):
+        headroom.lock_error({"v(xdut.vref)": 2.0})

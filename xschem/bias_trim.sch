@@ -66,7 +66,7 @@ C {iopin.sym} -300 620 0 1 {name=p9 lab=vcasn}
 C {iopin.sym} -300 660 0 1 {name=p10 lab=vcasp}
 
 T {reference mirror} -40 -690 0 0 0.3 0.3 {}
-T {R_REF, 150 mV, centre tap to vdiv} 110 -690 0 0 0.3 0.3 {}
+T {R_REF, 200 mV, centre tap to vdiv} 110 -690 0 0 0.3 0.3 {}
 T {replica} 720 -690 0 0 0.3 0.3 {}
 T {DAC} 960 -690 0 0 0.3 0.3 {}
 T {followers} 2560 -690 0 0 0.3 0.3 {}
@@ -88,7 +88,6 @@ N -60 -450 -60 -520 {}
 N -60 -520 -20 -520 {}
 N -60 -450 -300 -450 {}
 
-N 560 -380 220 -380 {}
 N 220 -380 120 -380 {}
 N 120 -380 120 -350 {}
 N 120 -290 120 -260 {}
@@ -132,27 +131,33 @@ N 560 -600 560 -550 {}
 N 560 -490 560 -475 {}
 N 560 -475 560 -460 {}
 N 560 -475 720 -475 {}
-N 560 -400 560 -380 {}
-N 560 -380 560 -360 {}
-N 560 -300 560 -250 {}
-N 560 -250 560 -70 {}
-N 560 -250 660 -250 {}
-N 660 -250 660 -435 {}
 N 660 -435 720 -435 {}
 N 560 -10 560 90 {}
 N 560 150 560 300 {}
-C {sg13g2_pr/rppd.sym} 560 -430 0 0 {name=rref1 model=rppd spiceprefix=X body=vss w=4u l=114.9u b=0 m=1 value=7.47k}
-T {half of 14.95 kOhm} 575 -385 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 560 -330 0 0 {name=rref2 model=rppd spiceprefix=X body=vss w=4u l=114.9u b=0 m=1 value=7.47k}
-T {150 mV at 10 uA} 575 -285 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 560 -430 0 0 {name=rref1 model=rppd spiceprefix=X body=vss w=4u l=127.9u b=0 m=1 value=8.32k}
+T {rppd, 85 % of each half} 575 -445 0 0 0.2 0.2 {}
+C {lab_wire.sym} 560 -400 0 1 {name=n_rt1 lab=rt1}
+C {sg13g2_pr/rhigh.sym} 560 -370 0 0 {name=rhi1 model=rhigh spiceprefix=X body=vss w=4u l=4.4u b=0 m=1 value=1.55k}
+T {rhigh, 15 %: its -2300 ppm/K cancels the drift of f0 with temperature} 575 -385 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 560 -310 0 0 {name=rhi2 model=rhigh spiceprefix=X body=vss w=4u l=4.4u b=0 m=1 value=1.55k}
+C {lab_wire.sym} 560 -280 0 1 {name=n_rt2 lab=rt2}
+C {sg13g2_pr/rppd.sym} 560 -250 0 0 {name=rref2 model=rppd spiceprefix=X body=vss w=4u l=127.9u b=0 m=1 value=8.32k}
+T {200 mV at 10 uA across 19.7 kOhm} 575 -265 0 0 0.2 0.2 {}
+N 560 -220 560 -200 {}
+N 560 -200 560 -70 {}
+N 560 -200 660 -200 {}
+N 660 -200 660 -435 {}
+N 560 -340 480 -340 {}
+N 480 -340 480 -380 {}
+N 480 -380 220 -380 {}
 C {lab_wire.sym} 560 -470 0 1 {name=n_inp lab=inp}
 C {lab_wire.sym} 560 -160 0 1 {name=n_inn lab=inn}
 C {lab_wire.sym} 560 40 0 1 {name=n_msink lab=msink}
-C {sg13g2_pr/sg13_hv_nmos.sym} 540 -40 0 0 {name=csink model=sg13_hv_nmos spiceprefix=X w=40u l=1u ng=40 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 540 -40 0 0 {name=csink model=sg13_hv_nmos spiceprefix=X w=31u l=1u ng=31 m=1}
 C {lab_pin.sym} 560 -40 0 1 {name=b_csink lab=vss hide_texts=true}
 C {lab_pin.sym} 520 -40 0 0 {name=g_csink lab=ncas}
 T {sink cascode} 630 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 540 120 0 0 {name=nsink model=sg13_hv_nmos spiceprefix=X w=40u l=4u ng=40 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 540 120 0 0 {name=nsink model=sg13_hv_nmos spiceprefix=X w=31u l=4u ng=31 m=1}
 C {lab_pin.sym} 560 120 0 1 {name=b_nsink lab=vss hide_texts=true}
 C {lab_pin.sym} 520 120 0 0 {name=g_nsink lab=ndac}
 T {returns I_REF from R_REF} 630 110 0 0 0.2 0.2 {}
@@ -183,10 +188,10 @@ N 940 120 960 120 {}
 N 1000 150 1000 300 {}
 C {lab_wire.sym} 1000 -300 0 1 {name=n_ncas lab=ncas}
 C {lab_wire.sym} 1000 65 0 1 {name=n_ndac lab=ndac}
-C {sg13g2_pr/sg13_hv_nmos.sym} 980 -40 0 0 {name=ndc model=sg13_hv_nmos spiceprefix=X w=40u l=1u ng=40 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 980 -40 0 0 {name=ndc model=sg13_hv_nmos spiceprefix=X w=31u l=1u ng=31 m=1}
 C {lab_pin.sym} 1000 -40 0 1 {name=b_ndc lab=vss hide_texts=true}
 T {cascode gate reference} 1070 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 980 120 0 0 {name=ndac model=sg13_hv_nmos spiceprefix=X w=40u l=4u ng=40 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 980 120 0 0 {name=ndac model=sg13_hv_nmos spiceprefix=X w=31u l=4u ng=31 m=1}
 C {lab_pin.sym} 1000 120 0 1 {name=b_ndac lab=vss hide_texts=true}
 T {40 units carry I_REF, k = 50/40} 1070 110 0 0 0.2 0.2 {}
 N 1300 -260 1540 -260 {}

@@ -14,7 +14,7 @@ from .common import ROOT, TOP, dut
 from ..fixture import fixture
 
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
-CELLS = ["ota_gyrator", "ota_resistor", "bias_trim", "cap_array"]
+CELLS = ["ota_gyrator", "ota_resistor", "ota_replica", "bias_trim", "cap_array"]
 SWING = 0.185
 TONE = 1e6
 SETTLE = 5e-6

@@ -46,12 +46,8 @@ def gm_phase(frequency, current, tone=TONE):
 
 
 def cells(where, cell):
-    """The DUT as signoff gives it, the schematic lock and the other OTA's schematic.
-
-    bias_trim's replica is ota_resistor, so with ota_resistor as the DUT the lock runs on the
-    DUT's own netlist; the other cell is included whichever of the two the replica is.
-    """
-    includes = [where.netlist.resolve(), ROOT / "build" / "bias_trim.spice"]
+    """The DUT as signoff gives it, the schematic lock with its replica and the other OTA's schematic."""
+    includes = [where.netlist.resolve(), ROOT / "build" / "bias_trim.spice", ROOT / "build" / "ota_replica.spice"]
     includes += [ROOT / "build" / f"{other}.spice" for other in CELLS if other != cell]
     missing = [str(path) for path in includes if not path.is_file()]
     if missing:
