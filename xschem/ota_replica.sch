@@ -10,8 +10,9 @@ R is the kit's rppd formula at the drawn w and l.} -300 -590 0 0 0.25 0.25 {}
 T {Input, triode, tail and cascode devices keep the ota_resistor finger, because any change of their length
 moves the replica's Gm against the filter OTAs over the corners. The PMOS and NMOS mirrors and their rppd
 are 3 times wider and 3 times longer per finger for matching, with the same ratios and drops.
-RP is 0.75 of the filter OTAs' value per finger current. V_R = 150 mV splits the two sides by about 19 %,
-and the lower RP keeps the PMOS of the heavier side saturated.} 20 320 0 0 0.25 0.25 {}
+RP is 0.8 of the filter OTAs' value per finger current. V_R = 200 mV splits the two sides by about 25 %;
+the lower RP keeps the PMOS of the heavier side saturated, and no lower, so that the lighter side's
+cascodes keep their room too.} 20 320 0 0 0.25 0.25 {}
 
 N -300 -500 20 -500 {}
 N 20 -500 640 -500 {}
@@ -86,8 +87,8 @@ C {iopin.sym} -300 440 0 1 {name=p5 lab=vcasp}
 C {iopin.sym} -300 -500 0 1 {name=p6 lab=vdd}
 C {iopin.sym} -300 240 0 1 {name=p7 lab=vss}
 
-C {sg13g2_pr/rppd.sym} 20 -440 0 0 {name=RP1 model=rppd spiceprefix=X body=vss w=3.6u l=72u b=0 m=1 value=5.21k}
-T {0.75 of the OTAs' RP per finger current} 130 -450 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 20 -440 0 0 {name=RP1 model=rppd spiceprefix=X body=vss w=3.6u l=77u b=0 m=1 value=5.57k}
+T {0.8 of the OTAs' RP per finger current} 130 -450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -340 0 0 {name=P1 model=sg13_hv_pmos spiceprefix=X w=47.4u l=1.8u ng=10 m=1}
 C {lab_pin.sym} 20 -340 0 1 {name=b1 lab=vdd hide_texts=true}
 T {3 x wider and longer for matching} 110 -350 0 0 0.2 0.2 {}
@@ -118,7 +119,7 @@ T {matches XM3} 430 118 0 1 0.2 0.2 {}
 C {lab_wire.sym} 320 90 0 0 {name=n5 lab=mid}
 C {lab_wire.sym} 540 0 0 0 {name=n6 lab=s2}
 
-C {sg13g2_pr/rppd.sym} 640 -440 0 1 {name=RP2 model=rppd spiceprefix=X body=vss w=3.6u l=72u b=0 m=1 value=5.21k}
+C {sg13g2_pr/rppd.sym} 640 -440 0 1 {name=RP2 model=rppd spiceprefix=X body=vss w=3.6u l=77u b=0 m=1 value=5.57k}
 T {matches XRP1} 540 -450 0 1 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 660 -340 0 1 {name=P2 model=sg13_hv_pmos spiceprefix=X w=47.4u l=1.8u ng=10 m=1}
 C {lab_pin.sym} 640 -340 0 1 {name=b7 lab=vdd hide_texts=true}
@@ -139,7 +140,7 @@ C {lab_wire.sym} 640 -390 0 1 {name=n7 lab=sp2}
 C {lab_wire.sym} 640 -280 0 1 {name=n8 lab=cp2}
 C {lab_wire.sym} 640 -110 0 1 {name=n9 lab=d2}
 
-C {sg13g2_pr/rppd.sym} 920 -440 0 0 {name=RP2o model=rppd spiceprefix=X body=vss w=3.6u l=72u b=0 m=1 value=5.21k}
+C {sg13g2_pr/rppd.sym} 920 -440 0 0 {name=RP2o model=rppd spiceprefix=X body=vss w=3.6u l=77u b=0 m=1 value=5.57k}
 T {matches XRP1} 1030 -450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 -340 0 0 {name=P2o model=sg13_hv_pmos spiceprefix=X w=47.4u l=1.8u ng=10 m=1}
 C {lab_pin.sym} 920 -340 0 1 {name=b11 lab=vdd hide_texts=true}
@@ -163,7 +164,7 @@ C {lab_wire.sym} 920 -120 0 0 {name=n12 lab=dn}
 C {lab_wire.sym} 920 0 0 0 {name=n13 lab=cn}
 C {lab_wire.sym} 920 115 0 0 {name=n14 lab=sn}
 
-C {sg13g2_pr/rppd.sym} 1320 -440 0 0 {name=RP1o model=rppd spiceprefix=X body=vss w=3.6u l=72u b=0 m=1 value=5.21k}
+C {sg13g2_pr/rppd.sym} 1320 -440 0 0 {name=RP1o model=rppd spiceprefix=X body=vss w=3.6u l=77u b=0 m=1 value=5.57k}
 T {matches XRP1} 1430 -450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -340 0 0 {name=P1o model=sg13_hv_pmos spiceprefix=X w=47.4u l=1.8u ng=10 m=1}
 C {lab_pin.sym} 1320 -340 0 1 {name=b15 lab=vdd hide_texts=true}

@@ -8,11 +8,10 @@ CODES = (0, 7, 15)
 RAMPS = (10e-6, 1e-3)
 WINDOW = 150e-6
 TOLERANCE = 0.01
-MAX_STEP = 100e-9
+MAX_STEP = 50e-9
 NODES = ("v(xdut.vtail)", "v(bp)")
-# In lock the replica's output x is the error amplifier's virtual ground at vref: within a few mV,
-# and about 20 mV low at ff, 85 C, code 15, where the clamp already conducts. Out of lock the x clamp
-# holds it about 0.3 V low.
+# In lock the replica's output x is the error amplifier's virtual ground at vref, within a few mV.
+# Out of lock the x clamp holds it 0.3 to 0.6 V low.
 LOCK = ("v(xdut.xbias.x)", "v(xdut.vref)")
 LOCK_ERROR = 0.1
 
@@ -58,8 +57,9 @@ def startup(where):
             target = targets[idc]
             stop = ramp + WINDOW
             body = dut() + "\n" + ramped(fixture(idc=idc, iac=None, code=code), ramp)
-            # A 100 ns step limit carries the slow ramp through the sub-volt region at ff, -40 C,
-            # where coarser steps stop with 'timestep too small'.
+            # A 50 ns step limit carries the ramps through the sub-volt region at ff, -40 C and
+            # through the slow corner's lock transient, where 80 ns steps stopped with 'timestep
+            # too small' on the iref node.
             control = (f"save {' '.join(NODES)}\ntran {ramp / 1000:g} {stop:g} 0 {min(stop / 2000, MAX_STEP):g} uic\n"
                        f"wrdata startup_{code}_{idc}_{ramp:g}.txt {' '.join(NODES)}\n")
             name = f"startup_{code}_{idc}_{ramp:g}"
