@@ -57,6 +57,9 @@ def _spiceinit(pdk_root):
 
 # A pseudo-transient of 2 ms from zero, long enough for vref and the loop capacitor to settle.
 SETTLE = "optran 0 0 0 1u 2m 0"
+# The same with the supplies ramped over 10 us, as at power-up, where the step from zero stalls.
+RAMPED_SETTLE = "optran 0 0 0 1u 2m 10u"
+SETTLES = (SETTLE, RAMPED_SETTLE)
 _SETTLE_NOTE = re.compile(r"^\s*Note: Transient op (started|finished successfully)\s*$", re.MULTILINE)
 
 
@@ -94,7 +97,7 @@ def run(deck_text, workdir, name="deck", timeout_s=None, settling=False):
             f"ngspice {deck} exited with {result.returncode}\n--- log tail ---\n"
             + _tail(log_text + "\n" + result.stderr))
     if settling:
-        if SETTLE not in deck_text or "Transient op finished successfully" not in log_text:
+        if not any(settle in deck_text for settle in SETTLES) or "Transient op finished successfully" not in log_text:
             raise SimulationError(f"ngspice {deck}: no pseudo-transient settled the circuit")
         check_log(_SETTLE_NOTE.sub("", log_text) + "\n" + result.stderr)
     else:
@@ -107,15 +110,23 @@ def converged_point(build, workdir, name):
 
     build returns a deck whose .nodeset lines are start and whose control section is control. Where
     Newton fails from ngspice's zero start, it starts again from the state that a 2 ms
-    pseudo-transient from zero reaches; that state is only a start, never a result.
+    pseudo-transient from zero reaches, and where that stalls, from the state of the same with the
+    supplies ramped; that state is only a start, never a result.
     """
     plain = "op\nprint all\n"
     try:
-        log = run(build("", plain), workdir, name=name)
-    except SimulationError:
-        settled = run(build("", f"{SETTLE}\n{plain}"), workdir, name=f"{name}_settle", settling=True)
-        log = run(build(nodesets(settled), plain), workdir, name=f"{name}_settled")
-    return nodesets(log)
+        return nodesets(run(build("", plain), workdir, name=name))
+    except SimulationError as newton:
+        failures = [newton]
+    for settle, (suffix, restart) in zip(SETTLES, (("settle", "settled"), ("ramp", "ramped"))):
+        try:
+            settled = run(build("", f"{settle}\n{plain}"), workdir, name=f"{name}_{suffix}", settling=True)
+        except SimulationError as error:
+            failures.append(error)
+            continue
+        return nodesets(run(build(nodesets(settled), plain), workdir, name=f"{name}_{restart}"))
+    raise SimulationError("no operating point: Newton and both pseudo-transient starts failed\n"
+                          + "\n".join(str(error).splitlines()[0] for error in failures))
 
 
 # wrdata files

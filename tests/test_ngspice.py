@@ -227,6 +227,35 @@ def test_converged_point_restarts_newton_from_the_settled_state(tmp_path, monkey
     assert calls[2][2].startswith(".nodeset v(a)=1.4\nop")
 
 
+def test_converged_point_ramps_the_supplies_where_the_settling_stalls(tmp_path, monkeypatch):
+    calls = []
+
+    def run(deck, workdir, name="deck", timeout_s=None, settling=False):
+        calls.append((name, settling, deck))
+        if name in ("point", "point_settle"):
+            raise SimulationError("ngspice reported:\n  Timestep too small\n")
+        if name == "point_ramp":
+            return "a = 1.3\n"
+        return "a = 1.31\n"
+
+    monkeypatch.setattr(ngspice, "run", run)
+    start = ngspice.converged_point(lambda start, control: start + control, tmp_path, "point")
+    assert start == ".nodeset v(a)=1.31\n"
+    assert [(name, settling) for name, settling, _ in calls] == [
+        ("point", False), ("point_settle", True), ("point_ramp", True), ("point_ramped", False)]
+    assert calls[2][2].startswith(ngspice.RAMPED_SETTLE + "\nop")
+    assert calls[3][2].startswith(".nodeset v(a)=1.3\nop")
+
+
+def test_converged_point_fails_when_every_start_fails(tmp_path, monkeypatch):
+    def run(deck, workdir, name="deck", timeout_s=None, settling=False):
+        raise SimulationError(f"ngspice {name} failed\n")
+
+    monkeypatch.setattr(ngspice, "run", run)
+    with pytest.raises(SimulationError, match="both pseudo-transient starts failed"):
+        ngspice.converged_point(lambda start, control: start + control, tmp_path, "point")
+
+
 def test_converged_point_fails_where_no_operating_point_exists(tmp_path):
     with pytest.raises(SimulationError):
         ngspice.converged_point(_fallback_build, tmp_path, "point")

@@ -9,7 +9,8 @@ T {Groups from left to right: reference mirror, R_REF and the replica, DAC, foll
 x clamp, vcasp and vcasn branches, the 28-unit divider, the three-section vref filter and its precharge. NMOS bodies are on vss
 and PMOS bodies on vdd, through hidden labels on every B pin. R is the kit's rppd formula at the drawn w and l.} -300 -850 0 0 0.25 0.25 {}
 
-N -300 -600 20 -600 {}
+N -300 -600 -200 -600 {}
+N -200 -600 20 -600 {}
 N 20 -600 560 -600 {}
 N 560 -600 1000 -600 {}
 N 1000 -600 2620 -600 {}
@@ -86,7 +87,12 @@ N 20 -490 20 -450 {}
 N 20 -450 -60 -450 {}
 N -60 -450 -60 -520 {}
 N -60 -520 -20 -520 {}
-N -60 -450 -300 -450 {}
+N -60 -450 -200 -450 {}
+N -200 -450 -300 -450 {}
+N -200 -490 -200 -450 {}
+N -200 -550 -200 -600 {}
+C {sg13g2_pr/cap_cmim.sym} -200 -520 2 0 {name=cpg model=cap_cmim spiceprefix=X w=40u l=40u m=1}
+T {mirror gates held to vdd, 2.4 pF} -185 -545 0 0 0.2 0.2 {}
 
 N 220 -380 120 -380 {}
 N 120 -380 120 -350 {}
