@@ -90,6 +90,9 @@ and without Xsink it stayed latched. That check is not a project bench: an insta
 with vtail preset at vdd stops ngspice at the first step, so the project's startup bench covers the
 latch with the two supply ramps and its test that the reference point is locked.
 
+The clamp was removed in the range closure, where the lock must regulate with the tails a little out of
+saturation (notes on the range closure below).
+
 HD3 at the fast process, cold
 -----------------------------
 
@@ -199,6 +202,9 @@ plan's four code-15 cases are rows too (``headroom_code15`` at slow and fast,
 ``headroom_code15_ss_hot``, ``headroom_code15_ff_low``), and the next note covers them. Those three
 rows have had no attempt of their own yet.
 
+The range closure (below) showed why: at ss, 3.0 V and 85 C no vref keeps both the tails and the output
+cascodes saturated.
+
 Replica offset
 --------------
 
@@ -224,6 +230,8 @@ the circuits of commit c8d5333 with only the change named:
 
 The exact 7-finger copy at V_R = 100 mV stays, and the offset stays open in signoff/pending with
 the best figure of the three attempts.
+
+The range closure replaced the replica with ota_replica at V_R = 200 mV (below): 1.6% of V_R.
 
 Cascode-bias copy left saturation at high current
 -------------------------------------------------
@@ -282,6 +290,8 @@ the extra Gm it left regulation: the loop bench found only 19.7 dB of loop gain 
 refused the run (``make test``, circuits of commit b5044e5), a row that had been met. The mix was
 taken out, and R_REF is rppd alone again. The drift stays, and f0 after trim holds its row at
 every corner and crossing with it (results table, crossings table).
+
+In the range closure the lock regulates without a clamp, and 15% of R_REF is rhigh again (below).
 
 Extracted excess phase raised Q
 -------------------------------
@@ -457,3 +467,139 @@ schematic while the sweep was going. That run was discarded. The sweep targets n
 of every netlist before and after the run and flag a change in the record, and the mismatch record
 lists any tt sample whose response lies more than 0.5% from its own search. The committed record
 comes from a second run with no change flagged.
+
+Range closure: the lock out of regulation hot
+---------------------------------------------
+
+Runs on 81ca0ef showed the lock out of regulation at ss, wcs, 3.0 V and 85 C in every die, a supply
+transfer of -10.5 to -14.3 dB at 1 MHz, an f0 spread of 6.3% one sigma at a fixed code, and dice at
+3.6 V and -40 C whose operating point no path found. The notes below follow the bias_trim that
+replaced it. Runs marked exploration were hand-run decks in a scratch folder on the extracted OTAs
+and capacitor array with the bias netlist named, at 5 uA; the rest name their command and commit.
+
+**Where vref can sit.** With the lock regulated and vref swept as an ideal source (exploration, the
+old bias with its error amplifier replaced by an ideal loop), the OTA tails at ss, wcs, 3.0 V, 85 C,
+code 12 leave saturation below vref = 1.85 V and the output cascodes PC1o and PC2o above it, both
+about 100 mV short at the crossing point. At rest bp sits at vref, so the output branch needs the
+RP drop, P1o and PC1o above vref while the tail and the input Vgs (1.6 to 1.75 V hot on the slow
+process) need room below it. At 3.0 V the two do not fit, whatever vref does. At ff, bcs, 85 C and
+code 15 (about 230 uA a branch in g2) the turnaround branch alone needs about 3.7 V (RP 0.62 V, P2o
+and PC2o 0.38 and 0.34 V over Vdsat, N 1.25 V, RN 1.0 V), which does not depend on vref either.
+Every other case we ran has an open window.
+
+**vref from the stack ran away.** We first took vref from a servo that held a copy of two tail
+fingers at 0.4 V of Vds under a copy of two input fingers whose gate was vref. At tt it gave the
+tails 0.2 V of margin. At ss, wcs, 3.0 V, 85 C, code 15 it found a second operating point
+(exploration): a higher vtail raised the input Vgs, the servo raised vref, the output cascodes went
+into triode, the replica's Gm fell and the lock raised vtail again, ending at vref = 2.76 V with
+262 uA a branch. A ceiling clamp on the servo's output from vcasp collapsed with the current it was
+meant to limit, and one from two PMOS Vsg below vdd left a second point at ff, bcs, 3.6 V, 85 C,
+code 15 (vref 2.55 V, 309 uA). vref is now a fixed fraction of vdd, 17/28 instead of 16/28, which
+sits inside every open window above and near the best point where the window is closed, and which
+does not depend on the OTA current, so the loop has nothing to run away with.
+
+**The error amplifier at a high vref.** Its PMOS pair sat at vref, and at 3.0 V with vref near 2 V
+its tail had no room. x and vref now each drive an NMOS source follower (6 by 4 um, two fingers)
+and the pair compares the follower outputs near 1 V. The followers first had their sinks on vtail,
+copying the OTA stack. A 10 us supply ramp at tt then latched (exploration): with vtail high both
+follower outputs were pulled to ground and the pair lost its input. With vtail-free sinks the same
+ramp went into a limit cycle of about 125 us, because the x clamp, then an NMOS follower gated by
+vref, let x fall 1 V below vref, past the followers' range, while the integrator wound up. The
+sinks now copy the reference mirror (0.8 uA each) and the x clamp's gate sits at 22/28 of vdd, so
+x stops 0.3 to 0.6 V under vref. The old vtail clamp is removed: where the window is closed the lock
+must regulate with the tails a little out of saturation, and the clamp held vtail there instead.
+
+**Cascode biases at high current.** The vcasp diode was 16 times weaker than the three PC fingers it
+copied, so its margin grew with the current: 200 to 700 mV over Vdsat for the PMOS mirrors at code
+15, while the cascodes above them fell out. Its current copy (three input fingers over three tails)
+also went into triode there. Each branch is now one tail finger on vtail, into a copy of RP for one
+finger (133 um of 0.5 um rppd) and a diode about 7 times weaker than a PC finger (1 by 1.9 um) for
+vcasp, and through a PMOS mirror into a diode 7 times weaker than an NC finger over the RN copy for
+vcasn. The open-window cases keep 57 mV or more on every device (below).
+
+**Replica offset and the drift of f0.** The replica's offset split as input pair 4.0 mV, P mirrors
+2.9, N mirrors 3.3, RP 2.4, RN 1.1 and tails 1.0 mV one sigma (exploration, each group drawn twice
+as wide and long in turn, 20 seeds). Any change of the input, triode or tail lengths moved the
+replica's Gm against ota_resistor by -12% to +9% over the corners at the same bias, so those keep
+the OTA finger. ota_replica has 10 fingers of that geometry with the mirrors and their rppd three
+times wider and longer: 3.18 mV one sigma (``make offset``). Three attempts at the rest:
+
+1. V_R = 200 mV with RP of the replica's heavier side at 0.8 and the lighter side at 1.33 of the
+   slaves' value, to keep both sides saturated under the 25% split. f0 moved +3.0% from 27 to -40 C
+   and -2.2% to 85 C at tt (``signoff sim signoff/bandpass.toml response --corner tt --at
+   temp=-40,27,85``, exploration netlist), against +1.4% and -1.3% before. A symmetric replica
+   brought it back to +1.5% and -1.3%, so the asymmetric degeneration was the cause.
+2. V_R = 150 mV, symmetric RP at 0.75 of the slaves'. Offset 2.1% of V_R, drift +2.1% and -1.7%,
+   but 30 dice at a fixed code spread 2.8% one sigma, over the 2.5% target.
+3. V_R = 200 mV (1.6% of V_R) with 15% of R_REF in rhigh, whose -2300 ppm/K cancels the drift:
+   +0.4% at -40 C and +0.1% at 85 C. This was dropped once before because the lock at fast, code 15
+   then left its vtail clamp. With the clamp gone the lock error there reads about 1.6 mV. rhigh's
+   25% corner against rppd's 10% moves the codes by about half a code at slow and fast, and R_REF is
+   retuned so that tt trims to code 7 near 986 kHz. That is kept.
+
+The 25% split at 200 mV then set the replica's own headroom. With its RP at 0.75 of the slaves'
+value the lighter side's diode cascode PC2 kept only 47 mV at ff with wcs passives, 85 C, code 13,
+and 28 mV at code 15; at 0.85 the heavier side's P1 kept 48 mV at slow, code 13 (exploration). At
+0.8 the worst of those cases keeps 53 mV.
+
+**Supply rejection.** With vref at 17/28 of vdd behind a filter, vref itself carries under -60 dB of
+vdd at 1 MHz. What is left is the OTAs: with every bias line an ideal source (vcasp following vdd),
+bp reads -42.2 dB at tt (exploration), because each OTA's output node couples to vdd and to nodes
+that follow it (the vdd rail 25 fF, cp1 36 fF and cp1o 13 fF in ota_gyrator's extraction, and the
+PC1o drain junction). The real vref added about 1 dB more, not from vdd through the divider but from
+the currents those nodes inject into the OTA inputs on vref: doubling vref's last capacitor to
+67 pF took tt from -41.0 to -42.2 dB. A decoupling capacitor from vcasp to vdd made the fast corner
+worse (-39.6 dB), because vcasp's own slight lag partly cancels the OTAs' coupling, and was dropped.
+
+**vref settling.** The filter must take vdd down by 60 dB at 1 MHz and still let bp settle within
+100 us of a 10 us ramp. Two sections of about 9 us settled bp at the slow corner in 97.5 us, and the
+reviewed ladder of 208 kOhm sections would have taken over 100 us. Three sections (the divider's
+86 kOhm into 25 pF, 77 kOhm into 34 pF, 39 kOhm into 67 pF) and two NMOS precharge devices gated at
+22/28 of vdd, which bring vf and vref to within about 0.3 V and are off at rest (under 50 pA at ff,
+85 C), settle it in 92 us at slow (``signoff sim signoff/bandpass.toml startup``).
+
+**Operating point at 3.6 V and -40 C.** Newton from ngspice's zero start failed in 5 of 72 cases
+with the old bias (six dice each at ff, bcs and ss, wcs, 3.6 V, -40 C, codes 0, 7 and 15, 0 and
+5 uA; exploration), all but one at code 15. Removing the vtail clamp alone left 3, and removing the
+cascode-bias input copies as well left 18, so no single device was the cause. With the new bias the
+same 72 cases and 72 more at ss, wcs and ff, bcs at 3.0 V and 85 C all converge by Newton from zero.
+
+**Noise of the followers.** The lock's crossover moved up to 150 to 500 kHz with the 33 kOhm nulling
+resistor, and the followers' sinks then reached vtail at 1 MHz: the input noise at tt rose from 8.65
+to 9.02 pA/rtHz. Wider followers (6 by 4 um) on longer sinks (1 by 8 um a finger) brought it to
+8.84, and the larger vref capacitor later to under the old figure at fast (9.23 against 9.49).
+
+**Headroom rows, later attempts.** With the changed bias the rows at the trimmed code and at code
+15 at slow are met (61 and 70 mV), and four stay out of reach as the window analysis says
+(``signoff run signoff/bandpass.toml`` on dc173f8): at ss, wcs, 3.0 V, 85 C the output cascodes PC2o
+are 353 mV short at the trimmed code and 703 mV at code 15; at ff, bcs, 3.6 V, 85 C, code 15 the
+output cascodes PC1o 405 mV; at ff, bcs, 3.0 V, 85 C, code 15 the turnaround branch 1065 mV. The
+shortfalls are larger than in the exploration runs, because rhigh's wider corners moved the trimmed
+codes and the currents at code 15. In each of them the lock regulates (lock error at most
+5.2 mV). Meeting them takes a change of the OTA cell: less
+RP and RN drop costs noise at the fast corner, and a smaller input overdrive costs HD3 at ff, -40 C.
+
+**The iref node stalled the solver.** ``make crossings`` on 34bcc42 still found one slow mismatch
+die (sample 2, code 13) whose operating point Newton did not solve from zero and whose 2 ms
+pseudo-transient stopped with "timestep too small" on the iref node, and the start-up ramp at ff,
+bcs, 3.6 V, -40 C stopped the same way at 50 ns steps. iref is the gate line of four PMOS mirrors
+and the diode, and the pin's own capacitance is to vss. With 2.4 pF of cap_cmim from that line to
+vdd both decks ran through, and Newton solved the slow die from zero. The capacitor also keeps the
+mirror gates on vdd when the supply moves. Where a pseudo-transient from zero still stalls, the
+benches now try one with the supplies ramped over 10 us before they give up (a hand change of the
+failing deck showed that it settles the same die).
+
+**Start-up transient stopped on iref.** With R_REF's rhigh pieces drawn 4 by 4.4 um the start-up
+bench at the slow corner, code 15, stopped 2.5 us after the 10 us ramp with "timestep too small"
+on the iref node, with every node still moving smoothly (``signoff run signoff/bandpass.toml`` on
+6b56c43). The same deck ran through with the pieces 8 by 8.8 um, with rppd in their place, or with
+50 ns instead of 80 ns steps, and the crossing at ff, bcs, 3.6 V, -40 C then stopped the same way
+during the ramp (``make crossings`` on e4e6b88). The pieces are now 8 by 8.8 um and the bench takes
+at most 50 ns steps, which doubles its run time.
+
+**Crossings where the window is closed.** ``make crossings`` on the changed bias (table in
+crossings/table.md) meets f0, Q, gain, noise, the lock error and the mismatch rows everywhere. At
+ss, wcs, 3.0 V, 85 C, where no vref keeps every device saturated, HD3 reads about -49.8 dBc and the
+supply transfer about -26 dB, and at ff, bcs, 3.0 V, 85 C, code 15 the lock regulates but the
+start-up transient overshoots to vtail = 1.7 V and settles in about 220 us (a 600 us run of the
+same deck). These are listed in signoff/pending with the headroom rows, since they share the cause.

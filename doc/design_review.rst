@@ -142,7 +142,8 @@ Cases found in the first cut's results, with the repair and the test that now co
        HD3 cold at ff or noise; the input overdrive under the lock is about 1 V hot on the slow
        process.
      - project rows ``headroom_ss_hot``, ``headroom_code15``, ``headroom_code15_ss_hot`` and
-       ``headroom_code15_ff_low``, CI; all four are missed and stand in signoff/pending with their
+       ``headroom_code15_ff_low``, CI. After the range closure ``headroom_code15`` is met at slow;
+       the four cases with a closed window stay missed and stand in signoff/pending with their
        attempts in the design notes.
    * - A3
      - The replica's offset was 5.7 mV one sigma against 3 mV, and the mismatch rows did not print
@@ -150,8 +151,9 @@ Cases found in the first cut's results, with the repair and the test that now co
      - serious
      - Three attempts (V_R = 200 mV, the same with new cascode-bias sizes, a 25-finger replica);
        the best reached 2.86% of V_R but broke the headroom row. The design keeps V_R = 100 mV.
-     - ``make offset``; the response bench prints each sample's code beside its f0, Q and gain;
-       listed in signoff/pending with the best figure.
+     - ``make offset``; the response bench prints each sample's code beside its f0, Q and gain.
+       Fixed in the range closure: a 10-finger replica with larger mirrors at V_R = 200 mV, 1.6% of
+       V_R (case 14).
 
 Third review: the changed plan
 ------------------------------
@@ -204,8 +206,9 @@ to one reviewer who had no part in it and read only the specification and that p
        and -0.1% to 85 C, not linearly. The review also estimated that the mix holds Gm 1.1%
        higher at 85 C.
      - minor
-     - The mix was later removed: the higher Gm at the fast corner took the lock at code 15 out of
-       regulation (design notes). R_REF is rppd alone.
+     - The mix was removed: the higher Gm at the fast corner took the lock at code 15 out of
+       regulation (design notes). In the range closure, with the vtail clamp gone, 15% of R_REF is
+       rhigh again (case 19).
      - loop bench at codes 0, 7 and 15, CI
    * - 9
      - The plan's current figures (340 uA an OTA) leave almost nothing for bias_trim under 3.0 mW.
@@ -270,3 +273,115 @@ Looked for and not shown: sign and unit errors in the model and the fit, gm coun
 (0.06%), go read at 1 kHz rather than 1 MHz (under 0.03% of Q), the input referral of the noise,
 silent fallbacks of the model bench, and the model figures quoted in the README and the datasheet.
 The 0.5% offset of the model's f0 was not traced.
+
+Review of the range closure
+---------------------------
+
+The bias arrangement for the range closure (vref at 17/28 of vdd behind a filter, followers in front
+of the error amplifier, re-ratioed cascode biases, a larger replica at a larger V_R, no vtail clamp)
+went, as a written plan, to one reviewer who had no part in it and read only the specification and
+that plan. It worked cases by hand and with small decks of its own on kit devices, not on the
+project's circuits. Some of its findings changed the arrangement before it was built, and the
+built arrangement differs from the reviewed plan where the notes on the range closure in the design
+notes say so (V_R, the filter, the followers' bias, the replica's degeneration, rhigh in R_REF). No
+second review of those changes was run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - The plan scaled the whole 6.3% fixed-code spread with the replica offset. If the part not due
+       to the replica were sqrt(6.3^2 - 5.7^2) = 2.7%, the spread would stay near 3.5%.
+     - serious
+     - Measured instead: with the replica's own mismatch switched off the spread is 0.74% over 30
+       dice (exploration), so the replica dominates. V_R went to 200 mV for 1.6% of offset.
+     - ``make sweep-fixed-code`` (30 dice at code 7, its record); ``make offset``
+   * - 15
+     - The reviewed vref ladder (28 units of 1 by 50 um are 362 kOhm, not 244) settles to 10 mV in
+       91 to 108 us after a 10 us ramp.
+     - serious for the start-up row
+     - Three filter sections of about 2.5 to 9 us each and two precharge devices from 22/28 of vdd.
+     - startup bench at codes 0, 7 and 15, 0 and 5 uA, two ramps, CI (92 us at slow)
+   * - 16
+     - The two followers alone give 8.6 mV of x - vref one sigma, so a lock-error row judged on
+       mismatch dice would fail about one die in four.
+     - serious for that row as written
+     - The followers are 6 by 4 um (two fingers) on their own sinks, about twelve times the area;
+       the lock error row is judged on the CI corners and printed for every die that runs the
+       headroom bench.
+     - project rows ``lock_error``, ``lock_error_ss_hot``, ``lock_error_ff_low``, CI
+   * - 17
+     - Power at tt sits within one trim step of 3.0 mW, and the OTA current grows with the square of
+       d, so a die trimmed one code high draws about 0.22 mW more.
+     - minor
+     - R_REF is tuned so that the typical die trims to code 7 at 986 kHz, 1.4% under the target,
+       which leaves 2.89 mW.
+     - power bench at tt, CI
+   * - 18
+     - The supply budget left out direct coupling into the OTA outputs, about -48.7 dB by the
+       reviewer's estimate.
+     - note (no failure shown)
+     - Measured: with every bias line ideal the OTAs alone give -42.2 dB at tt. The vref capacitor
+       was doubled to keep vref's share small. The row is met with 0.6 dB to spare at fast.
+     - supply bench and row ``supply_rejection`` at tt, slow and fast, CI, and at the crossings
+   * - 19
+     - Linear trim steps are 5.1 to 5.7% at the low codes where the fast corner trims, which with
+       the temperature drift of f0 uses about 4% of the 5% window.
+     - note
+     - The drift was then measured, grew with the replica change and is now cancelled by rhigh in
+       R_REF (+0.4% at -40 C, +0.1% at 85 C at tt).
+     - project rows ``f0_mismatch_fast_cold`` and ``f0_mismatch_slow_hot`` (ten dice each), CI;
+       ``make sweep-temperature``
+   * - 20
+     - The followers' outputs span 0.14 to 0.98 V over the corners, wider than the plan's 0.3 to
+       0.6 V.
+     - note
+     - The followers now run at a fixed current from the reference mirror, which keeps them in
+       range when vtail is far off; the pair's tail keeps its room at 3.0 V.
+     - headroom bench (smallest Vds - Vdsat over bias_trim's devices too), CI
+
+The reviewer also checked, and found sound: vref noise (about 14 nV/rtHz at 100 kHz and 1.8 at
+1 MHz on its rebuilt ladder), vref's supply transfer, the filter factor of 6.15 from vref to bp, the
+plan's arithmetic for R_REF, RP and the 6.28 uA per volt that the iref pin's 1 pF draws, the
+replica's offset split and the trim range at a 3.5% spread. It did not check the lock's phase
+margin, start-up or convergence, which the loop, startup and every other bench cover.
+
+Findings of the plan's review of the range closure and the variants
+-------------------------------------------------------------------
+
+The plan's own review (findings V1 to V5) is answered as follows. V1, V3 and V4 concern the
+band-stop and inverse band-pass variants, which are not built yet and stand in signoff/pending as
+``bandstop`` and ``inverse_bandpass``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 55
+
+   * - Case
+     - Finding
+     - Covered by
+   * - V1
+     - The gyrator is not linear enough for 10 uA at a notch or at the inverse band-pass's f0.
+     - not built; the variants' rows will take 3 uA there
+   * - V2
+     - The variants' noise rows fail by budget unless vref is under 50 nV/rtHz at 100 kHz.
+     - project rows ``vref_noise_100k`` and ``vref_noise_1m`` on the band-pass's noise bench, CI
+       (14 to 22 nV/rtHz at 100 kHz); the variants' own noise benches are not built
+   * - V3
+     - The inverse band-pass's output carried the load.
+     - not built
+   * - V4
+     - The planned DC servo could not settle in 100 us.
+     - not built
+   * - V5
+     - A vref replica fed from iref does not follow the lock.
+     - No vref replica was built: vref is a fixed fraction of vdd, because a vref that follows
+       the OTA current ran away where the window is closed (design notes). The headroom rows
+       (code 15 on both processes, ss at 85 C), the lock-error rows and the mismatch dice at the
+       ends of the temperature range cover it, CI

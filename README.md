@@ -10,9 +10,9 @@ Derived from Passive Filters", section II.A). A parallel RLC driven by the photo
 resistor replaced by a grounded OTA g1 and its inductor by a gyrator of g2 and g3 loaded with C2.
 The band-pass output is the input node bp itself. Every OTA is a Krummenacher-Joehl pair with two
 triode degeneration devices and a symmetrical, cascoded output, and all three are scaled copies of
-one cell (25 fingers for g2 and g3, 7 for g1). A replica of g1 inside bias_trim is locked to one
-rppd resistor, so every transconductance follows that resistor, and a 4-bit current DAC on the
-static trim pins scales all three OTAs together from 0.70 to 1.30 in steps of 0.04.
+one cell (25 fingers for g2 and g3, 7 for g1). A 10-finger replica of that cell inside bias_trim is
+locked to one resistor, R_REF, so every transconductance follows that resistor, and a 4-bit current
+DAC on the static trim pins scales all three OTAs together from 0.70 to 1.30 in steps of 0.04.
 
 The two OTA cells and the capacitor array are drawn in Magic and extracted, and the filter is
 signed off on those extracted netlists with bias_trim as schematic. A Verilog-A model of the OTA,
@@ -47,6 +47,29 @@ design notes, section "Extracted excess phase raised Q"). Rc, about 134 Ohm of r
 C2 inside cap_array, gives back g2 g3 Rc of damping, which puts Q at 3.70 to 3.88 over the corners with the 25:7 finger ratio
 (extracted, results below). The design notes give the figures on the way.
 
+## Bias and trim
+
+bias_trim holds every OTA's transconductance to R_REF. A copy of the 10 uA reference current puts
+V_R = 200 mV across R_REF (two pieces of 85% rppd and 15% rhigh, whose opposite temperature
+coefficients keep f0 within 0.5% from -40 to 85 C) and across the inputs of ota_replica. The DAC
+sinks d times a copy of the same current from the replica's output x, and an error amplifier holds
+x at vref by moving vtail, the gate line of every tail in every OTA. The replica then has
+Gm = d k / R_REF, and every OTA, whose tails copy the replica's at the same vtail, follows it.
+
+ota_replica is ota_resistor at 10 fingers with the same input, triode, tail and cascode devices,
+because any change of their length moves its Gm against the filter OTAs over the corners, and with
+its mirrors and their rppd three times wider and longer for matching. Its input offset is 3.2 mV one
+sigma, 1.6% of V_R (`make offset`), which at a fixed code spreads f0 by 2.0% one sigma over 30 dice
+(`make sweep-fixed-code`).
+
+vref is 17/28 of vdd, from an rppd divider through three RC sections and two precharge devices.
+vref can follow vdd at DC because the room above the OTA outputs follows vdd too, and the filter
+takes vdd down by more than 60 dB at 1 MHz. The error amplifier compares x and vref through two
+NMOS followers, so its PMOS pair works near 1 V whatever vref is. The cascode biases come from one
+tail finger each on vtail, through copies of the OTAs' degeneration resistors into weak diodes, so
+they follow the locked current. There is no clamp on vtail, so the lock also regulates where the
+OTA stacks run out of room (ss at 3.0 V and 85 C).
+
 ## Ports
 
 | Port | Type | Description |
@@ -65,62 +88,80 @@ itself.
 
 ## Results
 
-Every figure below is from `signoff run signoff/bandpass.toml` of 2026-12-25 on commit 617e62b in a
-clean clone, with ota_gyrator, ota_resistor and cap_array extracted from their layouts
-(capacitance) and bias_trim as schematic with estimated wire loads. The run ends SIGNOFF OPEN: every
-locked row is met, the model rows included, and four of the project's own headroom rows are missed
-and pending. Corners: tt (mos_tt, typical passives, 3.3 V, 27 C), slow (mos_ss, wcs passives,
-3.0 V, -40 C) and fast (mos_ff, bcs passives, 3.6 V, 85 C), each trimmed at 27 C and 3.3 V (codes
-7, 12 and 3). Figures are worst values over the codes, the two ends of the photocurrent range
-(0 and 5 uA) or the samples that a bench runs.
+Every figure below is from `signoff run signoff/bandpass.toml` of 2026-12-25 on the circuits of
+commit dc173f8, with ota_gyrator, ota_resistor and cap_array extracted from their layouts
+(capacitance) and bias_trim and ota_replica as schematics with estimated wire loads. The run ends
+SIGNOFF OPEN: every locked row is met, the model rows included, and four of the project's own
+headroom rows are missed and pending (below). Corners: tt (mos_tt, typical passives, 3.3 V, 27 C),
+slow (mos_ss, wcs passives, 3.0 V, -40 C) and fast (mos_ff, bcs passives, 3.6 V, 85 C), each trimmed
+at 27 C and 3.3 V (codes 7, 13 and 2). Figures are worst values or ranges over the codes, the two
+ends of the photocurrent range (0 and 5 uA) or the samples that a bench runs.
 
-| Row | Limit | tt | slow | fast | Status |
-|---|---|---|---|---|---|
-| Centre frequency after trim (kHz), extracted | 950 to 1050 | 984.5 | 997.9 | 998.5 | met |
-| Pole-Q, extracted | 3.247 to 4.393 | 3.782 | 3.700 | 3.884 | met |
-| Centre gain after trim (dBohm), extracted | 83.9 to 86.9 | 85.44 | 84.40 | 86.33 | met |
-| HD3, 10 uA peak at 1 MHz on 5 uA DC (dBc), extracted | at most -50 | -63.4 | -60.4 | -63.0 | met |
-| HD3, stretch (dBc), extracted | at most -60 | -63.4 | -60.4 | -63.0 | met (stretch) |
-| HD3 at ff, bcs, 3.6 V, -40 C (dBc), extracted, own row | at most -50 | | | -50.5 | met |
-| Input-referred noise at 1 MHz, 0 and 5 uA DC (pA/rtHz), extracted | at most 10 | 8.65 | 7.73 | 9.49 | met |
-| Supply power (mW), extracted, tt | at most 3.0 | 2.85 | | | met |
-| Function: transimpedance at f0 in a transient (dBohm), extracted | 83.9 to 86.9 | 85.51 | 84.48 | 86.39 | met |
-| Phase margin of the Gm lock, codes 0, 7, 15 (deg), extracted | at least 60 | 70.7 | 73.2 | 70.2 | met |
-| Settling after a 10 us or 1 ms supply ramp, codes 0, 7, 15 (us), extracted | at most 100 | 20.2 | 15.3 | 28.7 | met |
-| Centre frequency, 10 mismatch samples at tt (kHz), extracted | 950 to 1050 | 978.0 to 1017.1 | | | met |
-| Pole-Q, 10 mismatch samples at tt, extracted | 3.247 to 4.393 | 3.745 to 3.796 | | | met |
-| Centre gain, 10 mismatch samples at tt (dBohm), extracted | 83.9 to 86.9 | 85.12 to 85.52 | | | met |
-| Model centre frequency against the transistors (%), model and extracted | at most 2 | 0.57 | 0.50 | 0.65 | met |
-| Dynamic range, 10 uA peak against the input noise at 1 MHz over 411 kHz (dB), model, run of 3be05c8 | at least 64 | 65.1 | 66.1 | 64.3 | met (stretch) |
-| Largest fitted output conductance of the OTAs in percent of gm, model, run of 3be05c8, own row | at most 0.5 | 0.072 | 0.062 | 0.078 | met |
-| Smallest Vds - Vdsat at rest (mV), own row | at least 50 | 170 | 76 | 87 | met |
-| The same at ss, wcs, 3.0 V, 85 C (mV), own row | at least 50 | | -131 | | missed, pending |
-| The same at code 15 (mV), own row | at least 50 | | 76 | -62 | missed at fast, pending |
-| The same at code 15, ss, wcs, 3.0 V, 85 C (mV), own row | at least 50 | | -203 | | missed, pending |
-| The same at code 15, ff, bcs, 3.0 V, 85 C (mV), own row | at least 50 | | | -233 | missed, pending |
+| Row | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| Centre frequency after trim (kHz), extracted | 950 to 1050 | 989.9 to 990.1 | 998.5 to 998.6 | 993.4 to 993.7 |
+| Pole-Q, extracted | 3.247 to 4.393 | 3.747 to 3.752 | 3.674 to 3.679 | 3.834 to 3.839 |
+| Centre gain after trim (dBohm), extracted | 83.9 to 86.9 | 85.30 to 85.31 | 84.33 to 84.34 | 86.26 to 86.27 |
+| HD3, 10 uA peak at 1 MHz on 5 uA DC (dBc), extracted; the stretch limit is -60 | at most -50 | -63.8 | -61.0 | -63.8 |
+| Input-referred noise at 1 MHz, 0 and 5 uA DC (pA/rtHz), extracted | at most 10 | 8.68 | 7.75 | 9.41 |
+| Supply power (mW), extracted, tt | at most 3.0 | 2.91 | | |
+| Function: transimpedance at f0 in a transient (dBohm), extracted | 83.9 to 86.9 | 85.36 to 85.37 | 84.41 to 84.42 | 86.31 to 86.33 |
+| Phase margin of the Gm lock, codes 0, 7, 15 (deg), extracted | at least 60 | 105.2 | 105.5 | 89.4 |
+| Settling after a 10 us or 1 ms supply ramp, codes 0, 7, 15 (us), extracted | at most 100 | 71.7 | 91.8 | 53.8 |
+| Centre frequency, 10 mismatch dice at tt (kHz), extracted | 950 to 1050 | 988.7 to 1018.2 | | |
+| Pole-Q, the same dice, extracted | 3.247 to 4.393 | 3.710 to 3.775 | | |
+| Centre gain, the same dice (dBohm), extracted | 83.9 to 86.9 | 85.05 to 85.38 | | |
+| Model centre frequency against the transistors (%), model and extracted | at most 2 | 0.24 | 0.21 | 0.27 |
+| Dynamic range, 10 uA peak against the input noise at 1 MHz over 411 kHz (dB), model | at least 64 (stretch) | 65.1 | 66.1 | 64.4 |
+| Largest fitted output conductance of the OTAs in percent of gm, model, own row | at most 0.5 | 0.101 | 0.092 | 0.109 |
+| HD3 at ff, bcs, 3.6 V, -40 C (dBc), extracted, own row | at most -50 | | | -51.9 |
+| Lock error x - vref at rest, trimmed code and code 15 (mV), own row | at most 10 | 1.29 | 1.12 | 1.59 |
+| The same at ss, wcs, 3.0 V, 85 C (mV), own row | at most 10 | | 0.75 | |
+| The same at ff, bcs, 3.0 V, 85 C (mV), own row | at most 10 | | | 5.15 |
+| Supply rejection abs(v(bp)/v(vdd)) at 1 MHz, photodiode, trim pins and iref quiet (dB), own row | at most -40 | -41.3 | -42.5 | -40.6 |
+| vref noise at 1 MHz (nV/rtHz), own row | at most 5 | 1.73 | 1.31 | 2.19 |
+| vref noise at 100 kHz (nV/rtHz), own row | at most 50 | 11.1 | 8.7 | 14.1 |
+| Centre frequency, 10 dice at 85 C (kHz), own row | 950 to 1050 | | 956.2 to 975.6 | |
+| Pole-Q, the same dice, own row | 3.247 to 4.393 | | 3.384 to 3.570 | |
+| Centre gain, the same dice (dBohm), own row | 83.9 to 86.9 | | 83.91 to 84.25 | |
+| Centre frequency, 10 dice at -40 C (kHz), own row | 950 to 1050 | | | 987.3 to 1017.7 |
+| Pole-Q, the same dice, own row | 3.247 to 4.393 | | | 3.795 to 3.897 |
+| Centre gain, the same dice (dBohm), own row | 83.9 to 86.9 | | | 85.98 to 86.40 |
+| Smallest Vds - Vdsat at rest (mV), own row | at least 50 | 116 | 61 | 133 |
+| The same at code 15 (mV), own row | at least 50 | | 70 | -405, missed, pending |
+| The same at ss, wcs, 3.0 V, 85 C (mV), own row | at least 50 | | -353, missed, pending | |
+| The same at code 15, ss, wcs, 3.0 V, 85 C (mV), own row | at least 50 | | -703, missed, pending | |
+| The same at code 15, ff, bcs, 3.0 V, 85 C (mV), own row | at least 50 | | | -1065, missed, pending |
+
+The four missed headroom rows have one cause. At rest bp sits at vref, and at 3.0 V on the slow
+process when hot, or at code 15 on the fast process, the tails, the input Vgs that the lock sets
+and the PMOS output stack do not fit in the supply at any vref (design notes, range closure). The
+lock still regulates in each of them, which the lock-error rows show. Meeting them needs a change of
+the OTA cell, and they stay open with their attempts recorded. The slowest dice at 85 C have the
+least gain margin (83.91 dBohm against 83.9), for the same reason.
 
 The model is model/ota.va for OpenVAF. Its module ota carries gm, a third-order term gm3, one
 excess-phase pole fp, the output conductance go, the pin capacitances and white and flicker output
 noise, and its module reference carries vref's output impedance and noise. The model bench trims
 the transistor filter at the corner, fits each OTA alone in its filter role at that code and vref
 of bias_trim alone, and rebuilds the filter from those instances with the extracted capacitor
-array. In the run above the model filter reads f0 0.44 to 0.65% above the transistors, Q 1.0 to 1.5%
-below and the centre gain 0.12 to 0.19 dB below. With vref's model (run of 3be05c8, same f0, Q and
-gain) its noise at 1 MHz is 0.3 to 0.8% above the transistors'. The datasheet lists the fitted parameters. The two rows marked 3be05c8 come from
-`signoff sim signoff/bandpass.toml model --corner tt,slow,fast` on that commit, after the dynamic
-range was changed to the specification's definition, the output-conductance row was added and
-vref got its model. Its circuits are those of 617e62b. Integrated over the whole band instead, the
-dynamic range reads 63.7, 64.2 and 63.2 dB on the model and 63.7, 64.3 and 63.2 dB on the
-transistors' own noise spectrum (datasheet, Electrical characteristics).
+array. In the run above the model filter reads f0 0.15 to 0.27% above the transistors, Q 0.19 to
+0.37% below, the centre gain 0.03 to 0.06 dB below and the noise at 1 MHz within -0.6 to +0.6% of the
+transistors', at each corner and at 0 and 5 uA. The datasheet lists the fitted parameters.
+Integrated over the whole band instead (the model's output noise from 10 kHz to 100 MHz referred to
+the input by the centre gain), the dynamic range reads 64.7, 65.5 and 64.1 dB at tt, slow and fast,
+above 64 dB at every corner now that vref is quieter below f0 (63.7, 64.2 and 63.2 dB before the
+range closure).
 
-Each drawn block has its own sign-off (`signoff run signoff/ota_gyrator.toml` and the like, of
-2026-12-25 on commit ce0eac6, whose cells and benches are those of the run above), all ending
-SIGNOFF PASS with zero DRC errors and an LVS match:
+Each drawn block has its own sign-off (`signoff run signoff/ota_gyrator.toml` and the like), all
+ending SIGNOFF PASS with zero DRC errors and an LVS match. The layouts and their areas are those of
+commit ce0eac6; the Gm figures are from `signoff sim signoff/ota_gyrator.toml transconductance`
+(and the same for ota_resistor) on dc173f8, biased by the present bias_trim at code 7:
 
 | Block | Area (um2) | Wiring (fF) | Row | tt | slow | fast |
 |---|---|---|---|---|---|---|
-| ota_gyrator | 48256 | 2378 | Gm at 1 MHz, code 7, 175 to 240 uS | 203.4 | 187.7 | 223.5 |
-| ota_resistor | 18109 | 768 | Gm at 1 MHz, code 7, 49 to 67 uS | 56.98 | 52.55 | 62.61 |
+| ota_gyrator | 48256 | 2378 | Gm at 1 MHz, code 7, 175 to 240 uS | 203.9 | 183.9 | 231.9 |
+| ota_resistor | 18109 | 768 | Gm at 1 MHz, code 7, 49 to 67 uS | 57.09 | 51.48 | 64.95 |
 | cap_array | 99044 | 552 | C1, 25.17 to 32.69 pF | 29.25 | 32.13 | 26.38 |
 | | | | C2, 27.69 to 35.96 pF | 32.15 | 35.30 | 29.00 |
 
@@ -128,18 +169,23 @@ The project's own measurement of LU.b and the wide-metal spacing rules (`make ki
 all three layouts (largest distance to a substrate tie 5.7 um in the OTAs against 20 um, `make test`
 of 2026-12-25 on commit ce0eac6). The schematic-only view, which nothing signs off, reads lower Q
 and gain, because Rc is in the schematic but the schematic OTAs lag less than the drawn ones
-(design notes). At the crossings of the ranges (`make crossings` and its table) the rows run there
-hold except the headroom cases above, the start-up bench where the lock cannot regulate at code 15,
-and one of ten mismatch samples at the fast corner that runs out of trim codes (1054 kHz), all
-listed in signoff/pending.
+(design notes).
+
+At the crossings of the ranges (`make crossings` on dc173f8 and its table in crossings/table.md)
+f0, Q, gain, noise, the lock error and the ten mismatch dice at slow and at fast meet their limits
+everywhere, and every die's operating point solves. The misses all lie where the headroom rows
+above are missed: at ss, wcs, 3.0 V, 85 C HD3 reads -48.6 dBc and the supply rejection -24.8 dB,
+and at ff, bcs, 3.0 V, 85 C, code 15 the start-up transient has not settled 150 us after the ramp.
+Each is listed in signoff/pending.
 
 The long records, kept out of CI, are in doc/records/, each headed with its command and commit:
-f0, Q and gain against trim code (largest step between codes 5.6%, from code 0 to 1), against
-temperature (f0 within -2.4% and +1.4% of its 27 C value from -40 to 85 C), the input-referred noise
-spectrum from 10 kHz to 10 MHz, HD3 of the model filter against amplitude and DC photocurrent, and
-100 mismatch samples at tt and at slow (f0 975.3 to 1020.9 kHz at tt and 967.5 to 1039.5 kHz at
-slow, all inside the window, lowest gain 83.97 dBohm at slow). The datasheet (doc/datasheet.rst) has
-the details and plots.
+f0, Q and gain against trim code (largest step between codes 5.5%, from code 0 to 1, about 39 kHz
+near the typical code), against temperature (f0 within +0.4% of its 27 C value at tt and +0.7% at
+fast from -40 to 85 C, and -3.2% at slow at 85 C, where the OTAs run out of room), the
+input-referred noise spectrum from 10 kHz to 10 MHz, f0 of 30 dice at a fixed code (1.96% one sigma
+against the project's 2.5%), HD3 of the model filter against amplitude and DC photocurrent (run on
+the bias before the range closure, not repeated), and 100 mismatch samples at tt and at slow. The
+datasheet (doc/datasheet.rst) has the details and plots.
 
 ## Running it
 
@@ -167,20 +213,21 @@ signoff/bandpass.toml includes signoff/bandpass.limits.toml, the locked copy of 
 specification's rows, and adds the benches, the project's own rows and two planted circuit faults,
 each a slip a designer could make. tests/faults/swapped_zero_resistor.patch exchanges w and l of
 the lock's nulling resistor, and signoff checks that the phase-margin row then fails.
-tests/faults/vcasn_diode_width.patch draws bias_trim's vcasn diode ten times wide. That moves the
-model's fitted output conductance of g1 from 39 to 996 nS and its excess phase from -1.4 to
--4.6 degrees at tt (the model bench on a patched copy), and signoff checks in two entries that the
-model's output-conductance row and the Q row, at 4.8 on the transistors, then fail.
+tests/faults/vcasn_diode_width.patch draws bias_trim's vcasn diode ten times wide. In the fault run
+of the sign-off above it moves the model's fitted output conductance of g1 from 54 to 953 nS at tt,
+1.8% of its gm against the row's 0.5%, and signoff checks in two entries that the model's
+output-conductance row and the Q row, at 4.78 on the transistors at tt, then fail.
 signoff/cap_array.toml carries the layout fault:
 tests/faults/c1_unit_on_lp.patch moves one C1 unit of the array's pattern table onto C2, and
 signoff checks that the array's LVS then fails.
 
 Longer runs are make targets outside CI, and each sweep writes its record into doc/records/:
-`make sweep-codes`, `make sweep-temperature`, `make sweep-noise`, `make sweep-mismatch` (the four
-together are `make sweeps`) and `make sweep-hd3` on the model. `make ota` prints each OTA's Gm,
-phase and HD3 at 1 MHz and its output conductance at tt, and `make offset` the replica's input
-offset over ten mismatch seeds. `make crossings` runs the response, distortion, noise, headroom and
-startup benches at the crossings of the specification's ranges (crossings/crossings.toml) and
+`make sweep-codes`, `make sweep-temperature`, `make sweep-noise`, `make sweep-mismatch`,
+`make sweep-fixed-code` (f0 of 30 dice at code 7, without a trim search; the five together are
+`make sweeps`) and `make sweep-hd3` on the model. `make ota` prints each OTA's Gm, phase and HD3 at
+1 MHz and its output conductance at tt, and `make offset` the replica's input offset over twenty
+mismatch seeds, in millivolts and in percent of V_R. `make crossings` runs the response, distortion, noise, headroom,
+startup and supply benches at the crossings of the specification's ranges (crossings/crossings.toml) and
 copies its table to crossings/table.md. `make schematics` types out cap_array's schematic again;
 the other three schematics are drawn by hand. `make plots` draws the curves in doc/ from the last
 sign-off run and the sweeps (it needs matplotlib, which nothing else uses), `doc/block_diagram.py`
@@ -191,7 +238,7 @@ pictures (klayout module).
 
 | Path | Contents |
 |---|---|
-| xschem/ | the hand-drawn xschem schematics and symbols of ota_gyrator, ota_resistor and bias_trim, and cap_array's schematic and symbol, typed out by draw.py from cap_array.cir, which cap_units.py writes |
+| xschem/ | the hand-drawn xschem schematics and symbols of ota_gyrator, ota_resistor, ota_replica and bias_trim, and cap_array's schematic and symbol, typed out by draw.py from cap_array.cir, which cap_units.py writes |
 | layout/ | Magic Tcl scripts of the drawn cells (ota.tcl for both OTAs, cap_array.tcl), the extraction script and finger merge (extract.tcl, extracted.py), the EXTBlock step, the kit-rule script and the picture script |
 | spice/bandpass.spice | the top level, hand-written, with estimated wire loads on bias_trim's outputs |
 | bandpass/ | measurements, the ngspice driver, the trim search, the model fit, the sweeps and the benches (bandpass/benches/) |
