@@ -184,8 +184,11 @@ near the typical code), against temperature (f0 within +0.4% of its 27 C value a
 fast from -40 to 85 C, and -3.2% at slow at 85 C, where the OTAs run out of room), the
 input-referred noise spectrum from 10 kHz to 10 MHz, f0 of 30 dice at a fixed code (1.96% one sigma
 against the project's 2.5%), HD3 of the model filter against amplitude and DC photocurrent (run on
-the bias before the range closure, not repeated), and 100 mismatch samples at tt and at slow. The
-datasheet (doc/datasheet.rst) has the details and plots.
+the bias before the range closure, not repeated), and 100 mismatch samples at tt and at slow, each
+trimmed (f0 981.6 to 1019.4 kHz at tt and 979.1 to 1020.0 kHz at slow, codes 6 to 9 and 12 to 15).
+The same sweep also ran the 100 dice at the other end of the temperature range: at slow and 85 C
+one reads 947.7 kHz and two 83.89 dBohm, just outside the f0 and gain limits, which signoff/pending
+lists with the headroom rows. The datasheet (doc/datasheet.rst) has the details and plots.
 
 ## Running it
 
