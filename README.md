@@ -51,16 +51,18 @@ C2 inside cap_array, gives back g2 g3 Rc of damping, which puts Q at 3.70 to 3.8
 
 bias_trim holds every OTA's transconductance to R_REF. A copy of the 10 uA reference current puts
 V_R = 200 mV across R_REF (two pieces of 85% rppd and 15% rhigh, whose opposite temperature
-coefficients keep f0 within 0.5% from -40 to 85 C) and across the inputs of ota_replica. The DAC
+coefficients keep f0 within +0.4% at tt and +0.7% at fast from -40 to 85 C, extracted, record of
+f0 against temperature on dc173f8) and across the inputs of ota_replica. The DAC
 sinks d times a copy of the same current from the replica's output x, and an error amplifier holds
 x at vref by moving vtail, the gate line of every tail in every OTA. The replica then has
 Gm = d k / R_REF, and every OTA, whose tails copy the replica's at the same vtail, follows it.
 
 ota_replica is ota_resistor at 10 fingers with the same input, triode, tail and cascode devices,
 because any change of their length moves its Gm against the filter OTAs over the corners, and with
-its mirrors and their rppd three times wider and longer for matching. Its input offset is 3.2 mV one
-sigma, 1.6% of V_R (`make offset`), which at a fixed code spreads f0 by 2.0% one sigma over 30 dice
-(`make sweep-fixed-code`).
+its mirrors and their rppd three times wider and longer for matching. Its input offset is 3.18 mV one
+sigma, 1.58% of V_R (schematic, `make offset` on 34bcc42, whose replica and lock point are those of
+dc173f8), which at a fixed code spreads f0 by 1.96% one sigma over 30 dice (extracted, record of the
+fixed-code spread, `make sweep-fixed-code` on dc173f8).
 
 vref is 17/28 of vdd, from an rppd divider through three RC sections and two precharge devices.
 vref can follow vdd at DC because the room above the OTA outputs follows vdd too, and the filter
