@@ -603,3 +603,49 @@ ss, wcs, 3.0 V, 85 C, where no vref keeps every device saturated, HD3 reads abou
 supply transfer about -26 dB, and at ff, bcs, 3.0 V, 85 C, code 15 the lock regulates but the
 start-up transient overshoots to vtail = 1.7 V and settles in about 220 us (a 600 us run of the
 same deck). These are listed in signoff/pending with the headroom rows, since they share the cause.
+
+Second cut of the OTA: the budget at 3.0 V, 85 C
+------------------------------------------------
+
+The range closure left one case where the OTA stack does not fit: ss with wcs passives at 3.0 V and
+85 C, trimmed code 13. The second cut replaces the symmetrical OTA with the simple mirrored output.
+The budget below was worked by hand from the landed cell's operating point at that corner (g2 at
+5 uA, 146.7 uA a branch) before the new cell was sized. The lock holds Gm, so the input, triode and
+tail devices keep their per-finger current in the new cell, and the input Vgs (1.684 V) cannot
+fall, because HD3 at ff, bcs, -40 C sets the input overdrive.
+
+At rest bp and lp sit at vref. With the 10 uA tone the output node rises by the swing (185 mV)
+plus lp's offset at 5 uA (24 mV). On the input side the tail under the falling gate loses
+max(v - dVgs, dVgs), 65 to 105 mV at this corner's modulation of 0.13, and 24 mV more at 0 uA,
+where lp's trough is deeper. Every margin below is zero at the peak of the swing.
+
+===============================  ==================  ===================  ==================
+Item                             Landed cell (V)     Target (V)           How
+===============================  ==================  ===================  ==================
+RP drop                          0.48                0.24                 half the resistance
+P1o Vdsat                        0.31                0.31                 noise-limited
+PC1o Vdsat                       0.37                0.20                 2.5 times wider
+Output peak above vref           0.21                0.21
+Sum above vref                   1.37                0.96
+Input Vgs                        1.684               1.684                HD3-limited
+Tail Vdsat                       0.246               0.17                 twice as wide
+Tail's loss in the trough        0.13                0.13
+Sum below vref                   2.06                1.98
+Total                            3.43                2.94                 against 3.0
+===============================  ==================  ===================  ==================
+
+So the output stack wants vref at or below 3.0 - 0.96 = 2.04 V and the input stack at or above
+1.98 V. 17/28 of vdd (1.82 V) is too low, and 19/28 (2.04 V) sits at the top of that window at
+3.0 V. At 3.6 V the same fraction leaves 1.16 V above vref, ample on both sides.
+
+Two more constraints come with the new cell and not with the old one:
+
+* M1's drain carries a cascode and then the P1 diode, whose gate sits at vdd - RP drop - Vsg(P1),
+  about 1.56 V at this corner. From M1's source (vref - 1.684 = 0.36 V) that leaves 1.2 V for
+  M1's Vdsat (0.75 V), the cascode's Vdsat and the swing of g2's input, which moves M1's source
+  by up to 0.185 V.
+* M1 and M2 must sit at the same Vds, or the difference of their channel-length modulation is a
+  systematic offset current in every OTA and in the replica.
+
+The code-15 rows need about 70 mV more Vgs at this corner, so they are not the design target, and
+the budget above is for every die at its own trimmed code.
