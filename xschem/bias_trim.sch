@@ -38,10 +38,10 @@ N 3600 300 3800 300 {}
 N 3800 300 4220 300 {}
 N 4220 300 4620 300 {}
 N 4620 300 7200 300 {}
-N 7200 300 7700 300 {}
-N 7700 300 8020 300 {}
-N 8020 300 8450 300 {}
-N 8450 300 9550 300 {}
+N 7200 300 7400 300 {}
+N 7400 300 7800 300 {}
+N 7800 300 7950 300 {}
+N 7950 300 9550 300 {}
 N 9550 300 9950 300 {}
 N 9950 300 10350 300 {}
 N 10350 300 10750 300 {}
@@ -399,8 +399,8 @@ C {lab_pin.sym} 4620 0 0 1 {name=l_vtail_1020_0 lab=vtail}
 
 C {sg13g2_pr/sg13_hv_nmos.sym} 6620 -200 0 0 {name=xclamp model=sg13_hv_nmos spiceprefix=X w=2u l=1u ng=1 m=1}
 C {lab_pin.sym} 6640 -200 0 1 {name=b_xclamp lab=vss hide_texts=true}
-C {lab_pin.sym} 6600 -200 0 0 {name=g_xclamp lab=d6}
-T {gate at 22/28 vdd: stops x 0.3 to 0.6 V below vref} 6710 -210 0 0 0.2 0.2 {}
+C {lab_pin.sym} 6600 -200 0 0 {name=g_xclamp lab=d4}
+T {gate at 24/28 vdd: stops x 0.3 to 0.6 V below vref} 6710 -210 0 0 0.2 0.2 {}
 N 6640 -600 6640 -230 {}
 N 6640 -170 6640 -140 {}
 C {lab_pin.sym} 6640 -140 0 1 {name=l_x_6640_-140 lab=x}
@@ -416,60 +416,52 @@ N 7140 -340 7160 -340 {}
 N 7200 -270 7200 -200 {}
 N 7200 -200 7200 90 {}
 N 7200 150 7200 300 {}
-C {sg13g2_pr/rppd.sym} 7200 -440 0 0 {name=ra model=rppd spiceprefix=X body=vss w=0.5u l=133u b=0 m=1 value=68.5k}
-T {RP of one ota_resistor finger} 7340 -450 0 0 0.2 0.2 {}
+N 7200 -200 7400 -200 {}
+N 7400 -200 7400 -170 {}
+N 7400 -110 7400 -10 {}
+N 7400 50 7400 90 {}
+N 7400 150 7400 300 {}
+C {sg13g2_pr/rppd.sym} 7200 -440 0 0 {name=ra model=rppd spiceprefix=X body=vss w=0.5u l=13.72u b=0 m=1 value=7.2k}
+T {RP of four OTA fingers, 1.1 times: the margin grows with the mirror's drop} 7270 -450 0 0 0.2 0.2 {}
 C {lab_wire.sym} 7200 -390 0 1 {name=n_ra lab=ra}
-C {lab_pin.sym} 7200 -200 0 1 {name=l_vcasp_7200_-200 lab=vcasp}
-C {sg13g2_pr/sg13_hv_pmos.sym} 7180 -340 0 0 {name=da model=sg13_hv_pmos spiceprefix=X w=1u l=1.9u ng=1 m=1}
+C {lab_wire.sym} 7200 -230 0 1 {name=n_gb lab=gb}
+C {sg13g2_pr/sg13_hv_pmos.sym} 7180 -340 0 0 {name=da model=sg13_hv_pmos spiceprefix=X w=8.2u l=0.6u ng=4 m=1}
 C {lab_pin.sym} 7200 -340 0 1 {name=b_da lab=vdd hide_texts=true}
-T {about 7 times weaker than a PC finger} 7270 -350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 7180 120 0 0 {name=ta model=sg13_hv_nmos spiceprefix=X w=5.6u l=2u ng=1 m=1}
+T {four P1 fingers at the OTAs' density: gb is their gate line} 7270 -350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 7180 120 0 0 {name=ta model=sg13_hv_nmos spiceprefix=X w=89.6u l=2u ng=4 m=1}
 C {lab_pin.sym} 7200 120 0 1 {name=b_ta lab=vss hide_texts=true}
 C {lab_pin.sym} 7160 120 0 0 {name=g_ta lab=vtail}
-T {one tail finger into a copy of RP for one finger} 7270 110 0 0 0.2 0.2 {}
+T {four tail fingers} 7270 110 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 7400 -140 0 0 {name=rc model=rppd spiceprefix=X body=vss w=0.5u l=215u b=0 m=1 value=111k}
+T {1.3 uA drop puts vcasp about 0.15 V under gb} 7470 -150 0 0 0.2 0.2 {}
+C {lab_pin.sym} 7400 -60 0 1 {name=l_vcasp_7400_-60 lab=vcasp}
+C {sg13g2_pr/sg13_hv_nmos.sym} 7380 20 0 0 {name=cb0 model=sg13_hv_nmos spiceprefix=X w=4u l=1u ng=4 m=1}
+C {lab_pin.sym} 7400 20 0 1 {name=b_cb0 lab=vss hide_texts=true}
+C {lab_pin.sym} 7360 20 0 0 {name=g_cb0 lab=ncas}
+T {as a DAC bit cascode} 7470 10 0 0 0.2 0.2 {}
+C {lab_wire.sym} 7400 70 0 1 {name=n_mb0 lab=mb0}
+C {sg13g2_pr/sg13_hv_nmos.sym} 7380 120 0 0 {name=nb0 model=sg13_hv_nmos spiceprefix=X w=4u l=4u ng=4 m=1}
+C {lab_pin.sym} 7400 120 0 1 {name=b_nb0 lab=vss hide_texts=true}
+C {lab_pin.sym} 7360 120 0 0 {name=g_nb0 lab=ndac}
+T {4 DAC units, 1.3 uA from I_REF} 7470 110 0 0 0.2 0.2 {}
+T {vcasp sits a fixed 0.15 V under the gate line of a P1 copy. A PC finger then holds the mirror device
+at its Vdsat less about 0.1 V, the difference of the cascode's Vgs and the mirror's Vdsat,
+plus that 0.15 V and a tenth of RP's drop: 55 to 90 mV at rest at every corner and code.} 7140 340 0 0 0.2 0.2 {}
 
-N 7700 -600 7700 -550 {}
-N 7700 -490 7700 -450 {}
-N 7700 -450 7700 90 {}
-N 7700 -450 7800 -450 {}
-N 7800 -450 7800 -520 {}
-N 7740 -520 7800 -520 {}
-N 7800 -520 7980 -520 {}
-N 8020 -600 8020 -550 {}
-N 8020 -490 8020 -200 {}
-N 8020 -200 8020 -120 {}
-N 8020 -120 8020 -70 {}
-N 8020 -120 7960 -120 {}
-N 7960 -120 7960 -40 {}
-N 7960 -40 7980 -40 {}
-N 8020 -10 8020 90 {}
-N 8020 150 8020 300 {}
-N 7700 150 7700 300 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 7720 -520 0 1 {name=pn model=sg13_hv_pmos spiceprefix=X w=4u l=1u ng=1 m=1}
-C {lab_pin.sym} 7700 -520 0 1 {name=b_pn lab=vdd hide_texts=true}
-T {1:1 mirror} 7810 -470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 8000 -520 0 0 {name=pb model=sg13_hv_pmos spiceprefix=X w=4u l=1u ng=1 m=1}
-C {lab_pin.sym} 8020 -520 0 1 {name=b_pb lab=vdd hide_texts=true}
-T {copies the branch into the vcasn diode} 8090 -530 0 0 0.2 0.2 {}
-C {lab_wire.sym} 7700 -300 0 1 {name=n_pn lab=pn}
-C {lab_pin.sym} 8020 -200 0 1 {name=l_vcasn_8020_-200 lab=vcasn}
-C {lab_wire.sym} 8020 40 0 1 {name=n_qb lab=qb}
-C {sg13g2_pr/sg13_hv_nmos.sym} 7680 120 0 0 {name=tb model=sg13_hv_nmos spiceprefix=X w=5.6u l=2u ng=1 m=1}
-C {lab_pin.sym} 7700 120 0 1 {name=b_tb lab=vss hide_texts=true}
-C {lab_pin.sym} 7660 120 0 0 {name=g_tb lab=vtail}
-T {as Xta} 7770 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 8000 -40 0 0 {name=db model=sg13_hv_nmos spiceprefix=X w=0.5u l=2.6u ng=1 m=1}
-C {lab_pin.sym} 8020 -40 0 1 {name=b_db lab=vss hide_texts=true}
-T {about 7 times weaker than an NC finger} 8090 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 8020 120 0 0 {name=rq model=rppd spiceprefix=X body=vss w=0.5u l=212u b=0 m=1 value=109k}
-T {RN of one ota_resistor finger} 8160 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 8450 60 0 0 {name=cpn model=cap_cmim spiceprefix=X w=75u l=75u m=1}
-N 8450 30 8450 0 {}
-N 8450 90 8450 300 {}
-C {lab_pin.sym} 8450 0 0 1 {name=l_vcasn_8450_0 lab=vcasn}
-T {vcasn decoupling, one unit} 8470 180 0 0 0.2 0.2 {}
-T {The vcasn branch takes its current from a plain PMOS mirror. A copy of Xda would
-need the large Vsd of Xda, which the vcasn diode leaves it only at low current.} 7140 340 0 0 0.2 0.2 {}
+N 7800 -230 7800 -170 {}
+N 7800 -110 7800 -30 {}
+N 7800 -60 7950 -60 {}
+N 7950 -60 7950 -30 {}
+N 7800 30 7800 300 {}
+N 7950 30 7950 300 {}
+C {lab_pin.sym} 7800 -230 0 0 {name=l_d5_7800_-230 lab=d5}
+C {sg13g2_pr/rppd.sym} 7800 -140 0 0 {name=rcn model=rppd spiceprefix=X body=vss w=0.5u l=300u b=0 m=1 value=154k}
+T {a 40 kHz pole with the two units} 7870 -150 0 0 0.2 0.2 {}
+C {lab_pin.sym} 7800 -80 0 1 {name=l_vcasn_7800_-80 lab=vcasn}
+C {sg13g2_pr/cap_cmim.sym} 7800 0 0 0 {name=ccn1 model=cap_cmim spiceprefix=X w=75u l=75u m=1}
+C {sg13g2_pr/cap_cmim.sym} 7950 0 0 0 {name=ccn2 model=cap_cmim spiceprefix=X w=75u l=75u m=1}
+T {vcasn is d5, 4/28 of vdd above vref, behind a filter. The OTAs' NMOS cascodes then hold M1 and M2
+near 0.3 V above Vdsat at rest, and what vcasn carries reaches M1 and M2 alike and cancels.} 7760 340 0 0 0.2 0.2 {}
 
 N 8800 -600 8800 -570 {}
 C {sg13g2_pr/rppd.sym} 8800 -540 0 0 {name=rd1 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1 value=13.0k}
@@ -502,13 +494,13 @@ N 9050 -510 9050 -490 {}
 C {lab_pin.sym} 9050 -500 0 0 {name=l_d8_250_-500 lab=d8}
 C {sg13g2_pr/rppd.sym} 9050 -460 0 0 {name=rd9 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1 value=13.0k}
 N 9050 -430 9050 -410 {}
-C {lab_pin.sym} 9050 -420 0 0 {name=l_d9_250_-420 lab=d9}
+C {lab_pin.sym} 9050 -420 0 0 {name=l_vdiv_250_-420 lab=vdiv}
 C {sg13g2_pr/rppd.sym} 9050 -380 0 0 {name=rd10 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1 value=13.0k}
 N 9050 -350 9050 -330 {}
 C {lab_pin.sym} 9050 -340 0 0 {name=l_d10_250_-340 lab=d10}
 C {sg13g2_pr/rppd.sym} 9050 -300 0 0 {name=rd11 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1 value=13.0k}
 N 9050 -270 9050 -250 {}
-C {lab_pin.sym} 9050 -260 0 0 {name=l_vdiv_250_-260 lab=vdiv}
+C {lab_pin.sym} 9050 -260 0 0 {name=l_d11_250_-260 lab=d11}
 C {sg13g2_pr/rppd.sym} 9050 -220 0 0 {name=rd12 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1 value=13.0k}
 N 9050 -190 9050 -170 {}
 C {lab_pin.sym} 9050 -180 0 0 {name=l_d12_250_-180 lab=d12}
@@ -567,8 +559,8 @@ N 9550 -110 9550 -90 {}
 C {lab_pin.sym} 9550 -100 0 0 {name=l_d27_750_-100 lab=d27}
 C {sg13g2_pr/rppd.sym} 9550 -60 0 0 {name=rd28 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1 value=13.0k}
 N 9550 -30 9550 300 {}
-T {Xrd1 to Xrd28 are equal units, about 9 uA in all. vdiv sits at 17 of 28 units above vss
-and d6, the gate of the x clamp and of the precharge, at 22.} 8800 340 0 0 0.2 0.2 {}
+T {Xrd1 to Xrd28 are equal units, about 9 uA in all. vdiv sits at 19 of 28 units above vss,
+d5 (vcasn) at 23 and d4, the gate of the x clamp and of the precharge, at 24.} 8800 340 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/cap_cmim.sym} 9950 60 0 0 {name=cd1 model=cap_cmim spiceprefix=X w=75u l=75u m=1}
 N 9950 30 9950 0 {}
@@ -656,18 +648,18 @@ and Xrfb1 with Xcr1 to Xcr8.} 9950 340 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_nmos.sym} 14480 -400 0 0 {name=pre1 model=sg13_hv_nmos spiceprefix=X w=2u l=1u ng=1 m=1}
 C {lab_pin.sym} 14500 -400 0 1 {name=b_pre1 lab=vss hide_texts=true}
-C {lab_pin.sym} 14460 -400 0 0 {name=g_pre1 lab=d6}
-T {gate at 22/28 vdd, as Xxclamp} 14570 -410 0 0 0.2 0.2 {}
+C {lab_pin.sym} 14460 -400 0 0 {name=g_pre1 lab=d4}
+T {gate at 24/28 vdd, as Xxclamp} 14570 -410 0 0 0.2 0.2 {}
 N 14500 -600 14500 -430 {}
 N 14500 -370 14500 -340 {}
 C {lab_pin.sym} 14500 -340 0 1 {name=l_vf_14500_-340 lab=vf}
 C {sg13g2_pr/sg13_hv_nmos.sym} 14880 -400 0 0 {name=pre2 model=sg13_hv_nmos spiceprefix=X w=2u l=1u ng=1 m=1}
 C {lab_pin.sym} 14900 -400 0 1 {name=b_pre2 lab=vss hide_texts=true}
-C {lab_pin.sym} 14860 -400 0 0 {name=g_pre2 lab=d6}
+C {lab_pin.sym} 14860 -400 0 0 {name=g_pre2 lab=d4}
 T {matches Xpre1} 14970 -410 0 0 0.2 0.2 {}
 N 14900 -600 14900 -430 {}
 N 14900 -370 14900 -340 {}
 C {lab_pin.sym} 14900 -340 0 1 {name=l_vref_14900_-340 lab=vref}
-T {Xpre1 and Xpre2 follow d6 and charge vf and vref while they are far
+T {Xpre1 and Xpre2 follow d4 and charge vf and vref while they are far
 below the divider. Like Xxclamp they let go 0.3 to 0.6 V below vref,
 so they are off at rest.} 14440 340 0 0 0.2 0.2 {}

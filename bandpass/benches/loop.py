@@ -9,8 +9,8 @@ from .. import measure, ngspice
 from .common import deck, dut, emit, fixture, main
 
 CODES = (0, 7, 15)
-# the replica's tails and the cascode-bias copies of a tail are the loop's inner end
-INNER = ("xrep", "xta", "xtb")
+# the replica's tails and the cascode-bias copy of a tail are the loop's inner end
+INNER = ("xrep", "xta")
 
 
 def broken_cells(where):
