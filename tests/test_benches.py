@@ -165,7 +165,7 @@ def test_loop_breaks_only_the_inner_end_and_keeps_inline_cells(tmp_path):
     from bandpass.benches import loop
     bias = tmp_path / "bias_trim.spice"
     bias.write_text(".subckt bias_trim vdd vtail\nXrep a b x vtail c d vdd vss ota_resistor\n"
-                    "Xta sa vtail vss vss sg13_hv_nmos w=1u l=1u\nXtb sb vtail vss vss sg13_hv_nmos w=1u l=1u\n"
+                    "Xta sa vtail vss vss sg13_hv_nmos w=1u l=1u\nXtc sb vtail vss vss sg13_hv_nmos w=1u l=1u\n"
                     "Xct1 vtail vss cap_cmim w=1u l=1u\n.ends\n")
     inline = ".subckt ota_gyrator inp inn out vtail vcasn vcasp vdd vss\nXM1 a inp b vss sg13_hv_nmos\n.ends\n"
     cells = loop.broken_cells(_loop_corner(tmp_path, f'.include "{bias}"\n{inline}')).read_text()
@@ -173,7 +173,7 @@ def test_loop_breaks_only_the_inner_end_and_keeps_inline_cells(tmp_path):
     copy = (tmp_path / "bias_trim_loop.spice").read_text()
     assert f".include {tmp_path / 'bias_trim_loop.spice'}" in cells
     assert "Xrep a b x vtail_loop c d vdd vss ota_resistor" in copy
-    assert "Xta sa vtail_loop vss vss" in copy and "Xtb sb vtail_loop vss vss" in copy
+    assert "Xta sa vtail_loop vss vss" in copy and "Xtc sb vtail vss vss" in copy
     assert "Xct1 vtail vss" in copy
     assert "Vloop vtail_loop vtail dc 0 ac 1\n.ends" in copy
 
@@ -182,7 +182,7 @@ def test_loop_without_the_inner_end_raises(tmp_path):
     from bandpass.benches import loop
     bias = tmp_path / "bias_trim.spice"
     bias.write_text(".subckt bias_trim vdd vtail\nXrep a b x vtail c d vdd vss ota_resistor\n.ends\n")
-    with pytest.raises(RuntimeError, match="xta, xtb"):
+    with pytest.raises(RuntimeError, match="no xta on vtail"):
         loop.broken_cells(_loop_corner(tmp_path, f'.include "{bias}"\n'))
 
 
@@ -211,3 +211,38 @@ def test_lock_error_keeps_its_sign():
     assert headroom.lock_error(below) == pytest.approx(-3.1e-3, abs=1e-9)
     with pytest.raises(KeyError):
         headroom.lock_error({"v(xdut.vref)": 2.0})
+
+
+def test_swing_probes_measure_each_device_over_the_window():
+    from bandpass.benches import distortion
+    saves, measures = distortion.swing_probes(["n.a", "n.b"], 29e-6, 30e-6)
+    assert saves == ["save v(bp)", "save @n.a[vds] @n.a[vdss] @n.a[ids]", "save @n.b[vds] @n.b[vdss] @n.b[ids]"]
+    assert "let margin1 = @n.b[vds] - @n.b[vdss]" in measures
+    assert "meas tran swing1 min margin1 from=2.9e-05 to=3e-05" in measures
+    assert "meas tran current0 min magnitude0 from=2.9e-05 to=3e-05" in measures
+
+
+def test_swing_table_takes_the_worst_over_the_period_and_skips_off_devices():
+    from bandpass.benches import distortion
+    values = {"swing0": 0.12, "current0": 40e-6, "swing1": -0.03, "current1": 2e-6,
+              "swing2": -0.5, "current2": 1e-12}
+    table = distortion.swing_table(values, ["n.a", "n.b", "n.c"])
+    assert table == [(-0.03, "n.b"), (0.12, "n.a")]
+    swapped = {"swing0": -0.03, "current0": 2e-6, "swing1": 0.12, "current1": 40e-6,
+               "swing2": -0.5, "current2": 1e-12}
+    assert distortion.swing_table(swapped, ["n.b", "n.a", "n.c"]) == table
+
+
+def test_swing_table_with_a_missing_or_all_off_device_raises():
+    from bandpass.benches import distortion
+    with pytest.raises(KeyError):
+        distortion.swing_table({"swing0": 0.1}, ["n.a"])
+    with pytest.raises(ValueError):
+        distortion.swing_table({"swing0": 0.1, "current0": 0.0}, ["n.a"])
+
+
+def test_swing_figures_missing_from_the_log_fail():
+    with pytest.raises(ngspice.DataError):
+        ngspice.read_figures("swing0 = 1.2e-01\ncurrent0 = garbled\n", ["swing0", "current0"])
+    with pytest.raises(ngspice.DataError):
+        ngspice.read_figures("swing0 = 1.2e-01\n", ["swing0", "current0"])

@@ -19,17 +19,29 @@ TOP_CODE = 15
 LOCK = ("v(xdut.xbias.x)", "v(xdut.vref)")
 
 
-def margin_table(values, paths):
-    """(Vds - Vdsat, path) of every device that conducts; off devices are listed and left out."""
+def conducting(margins, currents, paths):
+    """(margin, path) of every device whose current reaches OFF; off devices are listed and left out."""
     table = []
     for path in paths:
-        if abs(values[f"@{path}[ids]"]) < OFF:
-            print(f"headroom {path}: off, {values[f'@{path}[ids]'] * 1e9:.2f} nA", flush=True)
+        if abs(currents[path]) < OFF:
+            print(f"headroom {path}: off, {currents[path] * 1e9:.2f} nA", flush=True)
             continue
-        table.append((values[f"@{path}[vds]"] - values[f"@{path}[vdss]"], path))
+        table.append((margins[path], path))
     if not table:
         raise ValueError("no conducting device to judge")
     return table
+
+
+def margin_table(values, paths):
+    """(Vds - Vdsat, path) of every device that conducts, from an operating point's printed values."""
+    margins = {path: values[f"@{path}[vds]"] - values[f"@{path}[vdss]"] for path in paths}
+    currents = {path: values[f"@{path}[ids]"] for path in paths}
+    return conducting(margins, currents, paths)
+
+
+def saturated(where):
+    """Every MOS device of the DUT that must stay saturated, as netlist.devices gives them."""
+    return [d for d in netlist.devices([where.netlist, TOP]) if d[2] not in TRIODE.get(d[1], set())]
 
 
 def lock_error(values):
@@ -37,17 +49,17 @@ def lock_error(values):
     return values[LOCK[0]] - values[LOCK[1]]
 
 
-def margins(where, code, saturated):
+def margins(where, code, devices):
     """(smallest Vds - Vdsat, lock error) at rest at the code, both in volts."""
     start = seed(where, code, name=f"seed_{code}")
     body = dut() + "\n" + fixture(idc="5u", iac=None, code=code) + start
-    probes = [f"print @{path}[vds] @{path}[vdss] @{path}[ids]" for path, _, _, _ in saturated]
+    probes = [f"print @{path}[vds] @{path}[vdss] @{path}[ids]" for path, _, _, _ in devices]
     probes.append("print " + " ".join(LOCK))
     log = ngspice.run(deck(where, f"headroom at code {code}", body, "op\n" + "\n".join(probes)),
                       where.directory, name=f"headroom_{code}")
-    names = [f"@{path}[{item}]" for path, _, _, _ in saturated for item in ("vds", "vdss", "ids")]
+    names = [f"@{path}[{item}]" for path, _, _, _ in devices for item in ("vds", "vdss", "ids")]
     values = ngspice.read_figures(log, names + list(LOCK))
-    table = sorted(margin_table(values, [path for path, _, _, _ in saturated]))
+    table = sorted(margin_table(values, [path for path, _, _, _ in devices]))
     for margin, path in table[:SHOWN]:
         print(f"headroom at code {code}, {path}: {margin * 1e3:.0f} mV", flush=True)
     error = lock_error(values)
@@ -57,10 +69,10 @@ def margins(where, code, saturated):
 
 def headroom(where):
     code = search(where)
-    saturated = [d for d in netlist.devices([where.netlist, TOP]) if d[2] not in TRIODE.get(d[1], set())]
+    devices = saturated(where)
     emit("code", code)
-    margin, error = margins(where, code, saturated)
-    top_margin, top_error = margins(where, TOP_CODE, saturated)
+    margin, error = margins(where, code, devices)
+    top_margin, top_error = margins(where, TOP_CODE, devices)
     emit("margin_mv", margin * 1e3)
     emit("margin_code15_mv", top_margin * 1e3)
     # the row takes the size of the error, so both are printed under one name
