@@ -104,7 +104,7 @@ crossings: netlists layout extracted
 		echo; cat build/signoff/crossings/spec/table.md; } > crossings/table.md; exit $$status
 
 # long transistor sweeps, outside CI; each writes its record in doc/records/ from its own run folder
-.PHONY: sweeps sweep-codes sweep-temperature sweep-noise sweep-mismatch sweep-fixed-code plots
+.PHONY: sweeps sweep-codes sweep-temperature sweep-supply sweep-noise sweep-mismatch sweep-fixed-code plots
 
 SWEEP_RUNS := build/work_sweeps
 SWEEP_COMMIT = $$(git rev-parse --short HEAD)$$(changed=$$(git status --porcelain --untracked-files=no -- xschem layout spice bandpass signoff | cut -c4- | paste -sd' '); test -z "$$changed" || echo " with circuits or benches modified ($$changed)")
@@ -128,13 +128,17 @@ define sweep
 		exit $$status
 endef
 
-sweeps: sweep-codes sweep-temperature sweep-noise sweep-mismatch sweep-fixed-code
+sweeps: sweep-codes sweep-temperature sweep-supply sweep-noise sweep-mismatch sweep-fixed-code
 
 sweep-codes: netlists layout extracted
 	$(call sweep,codes,codes --corner tt$(comma)slow$(comma)fast -j 1)
 
 sweep-temperature: netlists layout extracted
 	$(call sweep,temperature,response --corner tt$(comma)slow$(comma)fast --samples 0 --at temp=-40$(comma)-10$(comma)27$(comma)55$(comma)85 -j 1)
+
+# f0 at each corner's trimmed code at both ends of the supply range
+sweep-supply: netlists layout extracted
+	$(call sweep,supply,response --corner tt$(comma)slow$(comma)fast --samples 0 --at vdd=3.0$(comma)3.3$(comma)3.6 -j 1)
 
 sweep-noise: netlists layout extracted
 	$(call sweep,noise,spectrum --corner tt$(comma)slow$(comma)fast -j 1)

@@ -24,6 +24,7 @@ CSV_FOLDER = ROOT / "build" / "work_sweeps"
 CORNERS = ("tt", "slow", "fast")
 MISMATCH_CORNERS = ("tt", "slow")
 TEMPERATURES = (-40, -10, 27, 55, 85)
+SUPPLIES = (3.0, 3.3, 3.6)
 PHOTOCURRENTS = ("0A", "5uA")
 NOISE_FILES = {"0A": "spectrum_0", "5uA": "spectrum_5u"}
 NOISE_POINTS = (10e3, 100e3, 1e6, 10e6)
@@ -523,77 +524,94 @@ def codes_record(run_folder):
     return "\n".join(text), failures
 
 
-def _temperature_folder(run_folder, corner, temp):
-    """signoff names the folder after the value as it reads it (tt_temp_-40.0)."""
+# swept conditions: signoff's key, values, unit and the title of the record
+SWEPT = {"temperature": ("temp", TEMPERATURES, "C", "Temperature (C)", 27),
+         "supply": ("vdd", SUPPLIES, "V", "Supply (V)", 3.3)}
+
+
+def _condition_folder(run_folder, corner, key, value, unit):
+    """signoff names the folder after the value as it reads it (tt_temp_-40.0, tt_vdd_3.0)."""
     base = run_folder / "spec" / "response"
     found = []
-    for folder in base.glob(f"{corner}_temp_*"):
+    for folder in base.glob(f"{corner}_{key}_*"):
         try:
-            value = float(folder.name[len(f"{corner}_temp_"):])
+            read = float(folder.name[len(f"{corner}_{key}_"):])
         except ValueError:
             continue
-        if value == temp:
+        if read == value:
             found.append(folder)
     if len(found) > 1:
-        raise ParseError(f"{len(found)} run folders for {corner} at {temp} C")
-    return found[0] if found else base / f"{corner}_temp_{temp}"
+        raise ParseError(f"{len(found)} run folders for {corner} at {value:g} {unit}")
+    return found[0] if found else base / f"{corner}_{key}_{value}"
 
 
-def temperature_record(run_folder):
+def condition_record(run_folder, sweep):
+    """f0, Q and gain of each corner at its trimmed code against the swept temperature or supply."""
+    key, values, unit, column, reference = SWEPT[sweep]
     rows, corners = _limits()
     failures = []
     table = []
     drift = []
     data = []
     for corner in CORNERS:
-        at_27 = None
-        for temp in TEMPERATURES:
-            where = f"{corner}, {temp} C"
+        at_reference = None
+        for value in values:
+            where = f"{corner}, {value:g} {unit}"
             try:
-                run = _read_run(_temperature_folder(run_folder, corner, temp), parse_response_log, where)
+                run = _read_run(_condition_folder(run_folder, corner, key, value, unit), parse_response_log, where)
             except ParseError as error:
                 run = Run(where, error=str(error))
             if run.error:
                 failures.append((where, run.error))
-            line = [corner, temp, "" if run.code is None else run.code]
+            line = [corner, f"{value:g}", "" if run.code is None else run.code]
             for label in PHOTOCURRENTS:
                 if label not in run.figures:
                     line += ["", "", ""]
                     continue
                 f0, q, gain = run.figures[label]
                 line += [_mark(f0, rows["f0"], 1), _mark(q, rows["q"], 3), _mark(gain, rows["gain"], 2)]
-                data.append([corner, temp, label, run.code, f0, q, gain])
-                if temp == 27 and label == "5uA":
-                    at_27 = f0
+                data.append([corner, value, label, run.code, f0, q, gain])
+                if value == reference and label == "5uA":
+                    at_reference = f0
             table.append(line)
         lit = [row for row in data if row[0] == corner and row[2] == "5uA"]
-        if at_27 and lit:
-            worst = max(lit, key=lambda row: abs(row[4] - at_27))
+        if at_reference and lit:
+            worst = max(lit, key=lambda row: abs(row[4] - at_reference))
             f0s = [row[4] for row in lit]
             drift.append([corner, lit[0][3], f"{min(f0s):.1f} to {max(f0s):.1f}",
-                          f"{100 * (worst[4] - at_27) / at_27:+.2f} % at {worst[1]} C"])
+                          f"{100 * (worst[4] - at_reference) / at_reference:+.2f} % at {worst[1]:g} {unit}"])
         else:
             drift.append([corner, "", "not measured", "not measured"])
 
-    header = ["Corner", "Temperature (C)", "Code"]
+    header = ["Corner", column, "Code"]
     for label in PHOTOCURRENTS:
         header += [f"f0 at {label} (kHz)", f"Q at {label}", f"gain at {label} (dBohm)"]
+    other = "temperature" if key == "vdd" else "supply"
     text = [
-        "# Centre frequency, Q and gain against temperature",
+        f"# Centre frequency, Q and gain against {'temperature' if key == 'temp' else 'supply'}",
         "",
         "Each corner is trimmed at 27 C and 3.3 V as in production, and the response is then run at "
-        "that code at the corner's own supply and at each temperature. Process and passives are the "
-        "corner's: " + "; ".join(f"{name} is {_condition(corners[name])}" for name in CORNERS) + ". "
+        f"that code at the corner's own {other} and at each {'temperature' if key == 'temp' else 'supply'}. "
+        "Process and passives are the corner's: "
+        + "; ".join(f"{name} is {_condition(corners[name])}" for name in CORNERS) + ". "
         "A value outside its row's limits is marked (out). The limits are "
         f"{rows['f0']['min']} to {rows['f0']['max']} kHz for f0, {rows['q']['min']} to {rows['q']['max']} "
         f"for Q and {rows['gain']['min']} to {rows['gain']['max']} dBohm for the gain.",
         "",
-        _table(["Corner", "Code", "f0 at 5 uA (kHz)", "Largest change from 27 C"], drift),
+        _table(["Corner", "Code", "f0 at 5 uA (kHz)", f"Largest change from {reference:g} {unit}"], drift),
         "",
         _table(header, table),
     ]
-    _write_csv("temperature", ["corner", "temp", "photocurrent", "code", "f0_khz", "q", "gain_dbohm"], data)
+    _write_csv(sweep, ["corner", key, "photocurrent", "code", "f0_khz", "q", "gain_dbohm"], data)
     return "\n".join(text), failures
+
+
+def temperature_record(run_folder):
+    return condition_record(run_folder, "temperature")
+
+
+def supply_record(run_folder):
+    return condition_record(run_folder, "supply")
 
 
 def noise_record(run_folder):
@@ -813,7 +831,7 @@ def fixed_code_record(run_folder, samples):
     return "\n".join(text), failures
 
 
-RECORD_FILES = {"codes": "f0_codes.md", "temperature": "temperature.md", "noise": "noise.md",
+RECORD_FILES = {"codes": "f0_codes.md", "temperature": "temperature.md", "supply": "supply.md", "noise": "noise.md",
                 "mismatch": "mismatch.md", "fixed_code": "fixed_code.md"}
 
 
@@ -853,8 +871,8 @@ def main(argv=None):
 
     if args.sweep == "codes":
         body, failures = codes_record(args.run)
-    elif args.sweep == "temperature":
-        body, failures = temperature_record(args.run)
+    elif args.sweep in SWEPT:
+        body, failures = condition_record(args.run, args.sweep)
     elif args.sweep == "noise":
         body, failures = noise_record(args.run)
     elif args.sweep == "fixed_code":

@@ -332,6 +332,23 @@ def test_temperature_folders_by_value(tmp_path, monkeypatch):
     assert failures == [("fast, 55 C", "2 run folders for fast at 55 C")]
 
 
+def test_supply_folders_by_value(tmp_path, monkeypatch):
+    monkeypatch.setattr(sweeps, "CSV_FOLDER", tmp_path / "csv")
+    for corner in sweeps.CORNERS:
+        for vdd in sweeps.SUPPLIES:
+            folder = tmp_path / "spec" / "response" / f"{corner}_vdd_{vdd}"
+            folder.mkdir(parents=True)
+            (folder / "command.log").write_text(RESPONSE_LOG)
+    text, failures = sweeps.supply_record(tmp_path)
+    assert failures == []
+    assert text.startswith("# Centre frequency, Q and gain against supply\n")
+    assert "| fast | 3.6 | 4 | 1023.7 | 3.799 | 85.13 | 1024.1 | 3.796 | 85.12 |" in text
+    assert "Largest change from 3.3 V" in text
+    (tmp_path / "spec" / "response" / "tt_vdd_3.60").mkdir()
+    _, failures = sweeps.supply_record(tmp_path)
+    assert failures == [("tt, 3.6 V", "2 run folders for tt at 3.6 V")]
+
+
 def _sample(tmp_path, corner, sample, text):
     folder = tmp_path / "spec" / "response" / f"{corner}_sample_{sample}"
     folder.mkdir(parents=True)

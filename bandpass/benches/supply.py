@@ -8,7 +8,8 @@ from .. import ngspice
 from .common import PHOTOCURRENTS, deck, dut, emit, fixture, label, main, search, seed
 
 FREQUENCY = 1e6
-LOW_FREQUENCY = 100e3
+# below f0 vref carries the supply through its divider
+LOW_FREQUENCIES = (10e3, 100e3)
 SUPPLY = "v(vdd)"
 OUTPUT = "v(bp)"
 BIAS = ("v(xdut.vref)", "v(xdut.vtail)", "v(xdut.vcasn)", "v(xdut.vcasp)")
@@ -53,14 +54,15 @@ def supply(where):
     for idc in PHOTOCURRENTS:
         name = f"supply_{idc}"
         body = circuit(idc, code) + start
-        control = (f"ac dec 10 {LOW_FREQUENCY:g} {FREQUENCY:g}\n"
+        control = (f"ac dec 10 {LOW_FREQUENCIES[0]:g} {FREQUENCY:g}\n"
                    f"wrdata {name}.txt {' '.join((OUTPUT, SUPPLY, *BIAS))}\n")
         ngspice.run(deck(where, f"supply rejection at {label(idc)}", body, control), where.directory, name=name)
 
         path = where.directory / f"{name}.txt"
-        low = transfer_db(path, [OUTPUT], LOW_FREQUENCY)
+        for frequency in LOW_FREQUENCIES:
+            low = transfer_db(path, [OUTPUT], frequency)
+            print(f"supply to bp at {label(idc)}, {frequency / 1e3:g} kHz: {low[OUTPUT]:.2f} dB", flush=True)
         high = transfer_db(path, [OUTPUT, *BIAS], FREQUENCY)
-        print(f"supply to bp at {label(idc)}, 100 kHz: {low[OUTPUT]:.2f} dB", flush=True)
         for node in BIAS:
             print(f"supply to {node[2:-1]} at {label(idc)}, 1 MHz: {high[node]:.2f} dB", flush=True)
         print(f"supply to bp at {label(idc)}, 1 MHz: {high[OUTPUT]:.2f} dB", flush=True)
