@@ -142,7 +142,7 @@ rect m7 $right_bus [expr {$bus_low + $pitch_y}] [expr {$right_bus + 4}] [expr {$
 # bus (4 um). The array's cuts keep 0.6 um off the head metal, so that they do not crowd the
 # generator's Via1. The body is 10 um long rather than 5: at 5 um the kit's field-dependent
 # resistor model broke Newton's operating point of the filter at some mismatch samples.
-set lead_w 20
+set lead_w 45
 set lead_l 10
 set resistor [magic::gencell_makecell sg13g2::rppd w $lead_w l $lead_l m 1 nx 1 bar 0 guard 0]
 set lead_x [expr {$right_bus + 2 + ($lead_w - 10) / 2.0}]

@@ -5,6 +5,10 @@ devices of the schematic and the filter benches run ten times slower on it. Fing
 four nets are one device with ng fingers, so they are merged (widths, junction areas and perimeters
 summed), shorted dummies are dropped, and nets and devices take the schematic's names by matching
 device to device from the ports inwards. Every capacitor Magic extracted is kept.
+
+Magic books the whole diffusion of a net on one terminal, NMOS or PMOS alike, so a PMOS drain's
+junction to the N-well could be simulated as an NMOS junction to vss. Each net's junction area and
+perimeter are therefore shared out among all its source and drain terminals by width first.
 """
 
 import re
@@ -69,6 +73,33 @@ def parse(text):
     if name is None:
         raise ExtractionError("no subcircuit")
     return name, ports, devices, capacitors
+
+
+# junctions
+
+def _sides(device):
+    return (device["nets"][0], "ad", "pd"), (device["nets"][2], "as", "ps")
+
+
+def share_junctions(devices):
+    """MOS devices with each net's junction area and perimeter shared out by terminal width."""
+    mos = [device for device in devices if device["model"] in MOS and len(device["nets"]) == 4]
+    totals = defaultdict(lambda: {"area": 0.0, "perimeter": 0.0, "width": 0.0})
+    for device in mos:
+        width = number(device["params"]["w"])
+        for net, area, perimeter in _sides(device):
+            totals[net]["area"] += number(device["params"].get(area, "0"))
+            totals[net]["perimeter"] += number(device["params"].get(perimeter, "0"))
+            totals[net]["width"] += width
+    shared = {}
+    for device in mos:
+        params = dict(device["params"])
+        fraction = number(params["w"])
+        for net, area, perimeter in _sides(device):
+            params[area] = repr(totals[net]["area"] * fraction / totals[net]["width"])
+            params[perimeter] = repr(totals[net]["perimeter"] * fraction / totals[net]["width"])
+        shared[id(device)] = dict(device, params=params)
+    return [shared.get(id(device), device) for device in devices]
 
 
 # finger groups
@@ -234,15 +265,15 @@ def reduce(raw_text, schematic_text):
         raise ExtractionError(f"layout cell {cell} against schematic {schematic_cell}")
     if sorted(layout_ports) != sorted(ports):
         raise ExtractionError(f"ports {' '.join(layout_ports)} against {' '.join(ports)}")
-    matched, names = match(_schematic_devices(schematic), groups(devices), ports)
+    matched, names = match(_schematic_devices(schematic), groups(share_junctions(devices)), ports)
 
     lines = [f"* {cell}: Magic extraction typed out by layout/extracted.py, parallel fingers merged",
              f".subckt {schematic_cell} {' '.join(ports)}"]
     for wanted, group in matched:
         nets = [names[net] for net in group["nets"]]
         if wanted["model"] in MOS:
-            # Magic books a shared diffusion once, on one device of the net. A zero would make the
-            # kit's model compute its own area, so a side that owns none gets a negligible one.
+            # A zero would make the kit's model compute its own area, so the side of a net that
+            # Magic gave no diffusion gets a negligible one.
             junction = " ".join(f"{key}={_format(max(group['junction'][key], NONE[key]))}" for key in JUNCTION)
             lines.append(f"{wanted['name']} {' '.join(nets)} {wanted['model']} w={_format(group['w'])} "
                          f"l={_format(group['l'])} ng={group['ng']} {junction} pre_layout=0")

@@ -23,16 +23,33 @@ def test_fingers_merge_with_schematic_names_and_orientation():
     assert ".subckt pair inp out vdd vss" in text
     # two fingers, one of them drawn source-first: areas follow the nets, not the card order
     assert devices["XM1"] == ("XM1 vdd inp s vss sg13_hv_nmos w=2e-06 l=1e-06 ng=2 "
-                              "ad=5e-13 as=6e-13 pd=3e-06 ps=4e-06 pre_layout=0")
+                              "ad=5e-13 as=2e-13 pd=3e-06 ps=1.33333e-06 pre_layout=0")
     assert devices["XT"].startswith("XT s bias vss vss sg13_hv_nmos w=4e-06 l=2e-06 ng=2 ")
-    assert "as=8e-13" in devices["XT"] and "ps=4e-06" in devices["XT"]
+    assert "as=6e-13" in devices["XT"] and "ps=4e-06" in devices["XT"]
     assert devices["XR"] == "XR vdd out vss rppd w=1e-06 l=1e-05 b=0 m=1"
     assert set(devices) == {"XM1", "XT", "XR", "XM2", "XB"}
     assert total == pytest.approx(4.75e-15, rel=1e-9, abs=0)
 
 
-def test_a_side_with_no_diffusion_is_not_left_to_the_model():
+def test_each_net_shares_its_diffusion_out_by_width():
+    # s has 0.6 um2 and 4 um of junction over 6 um of width: 2 um of it in XM1, 4 um in XT
     devices = cards(extracted.reduce(RAW, SCHEMATIC)[0], "X")
+    assert "ad=4e-13" in devices["XT"] and "pd=2.66667e-06" in devices["XT"]
+
+
+def test_a_pmos_drain_gets_its_share_of_a_diffusion_booked_on_an_nmos():
+    raw = (CASES / "inverter_raw.spice").read_text()
+    schematic = (CASES / "inverter_schematic.spice").read_text()
+    devices = cards(extracted.reduce(raw, schematic)[0], "X")
+    assert "ad=3e-13 as=3e-13 pd=2e-06 ps=3e-06" in devices["XN"]
+    assert "ad=6e-13 as=6e-13 pd=4e-06 ps=4e-06" in devices["XP"]
+
+
+def test_a_net_with_no_diffusion_is_not_left_to_the_model():
+    raw = RAW.replace("ad=0.5p pd=3u as=0.2p", "ad=0 pd=0 as=0.2p")
+    raw = raw.replace("ad=0.3p pd=2u as=0.1p ps=1u", "ad=0.3p pd=2u as=0 ps=0")
+    devices = cards(extracted.reduce(raw, SCHEMATIC)[0], "X")
+    assert "as=1e-24" in devices["XM1"] and "ps=1e-12" in devices["XM1"]
     assert "ad=1e-24" in devices["XT"] and "pd=1e-12" in devices["XT"]
 
 

@@ -140,15 +140,15 @@ N 560 -475 720 -475 {}
 N 660 -435 720 -435 {}
 N 560 -10 560 90 {}
 N 560 150 560 300 {}
-C {sg13g2_pr/rppd.sym} 560 -430 0 0 {name=rref1 model=rppd spiceprefix=X body=vss w=4u l=127.9u b=0 m=1 value=8.32k}
+C {sg13g2_pr/rppd.sym} 560 -430 0 0 {name=rref1 model=rppd spiceprefix=X body=vss w=4u l=133u b=0 m=1 value=8.65k}
 T {rppd, 85 % of each half} 575 -445 0 0 0.2 0.2 {}
 C {lab_wire.sym} 560 -400 0 1 {name=n_rt1 lab=rt1}
-C {sg13g2_pr/rhigh.sym} 560 -370 0 0 {name=rhi1 model=rhigh spiceprefix=X body=vss w=8u l=8.8u b=0 m=1 value=1.52k}
+C {sg13g2_pr/rhigh.sym} 560 -370 0 0 {name=rhi1 model=rhigh spiceprefix=X body=vss w=8u l=9.15u b=0 m=1 value=1.58k}
 T {rhigh, 15 %: its -2300 ppm/K cancels the drift of f0 with temperature} 575 -385 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 560 -310 0 0 {name=rhi2 model=rhigh spiceprefix=X body=vss w=8u l=8.8u b=0 m=1 value=1.52k}
+C {sg13g2_pr/rhigh.sym} 560 -310 0 0 {name=rhi2 model=rhigh spiceprefix=X body=vss w=8u l=9.15u b=0 m=1 value=1.58k}
 C {lab_wire.sym} 560 -280 0 1 {name=n_rt2 lab=rt2}
-C {sg13g2_pr/rppd.sym} 560 -250 0 0 {name=rref2 model=rppd spiceprefix=X body=vss w=4u l=127.9u b=0 m=1 value=8.32k}
-T {200 mV at 10 uA across 19.7 kOhm} 575 -265 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 560 -250 0 0 {name=rref2 model=rppd spiceprefix=X body=vss w=4u l=133u b=0 m=1 value=8.65k}
+T {205 mV at 10 uA across 20.5 kOhm: one replica finger per 2.6 gyrator fingers} 575 -265 0 0 0.2 0.2 {}
 N 560 -220 560 -200 {}
 N 560 -200 560 -70 {}
 N 560 -200 660 -200 {}

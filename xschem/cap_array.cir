@@ -44,5 +44,5 @@ XC2_18 lpc vss cap_cmim w=31u l=31u
 XC2_19 lpc vss cap_cmim w=31u l=31u
 XC2_20 lpc vss cap_cmim w=31u l=31u
 XC2_21 lpc vss cap_cmim w=31u l=31u
-XRc lp lpc vss rppd w=20u l=10u b=0 m=1 ; 134 Ohm of phase lead for the drawn gyrator
+XRc lp lpc vss rppd w=45u l=10u b=0 m=1 ; 59 Ohm of phase lead for the drawn gyrator
 .ends

@@ -136,7 +136,7 @@ C {lab_pin.sym} 2100 30 0 0 {name=l40_c1 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 2100 160 0 0 {name=C2_21 model=cap_cmim spiceprefix=X w=31u l=31u m=1}
 C {lab_pin.sym} 2100 130 0 0 {name=l41_c0 lab=lpc}
 C {lab_pin.sym} 2100 190 0 0 {name=l41_c1 lab=vss}
-C {sg13g2_pr/rppd.sym} 2100 320 0 0 {name=Rc model=rppd spiceprefix=X body=vss w=20u l=10u b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2100 320 0 0 {name=Rc model=rppd spiceprefix=X body=vss w=45u l=10u b=0 m=1}
 C {lab_pin.sym} 2100 290 0 0 {name=l42_P lab=lp}
 C {lab_pin.sym} 2100 350 0 0 {name=l42_M lab=lpc}
-T {134 Ohm of phase lead for the drawn gyrator} 2210 310 0 0 0.2 0.2 {}
+T {59 Ohm of phase lead for the drawn gyrator} 2210 310 0 0 0.2 0.2 {}

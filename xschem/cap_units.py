@@ -6,10 +6,9 @@ UNIT = "w=31u l=31u"
 # Each node needs 32.8 pF in all. bp already carries the photodiode's 2 pF, the 1 pF load and
 # about 0.8 pF of OTA and wiring, lp only about 0.5 pF, hence 20 and 22 units.
 UNITS = {"c1": ("bp", 20), "c2": ("lpc", 22)}
-# The drawn OTAs lag about 1.2 degrees each at 1 MHz, and the gyrator turns that lag into a
-# negative conductance on bp that raised Q by 11%. A resistor in series with C2 gives back
-# g2 g3 R of damping.
-LEAD = "XRc lp lpc vss rppd w=20u l=10u b=0 m=1 ; 134 Ohm of phase lead for the drawn gyrator"
+# Q is centred by the 26:7 finger ratio, and the drawn gyrator's lag of about 0.4 degrees an OTA
+# adds a little more. A resistor in series with C2 gives back g2 g3 R of damping.
+LEAD = "XRc lp lpc vss rppd w=45u l=10u b=0 m=1 ; 59 Ohm of phase lead for the drawn gyrator"
 
 lines = [
     "* cap_array: typed out by xschem/cap_units.py, edit that script",

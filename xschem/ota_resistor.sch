@@ -62,10 +62,10 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 0 -320 0 0 {name=PC1 model=sg13_hv_pmos spicepref
 C {lab_pin.sym} 20 -320 0 1 {name=b2 lab=vdd hide_texts=true}
 C {lab_pin.sym} -20 -320 0 0 {name=g1 lab=vcasp}
 T {wide for 0.2 V Vdsat, the output's swing room} 110 -330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -200 0 0 {name=MC1 model=sg13_hv_nmos spiceprefix=X w=28u l=0.7u ng=7 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -200 0 0 {name=MC1 model=sg13_hv_nmos spiceprefix=X w=56u l=1.4u ng=7 m=1}
 C {lab_pin.sym} 20 -200 0 1 {name=b3 lab=vss hide_texts=true}
 C {lab_pin.sym} -20 -200 0 0 {name=g2 lab=vcasn}
-T {holds d1 off M1: A_i times its gain of about 60 sets the supply rejection;
+T {holds d1 off M1: A_i times its gain sets the supply rejection, hence 1.4 um;
 narrow, because d1 follows vdd and its capacitance is copied to out} 110 -215 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -80 0 0 {name=M1 model=sg13_hv_nmos spiceprefix=X w=2.45u l=2.7u ng=7 m=1}
 C {lab_pin.sym} 20 -80 0 1 {name=b4 lab=vss hide_texts=true}
@@ -101,11 +101,11 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 660 -320 0 1 {name=PC1o model=sg13_hv_pmos spicep
 C {lab_pin.sym} 640 -320 0 1 {name=b9 lab=vdd hide_texts=true}
 C {lab_pin.sym} 680 -320 0 1 {name=g7 lab=vcasp}
 T {matches XPC1} 720 -310 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 820 -320 0 0 {name=Cx model=cap_cmim spiceprefix=X w=9.5u l=2.66u m=1}
+C {sg13g2_pr/cap_cmim.sym} 820 -320 0 0 {name=Cx model=cap_cmim spiceprefix=X w=12.5u l=3.5u m=1}
 C {lab_pin.sym} 820 -290 0 1 {name=c1 lab=vss}
-T {about 42 fF: takes from cp1o what d1's capacitance
+T {about 68 fF: takes from cp1o what d1's capacitance
 draws from P1 when vdd moves, so out sees neither} 860 -390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 660 -200 0 1 {name=MC2 model=sg13_hv_nmos spiceprefix=X w=28u l=0.7u ng=7 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 660 -200 0 1 {name=MC2 model=sg13_hv_nmos spiceprefix=X w=56u l=1.4u ng=7 m=1}
 C {lab_pin.sym} 640 -200 0 1 {name=b10 lab=vss hide_texts=true}
 C {lab_pin.sym} 680 -200 0 1 {name=g8 lab=vcasn}
 T {matches XMC1: M1 and M2 at one Vds, so vcasn's noise cancels} 720 -210 0 0 0.2 0.2 {}
