@@ -649,3 +649,96 @@ Two more constraints come with the new cell and not with the old one:
 
 The code-15 rows need about 70 mV more Vgs at this corner, so they are not the design target, and
 the budget above is for every die at its own trimmed code.
+
+Second cut of the OTA: as built
+-------------------------------
+
+The cell follows the plan's simple mirrored output with these changes, each argued in the notes
+below: the cascodes of M1 and M2 have their gates on a filtered bias line vcasn instead of on M1's
+own source, a neutralising capacitor Cx sits on the output mirror, the gyrator OTA has 26 fingers
+rather than 25, and the replica's PMOS mirror is three times wider and longer than the OTA finger.
+Per finger the devices are M1 and M2 0.35/2.7 um, M3 and M4 1.3/1.35 um, T1 and T2 22.4/2 um (four
+times the landed width), MC1 and MC2 8/1.4 um, P1 and P1o 2.05/0.6 um, PC1 and PC1o 8/0.4 um, with
+RP of 27 kOhm a finger (half the landed value). vref is 19/28 of vdd and vcasn 23/28, each from
+the rppd divider through its own filter. Runs marked exploration below were ``signoff sim`` on a
+configuration of our own in build/ with hand-edited copies of the netlists, or hand-run decks of
+one OTA biased by ideal sources; they are not repeated by any make target.
+
+**M1 alone cascoded left an offset.** With only M1 cascoded, M1 sat at 0.75 V of Vds and M2, whose
+drain is the output at vref, at 1.7 V. Channel-length modulation then made 135 against 144 uA at
+ss, wcs, 3.0 V, 85 C, an offset current of 8.8 uA, or 43 mV at the input of g2 (exploration, one
+OTA). M2 now has the same cascode, so both input devices sit at one Vds.
+
+**A cascode biased from the input coupled the supply into bp.** The plan's cascode follows M1's
+source. We first tied its gate to M1's gate, which keeps M1 at Vgs(M1) - Vgs(MC1) whatever the
+signal. Room for M1 then asks for a small Vgs(MC1), and with the body effect that took 16 um a
+finger at 0.45 um: at 4 um M1 kept 4 mV over Vdsat at ss hot, at 16 um 74 mV (exploration). The
+filter built that way read -27 dB of supply transfer at 1 MHz (-26.4 dB at fast), against -40.
+One OTA alone with 1 V on vdd pushed 405 nA into its output at 10 kHz and 1.5 uA at 1 MHz. Two
+mechanisms add up. The P1 diode's gate d1 follows vdd, and M1's current moves with it through
+M1's gds behind the cascode: M1 sat at the edge of saturation with A_i = 14, and the 0.45 um
+cascode has a gain of 35. The capacitance from d1 to ground, mostly the wide cascode's drain and
+gate overlap (about 230 fF), draws a current from P1 that P1o copies to the output.
+
+We fixed it in three steps, each measured on one OTA at tt (exploration). The cascodes' gates moved
+to vcasn, a divider tap above vref behind a 40 kHz filter, so the cascode can be narrow and M1 sits
+about 0.3 V above Vdsat (A_i = 35): 264 nA/V at 10 kHz. The cascodes became 8/1.4 um, whose gain
+took the figure to 190 nA/V. Cx from cp1o to vss, the output side of the mirror, draws the same
+current from P1o that d1's capacitance draws from P1, because cp1o follows vdd through PC1o's gate
+as d1 does through the diode. Its optimum is sharp (about a 2 dB step for each half micron of
+side), so it was tuned on the extracted OTAs at tt, slow, fast and ss hot together: 12.5 um square
+on the 25-finger base. Whatever vcasn carries reaches M1 and M2 alike and cancels at the output,
+because both sit at one Vds. Making M1 twice as long instead halved the 10 kHz figure again but
+raised the input Vgs so that the tails at ss hot lost 116 mV; that was dropped.
+
+**The cascode bias grew with the current.** The landed vcasp came from a diode about seven times
+weaker than a PC finger, so the mirror's margin grew with the overdrive: at ss hot, code 13 P1o
+kept about 200 mV while PC1o was 8 mV short of its swing. vcasp is now a fixed 0.15 V (1.3 uA of
+I_REF through 111 kOhm) under the gate line of a four-finger copy of P1 fed by four tail fingers.
+A PC finger then holds the mirror device at its Vdsat, less the difference between the cascode's
+overdrive and the mirror's Vov - Vdsat (about 80 mV), plus that 0.15 V and a tenth of RP's drop,
+which the copy's RP carries 1.1 times over. The margins at rest are 66 to 95 mV at every corner
+and code (sign-off run below). Tied straight to the copy's gate line, the margin was -70 to -98 mV.
+
+**The replica's mirror.** With the replica's mirror at the OTA finger, its input offset was
+5.4 mV one sigma (2.7% of V_R), against 3.2 mV for the landed replica, whose mirrors were three
+times wider and longer. With P1 and P1o at 3 times the finger and RP at half the OTAs' value per
+finger current (its heavier side carries both mirror devices under V_R's 25% split) it is
+4.2 mV, 2.1% of V_R, and the replica's mirror keeps 67 to 153 mV (exploration, 20 seeds and the
+headroom bench).
+
+**Q fell with the lag.** The drawn OTAs lag 0.3 to 0.45 degrees at 1 MHz, a third of the landed
+ones, so the gyrator no longer raises Q by 11%. With 25:7 fingers and Rc shorted, Q read 3.61 to
+3.68 on the schematic and the slowest dice at 85 C fell to 83.95 dBohm (exploration). The gyrator
+OTA has 26 fingers, R_REF is 4% longer so that the codes stay where they were, and Rc is 59 Ohm
+(45 by 10 um, the length kept at 10 um for the reason given in the note on Rc above). Q reads 3.76
+to 3.89 at the three corners.
+
+**Room.** With vref at 19/28 the smallest margin over a period of the tone is 28 mV at ss hot
+(P1 and P1o) and 18 mV at fast (sign-off run below), and every at-rest margin at the trimmed
+codes is 66 mV or more. The window can be moved: with vcasn one divider unit higher HD3 at slow
+gained 0.2 dB and the supply transfer at ss hot 0.2 dB, which was not worth the cascodes' room.
+
+**HD3.** Each OTA alone is about 1 dB less linear than the symmetrical cell at tt (-50.3 against
+-51.1 dBc at 185 mV, ``make ota``). At ff, bcs, 3.6 V, -40 C each OTA reads -40 to -41 dBc whether
+the cascodes sit on vcasn, on the inputs or are left out (exploration), so the fixed cascode does
+not set it. The filter reads -50.7 dBc there against -50, and -59.0 dBc at slow, under the stretch
+row's -60, which stays listed.
+
+Every figure in the table below is from ``signoff run signoff/bandpass.toml`` on the circuits of
+313fc4c, with the OTAs and the capacitor array extracted:
+
+=====================================================  ==============  ==============  ==============  ==============
+Row                                                    tt              slow            fast            ss, wcs, 3.0 V, 85 C
+=====================================================  ==============  ==============  ==============  ==============
+Smallest Vds - Vdsat over the tone (mV)                36.7            55.9            18.2            27.8
+Smallest Vds - Vdsat at rest, trimmed code (mV)        82              95              66              77
+The same at code 15 (mV)                                               98              65              79
+HD3 (dBc)                                              -61.5           -59.0           -61.4           -69.2
+Supply transfer at 1 MHz (dB)                          -52.0           -46.2           -59.5           -45.6
+Input noise at 1 MHz (pA/rtHz)                         7.42            6.76            7.84            9.01
+Power (mW)                                             1.56
+=====================================================  ==============  ==============  ==============  ==============
+
+At ff, bcs, 3.0 V, 85 C, code 15 the tails keep 37 mV at rest (the replica's) and 47 mV (the
+OTAs'), under the row's 50 mV. That row was -1065 mV with the landed cell; it stays listed.
