@@ -659,7 +659,7 @@ own source, a neutralising capacitor Cx sits on the output mirror, the gyrator O
 rather than 25, and the replica's PMOS mirror is three times wider and longer than the OTA finger.
 Per finger the devices are M1 and M2 0.35/2.7 um, M3 and M4 1.3/1.35 um, T1 and T2 22.4/2 um (four
 times the landed width), MC1 and MC2 8/1.4 um, P1 and P1o 2.05/0.6 um, PC1 and PC1o 8/0.4 um, with
-RP of 27 kOhm a finger (half the landed value). vref is 19/28 of vdd and vcasn 23/28, each from
+RP of 26.5 kOhm a finger (0.38 of the landed value). vref is 19/28 of vdd and vcasn 23/28, each from
 the rppd divider through its own filter. Runs marked exploration below were ``signoff sim`` on a
 configuration of our own in build/ with hand-edited copies of the netlists, or hand-run decks of
 one OTA biased by ideal sources; they are not repeated by any make target.
@@ -671,8 +671,9 @@ OTA). M2 now has the same cascode, so both input devices sit at one Vds.
 
 **A cascode biased from the input coupled the supply into bp.** The plan's cascode follows M1's
 source. We first tied its gate to M1's gate, which keeps M1 at Vgs(M1) - Vgs(MC1) whatever the
-signal. Room for M1 then asks for a small Vgs(MC1), and with the body effect that took 16 um a
-finger at 0.45 um: at 4 um M1 kept 4 mV over Vdsat at ss hot, at 16 um 74 mV (exploration). The
+signal. Room for M1 then asks for a small Vgs(MC1), and with the body effect that took a wide
+device: at 0.5 um long, M1 kept 4 mV over Vdsat at ss hot with 4 um a finger and 74 mV with 20 um
+(exploration); the filter below used 16 um at 0.45 um. The
 filter built that way read -27 dB of supply transfer at 1 MHz (-26.4 dB at fast), against -40.
 One OTA alone with 1 V on vdd pushed 405 nA into its output at 10 kHz and 1.5 uA at 1 MHz. Two
 mechanisms add up. The P1 diode's gate d1 follows vdd, and M1's current moves with it through
