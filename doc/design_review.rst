@@ -385,3 +385,39 @@ band-stop and inverse band-pass variants, which are not built yet and stand in s
        the OTA current ran away where the window is closed (design notes). The headroom rows
        (code 15 on both processes, ss at 85 C), the lock-error rows and the mismatch dice at the
        ends of the temperature range cover it, CI
+
+Findings of the plan's review of the OTA's second cut
+------------------------------------------------------
+
+The plan's review of its section on the second cut (findings O1 to O4) is answered as follows.
+The second cut returns to an output on an input device's drain, the case of R2 above; the swing
+rows below cover it, and the design notes give the window at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 55
+
+   * - Case
+     - Finding
+     - Covered by
+   * - O1
+     - In the simple mirrored output M1's drain follows vdd, about -37 dB of supply transfer at
+       L = 2 um without a cascode.
+     - Both input devices have NMOS cascodes, with their gates on the filtered line vcasn rather
+       than on M1's source: the source-referenced form needed a cascode so wide that the
+       capacitance on the mirror's gate line set the transfer at -27 dB (design notes). Cx
+       neutralises what that capacitance still draws. Rows ``supply_rejection`` (CI, -46.2 to
+       -59.5 dB) and ``supply_rejection_ss_hot`` (CI, -45.6 dB); ``make crossings``; f0 against
+       supply in ``make sweep-supply``
+   * - O2
+     - The input trough costs at least half the swing, which the plan's budget had left out.
+     - The budget in the design notes counts the trough and lp's offset. The distortion bench prints
+       the smallest Vds - Vdsat of every saturated device over one period of the 10 uA tone: rows
+       ``swing_headroom`` (CI, 18.2 mV or more) and ``swing_headroom_ss_hot`` (CI, 27.8 mV), and at
+       every crossing in ``make crossings``
+   * - O3
+     - A symmetrical dual-output g1 in the inverse band-pass would keep the turnaround branch.
+     - not built; the inverse band-pass stands in signoff/pending
+   * - O4
+     - The headroom target was taken at 5 uA only, while lp's trough is 24 mV deeper at 0 uA.
+     - The swing rows take both photocurrents, CI
