@@ -22,7 +22,8 @@ RECORDS = ROOT / "doc" / "records"
 CSV_FOLDER = ROOT / "build" / "work_sweeps"
 
 CORNERS = ("tt", "slow", "fast")
-MISMATCH_CORNERS = ("tt", "slow")
+# the same sweep takes the slow dice to 85 C for the project's rows at that end
+MISMATCH_RUNS = (("tt", None), ("slow", None), ("slow", 85))
 TEMPERATURES = (-40, -10, 27, 55, 85)
 SUPPLIES = (3.0, 3.3, 3.6)
 PHOTOCURRENTS = ("0A", "5uA")
@@ -674,11 +675,14 @@ def mismatch_record(run_folder, samples):
     summary = []
     data = []
     low, high = rows["f0"]["min"], rows["f0"]["max"]
-    for corner in MISMATCH_CORNERS:
+    for corner, temp in MISMATCH_RUNS:
+        condition = dict(corners[corner]) if temp is None else dict(corners[corner], temp=temp)
+        label_of_run = corner if temp is None else f"{corner} at {temp} C"
+        prefix = corner if temp is None else f"{corner}_temp_{temp}"
         runs = []
         for sample in range(1, samples + 1):
-            where = f"{corner} sample {sample}"
-            run = _read_run(run_folder / "spec" / "response" / f"{corner}_sample_{sample}", parse_response_log, where)
+            where = f"{label_of_run} sample {sample}"
+            run = _read_run(run_folder / "spec" / "response" / f"{prefix}_sample_{sample}", parse_response_log, where)
             if run.error:
                 failures.append((where, run.error))
             runs.append((sample, run))
@@ -686,25 +690,25 @@ def mismatch_record(run_folder, samples):
         good = [(sample, run) for sample, run in runs if not run.error]
         for sample, run in good:
             for label in PHOTOCURRENTS:
-                data.append([corner, sample, label, run.code, *run.figures[label]])
+                data.append([label_of_run, sample, label, run.code, *run.figures[label]])
         for index, name, digits in ((0, "f0 (kHz)", 1), (1, "Q", 3), (2, "gain (dBohm)", 2)):
             for label in PHOTOCURRENTS:
                 values = [run.figures[label][index] for _, run in good]
                 try:
                     stats = statistics(values)
                 except MeasureError as error:
-                    failures.append((f"{corner}, {name} at {label}", str(error)))
+                    failures.append((f"{label_of_run}, {name} at {label}", str(error)))
                     continue
-                summary.append([corner, f"{name} at {label}", stats.count, f"{stats.minimum:.{digits}f}",
+                summary.append([label_of_run, f"{name} at {label}", stats.count, f"{stats.minimum:.{digits}f}",
                                 f"{stats.maximum:.{digits}f}", f"{stats.mean:.{digits}f}", f"{stats.sigma:.{digits + 1}f}"])
 
         # At a corner run at the search's own conditions the search and the response see the same part.
-        same = corners[corner]["temp"] == trim.SEARCH_TEMP and corners[corner]["vdd"] == trim.SEARCH_VDD
+        same = condition["temp"] == trim.SEARCH_TEMP and condition["vdd"] == trim.SEARCH_VDD
         for sample, run in good:
             searched = run.search[run.code]
             lit = run.figures["5uA"][0]
             if same and abs(lit - searched) > SEARCH_AGREEMENT * searched:
-                failures.append((f"{corner} sample {sample}", f"the trim search read {searched:.1f} kHz at code "
+                failures.append((f"{label_of_run} sample {sample}", f"the trim search read {searched:.1f} kHz at code "
                                  f"{run.code} and the response {lit:.1f} kHz at 5 uA"))
 
         out = []
@@ -728,7 +732,7 @@ def mismatch_record(run_folder, samples):
                           f"{q:.3f}", f"{gain:.2f}"])
 
         sections += [
-            f"## {corner}, {_condition(corners[corner])}",
+            f"## {label_of_run}, {_condition(condition)}",
             "",
             f"Trim codes: " + ", ".join(f"{code} ({count})" for code, count in sorted(codes.items())) + ".",
             "",
@@ -744,7 +748,8 @@ def mismatch_record(run_folder, samples):
         "# Centre frequency after trim over mismatch",
         "",
         f"Each of {samples} mismatch samples at tt and at slow is trimmed for itself at 27 C and 3.3 V "
-        "and then run at the corner, on the extracted OTAs and capacitor array with bias_trim as "
+        "and then run at the corner, and the slow ones at 85 C as well, on the extracted OTAs and "
+        "capacitor array with bias_trim as "
         "schematic (the response bench). Sigma is the sample standard deviation. A sample counts as "
         "outside the window when its f0 at either photocurrent is. The search column is the f0 that "
         "the trim search read at the chosen code, at 27 C and 3.3 V. At tt, whose own conditions those "

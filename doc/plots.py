@@ -125,7 +125,7 @@ def mismatch(out):
     fig, ax = plt.subplots(figsize=(5.5, 3.2), dpi=DPI)
     every = [row["f0_khz"] for row in table]
     bins = np.arange(min(940, 4 * np.floor(min(every) / 4)), max(1062, max(every) + 4), 4)
-    for corner in ("tt", "slow"):
+    for corner in ("tt", "slow", "slow at 85 C"):
         values = [row["f0_khz"] for row in table if row["corner"] == corner]
         ax.hist(values, bins=bins, alpha=0.6, label=f"{corner}, {len(values)} samples")
     for edge in (950, 1050):

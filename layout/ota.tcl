@@ -7,9 +7,9 @@ set nf [dict get $fingers $cell]
 # Sizes in um: w and l of one finger (xschem/ota_gyrator.sch, w/ng), and the rppd bar and the
 # Cx plate of the 25-finger cell, whose rppd width and Cx length scale with the finger count
 set size {
-    input   {0.35 2.7}
-    triode  {1.3 1.35}
-    tail    {22.4 2.0}
+    input   {0.35 2.85}
+    triode  {1.3 1.42}
+    tail    {26.88 2.0}
     casn    {8.0 1.4}
     mirror  {2.05 0.6}
     casp    {8.0 0.4}

@@ -359,11 +359,13 @@ def test_mismatch_record(tmp_path, monkeypatch):
     monkeypatch.setattr(sweeps, "CSV_FOLDER", tmp_path / "csv")
     low = RESPONSE_LOG.replace("1024.14 kHz", "940.00 kHz")
     # the search read 1024.15 kHz, so at tt a response of 940 kHz is a different part
-    for corner in sweeps.MISMATCH_CORNERS:
-        _sample(tmp_path, corner, 1, RESPONSE_LOG)
-        _sample(tmp_path, corner, 2, low)
+    for prefix in ("tt", "slow", "slow_temp_85"):
+        _sample(tmp_path, prefix, 1, RESPONSE_LOG)
+        _sample(tmp_path, prefix, 2, low)
     text, failures = sweeps.mismatch_record(tmp_path, 3)
-    assert [where for where, _ in failures] == ["tt sample 3", "tt sample 2", "slow sample 3"]
+    assert [where for where, _ in failures] == ["tt sample 3", "tt sample 2", "slow sample 3",
+                                                "slow at 85 C sample 3"]
+    assert "## slow at 85 C, ss with wcs passives, 3.0 V, 85 C" in text
     assert "Samples outside 950 to 1050 kHz: 2 (code 4, 1023.7 kHz at 0A, 940.0 kHz at 5uA)." in text
     assert "| tt | f0 (kHz) at 5uA | 2 | 940.0 | 1024.1 | 982.1 | 59.50 |" in text
     assert "| 3 | failed |" in text

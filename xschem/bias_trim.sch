@@ -374,20 +374,24 @@ C {lab_pin.sym} 3800 120 0 1 {name=b_en2 lab=vss hide_texts=true}
 T {matches Xen1} 3870 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 3960 -170 0 0 {name=rz model=rppd spiceprefix=X body=vss w=1u l=125u b=0 m=1 value=32.4k}
 T {cancels the right-half-plane zero} 4050 -180 0 0 0.2 0.2 {}
-T {loop capacitor, six units, 54 pF in all} 4020 -80 0 0 0.2 0.2 {}
+T {loop capacitor, six 75 um units and one 75 by 30 um, 54 pF in all: MIM.g caps a plate at 5625 um2} 4020 -80 0 0 0.2 0.2 {}
 T {filter vtail noise at 1 MHz, two units} 4240 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 4220 -130 0 0 {name=cl1 model=cap_cmim spiceprefix=X w=75u l=80u m=1}
+C {sg13g2_pr/cap_cmim.sym} 4220 -130 0 0 {name=cl1 model=cap_cmim spiceprefix=X w=75u l=75u m=1}
 N 4220 -160 4220 -200 {}
-C {sg13g2_pr/cap_cmim.sym} 4620 -130 0 0 {name=cl2 model=cap_cmim spiceprefix=X w=75u l=80u m=1}
+C {sg13g2_pr/cap_cmim.sym} 4620 -130 0 0 {name=cl2 model=cap_cmim spiceprefix=X w=75u l=75u m=1}
 N 4620 -160 4620 -200 {}
-C {sg13g2_pr/cap_cmim.sym} 5020 -130 0 0 {name=cl3 model=cap_cmim spiceprefix=X w=75u l=80u m=1}
+C {sg13g2_pr/cap_cmim.sym} 5020 -130 0 0 {name=cl3 model=cap_cmim spiceprefix=X w=75u l=75u m=1}
 N 5020 -160 5020 -200 {}
-C {sg13g2_pr/cap_cmim.sym} 5420 -130 0 0 {name=cl4 model=cap_cmim spiceprefix=X w=75u l=80u m=1}
+C {sg13g2_pr/cap_cmim.sym} 5420 -130 0 0 {name=cl4 model=cap_cmim spiceprefix=X w=75u l=75u m=1}
 N 5420 -160 5420 -200 {}
-C {sg13g2_pr/cap_cmim.sym} 5820 -130 0 0 {name=cl5 model=cap_cmim spiceprefix=X w=75u l=80u m=1}
+C {sg13g2_pr/cap_cmim.sym} 5820 -130 0 0 {name=cl5 model=cap_cmim spiceprefix=X w=75u l=75u m=1}
 N 5820 -160 5820 -200 {}
-C {sg13g2_pr/cap_cmim.sym} 6220 -130 0 0 {name=cl6 model=cap_cmim spiceprefix=X w=75u l=80u m=1}
+C {sg13g2_pr/cap_cmim.sym} 6220 -130 0 0 {name=cl6 model=cap_cmim spiceprefix=X w=75u l=75u m=1}
 N 6220 -160 6220 -200 {}
+C {sg13g2_pr/cap_cmim.sym} 6420 -130 0 0 {name=cl7 model=cap_cmim spiceprefix=X w=75u l=30u m=1}
+N 6420 -160 6420 -200 {}
+N 6220 -200 6420 -200 {}
+N 6220 -100 6420 -100 {}
 C {sg13g2_pr/cap_cmim.sym} 4220 60 0 0 {name=ct1 model=cap_cmim spiceprefix=X w=75u l=75u m=1}
 N 4220 30 4220 0 {}
 N 4220 90 4220 300 {}
@@ -400,7 +404,7 @@ C {lab_pin.sym} 4620 0 0 1 {name=l_vtail_1020_0 lab=vtail}
 C {sg13g2_pr/sg13_hv_nmos.sym} 6620 -200 0 0 {name=xclamp model=sg13_hv_nmos spiceprefix=X w=2u l=1u ng=1 m=1}
 C {lab_pin.sym} 6640 -200 0 1 {name=b_xclamp lab=vss hide_texts=true}
 C {lab_pin.sym} 6600 -200 0 0 {name=g_xclamp lab=d4}
-T {gate at 24/28 vdd: stops x 0.3 to 0.6 V below vref} 6710 -210 0 0 0.2 0.2 {}
+T {gate at 25/29 vdd: stops x 0.3 to 0.6 V below vref} 6710 -210 0 0 0.2 0.2 {}
 N 6640 -600 6640 -230 {}
 N 6640 -170 6640 -140 {}
 C {lab_pin.sym} 6640 -140 0 1 {name=l_x_6640_-140 lab=x}
@@ -428,12 +432,12 @@ C {lab_wire.sym} 7200 -230 0 1 {name=n_gb lab=gb}
 C {sg13g2_pr/sg13_hv_pmos.sym} 7180 -340 0 0 {name=da model=sg13_hv_pmos spiceprefix=X w=8.2u l=0.6u ng=4 m=1}
 C {lab_pin.sym} 7200 -340 0 1 {name=b_da lab=vdd hide_texts=true}
 T {four P1 fingers at the OTAs' density: gb is their gate line} 7270 -350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 7180 120 0 0 {name=ta model=sg13_hv_nmos spiceprefix=X w=89.6u l=2u ng=4 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 7180 120 0 0 {name=ta model=sg13_hv_nmos spiceprefix=X w=107.5u l=2u ng=4 m=1}
 C {lab_pin.sym} 7200 120 0 1 {name=b_ta lab=vss hide_texts=true}
 C {lab_pin.sym} 7160 120 0 0 {name=g_ta lab=vtail}
 T {four tail fingers} 7270 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 7400 -140 0 0 {name=rc model=rppd spiceprefix=X body=vss w=0.5u l=215u b=0 m=1 value=111k}
-T {1.3 uA drop puts vcasp about 0.15 V under gb} 7470 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 7400 -140 0 0 {name=rc model=rppd spiceprefix=X body=vss w=0.5u l=250u b=0 m=1 value=129k}
+T {1.3 uA puts vcasp about 0.17 V under gb} 7470 -150 0 0 0.2 0.2 {}
 C {lab_pin.sym} 7400 -60 0 1 {name=l_vcasp_7400_-60 lab=vcasp}
 C {sg13g2_pr/sg13_hv_nmos.sym} 7380 20 0 0 {name=cb0 model=sg13_hv_nmos spiceprefix=X w=4u l=1u ng=4 m=1}
 C {lab_pin.sym} 7400 20 0 1 {name=b_cb0 lab=vss hide_texts=true}
@@ -444,9 +448,9 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 7380 120 0 0 {name=nb0 model=sg13_hv_nmos spicepr
 C {lab_pin.sym} 7400 120 0 1 {name=b_nb0 lab=vss hide_texts=true}
 C {lab_pin.sym} 7360 120 0 0 {name=g_nb0 lab=ndac}
 T {4 DAC units, 1.3 uA from I_REF} 7470 110 0 0 0.2 0.2 {}
-T {vcasp sits a fixed 0.15 V under the gate line of a P1 copy. A PC finger then holds the mirror device
+T {vcasp sits a fixed 0.17 V under the gate line of a P1 copy. A PC finger then holds the mirror device
 at its Vdsat less about 0.1 V, the difference of the cascode's Vgs and the mirror's Vdsat,
-plus that 0.15 V and a tenth of RP's drop: 55 to 90 mV at rest at every corner and code.} 7140 340 0 0 0.2 0.2 {}
+plus that 0.17 V and a tenth of RP's drop.} 7140 340 0 0 0.2 0.2 {}
 
 N 7800 -230 7800 -170 {}
 N 7800 -110 7800 -30 {}
@@ -460,7 +464,7 @@ T {a 40 kHz pole with the two units} 7870 -150 0 0 0.2 0.2 {}
 C {lab_pin.sym} 7800 -80 0 1 {name=l_vcasn_7800_-80 lab=vcasn}
 C {sg13g2_pr/cap_cmim.sym} 7800 0 0 0 {name=ccn1 model=cap_cmim spiceprefix=X w=75u l=75u m=1}
 C {sg13g2_pr/cap_cmim.sym} 7950 0 0 0 {name=ccn2 model=cap_cmim spiceprefix=X w=75u l=75u m=1}
-T {vcasn is d5, 4/28 of vdd above vref, behind a filter. The OTAs' NMOS cascodes then hold M1 and M2
+T {vcasn is d5, 4/29 of vdd above vref, behind a filter. The OTAs' NMOS cascodes then hold M1 and M2
 near 0.3 V above Vdsat at rest, and what vcasn carries reaches M1 and M2 alike and cancels.} 7760 340 0 0 0.2 0.2 {}
 
 N 8800 -600 8800 -570 {}
@@ -558,9 +562,12 @@ C {sg13g2_pr/rppd.sym} 9550 -140 0 0 {name=rd27 model=rppd spiceprefix=X body=vs
 N 9550 -110 9550 -90 {}
 C {lab_pin.sym} 9550 -100 0 0 {name=l_d27_750_-100 lab=d27}
 C {sg13g2_pr/rppd.sym} 9550 -60 0 0 {name=rd28 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1 value=13.0k}
-N 9550 -30 9550 300 {}
-T {Xrd1 to Xrd28 are equal units, about 9 uA in all. vdiv sits at 19 of 28 units above vss,
-d5 (vcasn) at 23 and d4, the gate of the x clamp and of the precharge, at 24.} 8800 340 0 0 0.2 0.2 {}
+N 9550 -30 9550 -10 {}
+C {lab_pin.sym} 9550 -20 0 0 {name=l_d28_750_-20 lab=d28}
+C {sg13g2_pr/rppd.sym} 9550 20 0 0 {name=rd29 model=rppd spiceprefix=X body=vss w=1u l=50u b=0 m=1 value=13.0k}
+N 9550 50 9550 300 {}
+T {Xrd1 to Xrd29 are equal units, about 9 uA in all. vdiv sits at 20 of 29 units above vss,
+d5 (vcasn) at 24 and d4, the gate of the x clamp and of the precharge, at 25.} 8800 340 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/cap_cmim.sym} 9950 60 0 0 {name=cd1 model=cap_cmim spiceprefix=X w=75u l=75u m=1}
 N 9950 30 9950 0 {}
@@ -649,7 +656,7 @@ and Xrfb1 with Xcr1 to Xcr8.} 9950 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 14480 -400 0 0 {name=pre1 model=sg13_hv_nmos spiceprefix=X w=2u l=1u ng=1 m=1}
 C {lab_pin.sym} 14500 -400 0 1 {name=b_pre1 lab=vss hide_texts=true}
 C {lab_pin.sym} 14460 -400 0 0 {name=g_pre1 lab=d4}
-T {gate at 24/28 vdd, as Xxclamp} 14570 -410 0 0 0.2 0.2 {}
+T {gate at 25/29 vdd, as Xxclamp} 14570 -410 0 0 0.2 0.2 {}
 N 14500 -600 14500 -430 {}
 N 14500 -370 14500 -340 {}
 C {lab_pin.sym} 14500 -340 0 1 {name=l_vf_14500_-340 lab=vf}
