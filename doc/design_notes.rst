@@ -698,8 +698,8 @@ kept about 200 mV while PC1o was 8 mV short of its swing. vcasp is now a fixed 0
 I_REF through 111 kOhm) under the gate line of a four-finger copy of P1 fed by four tail fingers.
 A PC finger then holds the mirror device at its Vdsat, less the difference between the cascode's
 overdrive and the mirror's Vov - Vdsat (about 80 mV), plus that 0.15 V and a tenth of RP's drop,
-which the copy's RP carries 1.1 times over. The margins at rest are 66 to 95 mV at every corner
-and code (sign-off run below). Tied straight to the copy's gate line, the margin was -70 to -98 mV.
+which the copy's RP carries 1.1 times over. Tied straight to the copy's gate line, the margin was
+-70 to -98 mV. The fixed drop was later raised to 0.17 V (below).
 
 **The replica's mirror.** With the replica's mirror at the OTA finger, its input offset was
 5.4 mV one sigma (2.7% of V_R), against 3.2 mV for the landed replica, whose mirrors were three
@@ -708,16 +708,17 @@ finger current (its heavier side carries both mirror devices under V_R's 25% spl
 4.2 mV, 2.1% of V_R, and the replica's mirror keeps 67 to 153 mV (exploration, 20 seeds and the
 headroom bench).
 
-**Q fell with the lag.** The drawn OTAs lag 0.3 to 0.45 degrees at 1 MHz, a third of the landed
-ones, so the gyrator no longer raises Q by 11%. With 25:7 fingers and Rc shorted, Q read 3.61 to
+**Q fell with the lag.** The first drawing of the new OTAs lagged 0.3 to 0.45 degrees at 1 MHz,
+a third of the landed ones, so the gyrator no longer raised Q by 11%. With 25:7 fingers and Rc shorted, Q read 3.61 to
 3.68 on the schematic and the slowest dice at 85 C fell to 83.95 dBohm (exploration). The gyrator
 OTA has 26 fingers, R_REF is 4% longer so that the codes stay where they were, and Rc is 59 Ohm
 (45 by 10 um, the length kept at 10 um for the reason given in the note on Rc above). Q reads 3.76
-to 3.89 at the three corners.
+to 3.89 at the three corners. The drawn OTAs lag 0.5 to 0.7 degrees at 1 MHz in their own sign-off
+runs.
 
-**Room.** With vref at 19/28 the smallest margin over a period of the tone is 28 mV at ss hot
-(P1 and P1o) and 18 mV at fast (sign-off run below), and every at-rest margin at the trimmed
-codes is 66 mV or more. The window can be moved: with vcasn one divider unit higher HD3 at slow
+**Room.** With vref at 19/28 the smallest margin over a period of the tone was 28 mV at ss hot
+(P1 and P1o) and 18 mV at fast, and the at-rest margins at the trimmed codes of the sign-off
+corners 66 mV or more (``signoff run`` on 313fc4c). With vcasn one divider unit higher HD3 at slow
 gained 0.2 dB and the supply transfer at ss hot 0.2 dB, which was not worth the cascodes' room.
 
 **HD3.** Each OTA alone is about 1 dB less linear than the symmetrical cell at tt (-50.3 against
@@ -727,7 +728,8 @@ not set it. The filter reads -50.7 dBc there against -50, and -59.0 dBc at slow,
 row's -60, which stays listed.
 
 Every figure in the table below is from ``signoff run signoff/bandpass.toml`` on the circuits of
-313fc4c, with the OTAs and the capacitor array extracted:
+313fc4c, with the OTAs and the capacitor array extracted. The review below changed the cell
+again, and its note gives the figures of the cell as it stands:
 
 =====================================================  ==============  ==============  ==============  ==============
 Row                                                    tt              slow            fast            ss, wcs, 3.0 V, 85 C
@@ -743,3 +745,54 @@ Power (mW)                                             1.56
 
 At ff, bcs, 3.0 V, 85 C, code 15 the tails keep 37 mV at rest (the replica's) and 47 mV (the
 OTAs'), under the row's 50 mV. That row was -1065 mV with the landed cell; it stays listed.
+
+Review of the built second cut
+------------------------------
+
+A fresh reviewer, with the specification and these notes only, ran the project's benches on its
+own corner headers and mismatch seeds (its findings and coverage are in the design review). Two of
+its cases failed rows:
+
+* HD3 at ff with bcs passives, 3.6 V, -40 C depends on where a die trims: a die whose f0 lands
+  above the 1 MHz tone reads up to 1 dB more. Of ten dice one read -49.99 dBc, and with typical
+  rppd and bcs MIM two read -49.88 and -49.71 dBc, against -50. The CI row had run the nominal die
+  only (-50.66 dBc).
+* At ss with bcs rppd and wcs MIM, 3.0 V, 85 C the vcasp drop, 1.3 uA of I_REF through rppd, is
+  at its smallest while the branch current, set by the Gm that the MIM corner asks for, is at its
+  largest. P1 and P1o kept 44 to 50 mV at rest and -0.7 mV over the tone in two of five dice.
+
+The input overdrive is the one lever on HD3 under the lock (the first note of this file), and it
+costs input Vgs, which the code-15 rows feel first. The input devices went from 2.7 to 2.85 um
+(the triode devices to 1.42 um, K kept), which lifts the overdrive 5.5%. To pay for the Vgs the
+tails went to 26.9 um a finger and vref to 20/29 of vdd (a 29th divider unit, which puts vcasn at
+24/29 and the clamp and precharge gates at 25/29). Xrc went from 215 to 250 um, so vcasp sits
+0.17 V under its P1 copy.
+
+Results of ``signoff run signoff/bandpass.toml`` and ``make crossings`` (the split passive corners)
+on the circuits of f875381, extracted. The reviewer's figures are of its worst die; ours of the
+nominal die at a split corner and of the CI row's ten dice at ff, bcs, 3.6 V, -40 C:
+
+=====================================================  ==================  ==================
+Row                                                    Before (313fc4c)    After (f875381)
+=====================================================  ==================  ==================
+HD3 at ff, bcs, 3.6 V, -40 C, nominal die (dBc)        -50.66              -51.56
+The same, ten dice (dBc)                               -49.99 (reviewer)   -50.54 at worst
+The same, typical rppd with bcs MIM (dBc)              -49.71 (reviewer)   -51.05 (nominal)
+Smallest Vds - Vdsat over the tone, ss hot (mV)        27.8                27.9
+The same at ss, bcs rppd, wcs MIM, 3.0 V, 85 C (mV)    3.5 (reviewer)      19.4
+At rest, code 15, ss hot (mV)                          79                  61
+At rest, code 15, ff, bcs, 3.0 V, 85 C (mV)            37                  0.3
+Supply power at tt (mW)                                1.56                1.64
+=====================================================  ==================  ==================
+
+The last headroom row is the price of the HD3 margin. Code 15 at ff with bcs passives is a code
+that only a die far from nominal picks there, while every die meets the specification's HD3. The
+row stays listed with 37 mV as its best figure; with the attempts on the landed cell it has had
+seven.
+
+``make crossings`` on f875381 adds two misses, both at code 15 at the split corner ss with bcs rppd
+and wcs MIM, 3.0 V, 85 C, where the trim picks codes 6 and 7. At rest PC1o is 743 mV short there,
+the current of code 15 being far more than the mirror's stack holds at 3.0 V. After a 10 us supply
+ramp at 0 uA vtail still reads 1.73 V against its locked 1.08 V at 150 us, and comes within 1% of
+it at about 500 us in a 700 us run of the same deck (exploration); the lock recovers and does not
+latch. Both stand in signoff/pending.

@@ -1,21 +1,21 @@
-make crossings on commit 431dc85, 2026-12-25
+make crossings on commit f875381, 2026-12-26
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| f0 | at least 950, at most 1050 | 987.46 | kHz | ff_3v0_85c | 987.46 | 1010.4 | met |
-| q | at least 3.247, at most 4.393 | 3.9458 |  | ff_bcs_m40c | 3.7017 | 3.9458 | met |
-| gain | at least 83.9, at most 86.9 | 84.289 | dBohm | ss_3v0_85c | 84.289 | 86.489 | met |
-| hd3 | at most -50 | -50.66 | dBc | ff_bcs_m40c | -69.16 | -50.66 | met |
-| swing_headroom | at least 0 | 15.905 | mV | ff_3v0_85c | 15.905 | 56.018 | met |
-| noise | at most 10 | 9.0132 | pA/rtHz | ss_3v0_85c | 6.0279 | 9.0132 | met |
-| headroom | at least 50 | 64.467 | mV | ff_3v0_85c | 64.467 | 95.165 | met |
-| startup | at most 100 | 89.751 | us | ss_3v0_85c | 8.9828 | 89.751 | met |
-| headroom_code15 | at least 50 | 37.072 | mV | ff_3v0_85c | 37.072 | 97.913 | missed |
-| lock_error | at most 10 | 2.668 | mV | fast | 1.472 | 2.668 | met |
-| supply_rejection | at most -40 | -44.12 | dB | ff_wcs_85c | -67.933 | -44.12 | met |
-| f0_mismatch_slow | at least 950, at most 1050 | 1016 | kHz | slow sample 5 | 986.53 | 1016 | met |
-| gain_mismatch_slow | at least 83.9, at most 86.9 | 84.328 | dBohm | slow sample 5 | 84.328 | 84.644 | met |
-| q_mismatch_slow | at least 3.247, at most 4.393 | 3.7413 |  | slow sample 10 | 3.7413 | 3.8196 | met |
-| f0_mismatch_fast | at least 950, at most 1050 | 1028.7 | kHz | fast sample 9 | 976.43 | 1028.7 | met |
-| q_mismatch_fast | at least 3.247, at most 4.393 | 3.9293 |  | fast sample 7 | 3.8472 | 3.9293 | met |
-| gain_mismatch_fast | at least 83.9, at most 86.9 | 86.542 | dBohm | fast sample 6 | 85.965 | 86.542 | met |
+| f0 | at least 950, at most 1050 | 982.99 | kHz | ss_split_3v0_85c | 982.99 | 1014.1 | met |
+| q | at least 3.247, at most 4.393 | 3.6933 |  | ss_3v0_85c | 3.6933 | 3.9411 | met |
+| gain | at least 83.9, at most 86.9 | 84.275 | dBohm | ss_3v0_85c | 84.275 | 86.503 | met |
+| hd3 | at most -50 | -51.053 | dBc | ff_split_m40c | -70.108 | -51.053 | met |
+| swing_headroom | at least 0 | 19.396 | mV | ss_split_3v0_85c | 19.396 | 77.872 | met |
+| noise | at most 10 | 9.1317 | pA/rtHz | ss_split_3v0_85c | 6.0495 | 9.1317 | met |
+| headroom | at least 50 | 64.436 | mV | ss_split_3v0_85c | 64.436 | 115.98 | met |
+| startup | at most 100 |  | us |  |  |  | not measured |
+| headroom_code15 | at least 50 | -743.46 | mV | ss_split_3v0_85c | -743.46 | 125.82 | missed |
+| lock_error | at most 10 | 2.741 | mV | fast | 0.766 | 2.741 | met |
+| supply_rejection | at most -40 | -43.14 | dB | ss_split_3v0_85c | -58.875 | -43.14 | met |
+| f0_mismatch_slow | at least 950, at most 1050 | 985.66 | kHz | slow sample 9 | 985.66 | 1013.9 | met |
+| gain_mismatch_slow | at least 83.9, at most 86.9 | 84.391 | dBohm | slow sample 1 | 84.391 | 84.708 | met |
+| q_mismatch_slow | at least 3.247, at most 4.393 | 3.7504 |  | slow sample 6 | 3.7504 | 3.8078 | met |
+| f0_mismatch_fast | at least 950, at most 1050 | 977.05 | kHz | fast sample 6 | 977.05 | 1020 | met |
+| q_mismatch_fast | at least 3.247, at most 4.393 | 3.9197 |  | fast sample 3 | 3.8554 | 3.9197 | met |
+| gain_mismatch_fast | at least 83.9, at most 86.9 | 86.49 | dBohm | fast sample 9 | 86.081 | 86.49 | met |
