@@ -607,14 +607,6 @@ def condition_record(run_folder, sweep):
     return "\n".join(text), failures
 
 
-def temperature_record(run_folder):
-    return condition_record(run_folder, "temperature")
-
-
-def supply_record(run_folder):
-    return condition_record(run_folder, "supply")
-
-
 def noise_record(run_folder):
     rows, corners = _limits()
     failures = []

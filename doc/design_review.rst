@@ -421,3 +421,58 @@ rows below cover it, and the design notes give the window at every corner.
    * - O4
      - The headroom target was taken at 5 uA only, while lp's trough is 24 mV deeper at 0 uA.
      - The swing rows take both photocurrents, CI
+
+Review of the built second cut
+------------------------------
+
+Once the cell worked, one reviewer who had no part in it read the specification and the design
+notes of the built cell, and ran the project's own benches on copies of the netlists with corner
+headers and mismatch seeds of its own (no run of ours). The table keeps its findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 21
+     - HD3 at ff, bcs, 3.6 V, -40 C, 5 uA in mismatch dice: -49.99 dBc in one of ten, and -49.88 and
+       -49.71 dBc with typical rppd and bcs MIM, against -50. A die trimmed above the tone reads up
+       to 1 dB more than the nominal one, which the row had run alone.
+     - serious
+     - Input devices 2.85 um long (was 2.7), 5.5% more overdrive; tails wider and vref at 20/29 of
+       vdd to pay for the Vgs (design notes, review of the built second cut).
+     - new row ``hd3_fast_cold_mismatch`` (ten dice), CI; ``make crossings`` at ff with typical
+       rppd and bcs MIM, -40 C
+   * - 22
+     - P1 and P1o at ss with bcs rppd and wcs MIM, 3.0 V, 85 C, trimmed code 6 to 7: 44 to 50 mV at
+       rest and -0.7 mV over the tone in two of five dice. vcasp's drop follows rppd and the branch
+       current the MIM corner.
+     - serious for the project's rows
+     - vcasp sits 0.17 V under its P1 copy (was 0.15 V).
+     - ``make crossings`` at ss with bcs rppd and wcs MIM, 3.0 V, 85 C (swing, at-rest headroom,
+       HD3, supply rejection)
+   * - 23
+     - The notes claimed the mirror margins "at every corner and code"; at code 15 they fall far
+       below 50 mV at several split corners.
+     - minor
+     - The claim is restated for the trimmed codes and the corners run. The code-15 at-rest rows
+       stay as rows, listed where missed.
+     - rows ``headroom_code15*``, CI
+   * - 24
+     - The loop capacitor units of bias_trim were 75 by 80 um, over the kit's 5625 um2 for one MIM
+       plate (MIM.g), which DRC would flag once the block is drawn.
+     - minor
+     - Six 75 um units and one 75 by 30 um, the same 54 pF.
+     - schematic device record (``tests/test_schematics.py``); not checked by DRC, since bias_trim
+       is not drawn
+   * - 25
+     - The move of the clamp and precharge gates to a higher divider tap was not written down, the
+       drawn OTAs' lag was quoted from an earlier drawing, the pending list still held a mismatch
+       row of the landed cell, and the README held a placeholder.
+     - minor
+     - Written down (design notes); lag, pending list and README mended.
+     - reading

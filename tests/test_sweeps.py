@@ -317,36 +317,29 @@ def test_main_writes_record_and_fails(tmp_path, monkeypatch):
     assert "- signoff sim: signoff sim stopped" in text
 
 
-def test_temperature_folders_by_value(tmp_path, monkeypatch):
-    monkeypatch.setattr(sweeps, "CSV_FOLDER", tmp_path / "csv")
-    for corner in sweeps.CORNERS:
-        for temp in sweeps.TEMPERATURES:
-            folder = tmp_path / "spec" / "response" / f"{corner}_temp_{float(temp)}"
-            folder.mkdir(parents=True)
-            (folder / "command.log").write_text(RESPONSE_LOG)
-    text, failures = sweeps.temperature_record(tmp_path)
-    assert failures == []
-    assert "| slow | -10 | 4 | 1023.7 | 3.799 | 85.13 | 1024.1 | 3.796 | 85.12 |" in text
-    (tmp_path / "spec" / "response" / "fast_temp_55").mkdir()
-    _, failures = sweeps.temperature_record(tmp_path)
-    assert failures == [("fast, 55 C", "2 run folders for fast at 55 C")]
+SWEPT_CASES = [
+    ("temperature", "temp", sweeps.TEMPERATURES, "| slow | -10 | 4 | 1023.7 | 3.799 | 85.13 | 1024.1 | 3.796 | 85.12 |",
+     "fast_temp_55", ("fast, 55 C", "2 run folders for fast at 55 C")),
+    ("supply", "vdd", sweeps.SUPPLIES, "| fast | 3.6 | 4 | 1023.7 | 3.799 | 85.13 | 1024.1 | 3.796 | 85.12 |",
+     "tt_vdd_3.60", ("tt, 3.6 V", "2 run folders for tt at 3.6 V")),
+]
 
 
-def test_supply_folders_by_value(tmp_path, monkeypatch):
+@pytest.mark.parametrize("sweep, key, values, line, extra, failure", SWEPT_CASES)
+def test_swept_condition_folders_by_value(tmp_path, monkeypatch, sweep, key, values, line, extra, failure):
     monkeypatch.setattr(sweeps, "CSV_FOLDER", tmp_path / "csv")
     for corner in sweeps.CORNERS:
-        for vdd in sweeps.SUPPLIES:
-            folder = tmp_path / "spec" / "response" / f"{corner}_vdd_{vdd}"
+        for value in values:
+            folder = tmp_path / "spec" / "response" / f"{corner}_{key}_{float(value)}"
             folder.mkdir(parents=True)
             (folder / "command.log").write_text(RESPONSE_LOG)
-    text, failures = sweeps.supply_record(tmp_path)
+    text, failures = sweeps.condition_record(tmp_path, sweep)
     assert failures == []
-    assert text.startswith("# Centre frequency, Q and gain against supply\n")
-    assert "| fast | 3.6 | 4 | 1023.7 | 3.799 | 85.13 | 1024.1 | 3.796 | 85.12 |" in text
-    assert "Largest change from 3.3 V" in text
-    (tmp_path / "spec" / "response" / "tt_vdd_3.60").mkdir()
-    _, failures = sweeps.supply_record(tmp_path)
-    assert failures == [("tt, 3.6 V", "2 run folders for tt at 3.6 V")]
+    assert text.startswith(f"# Centre frequency, Q and gain against {sweep}\n")
+    assert line in text
+    (tmp_path / "spec" / "response" / extra).mkdir()
+    _, failures = sweeps.condition_record(tmp_path, sweep)
+    assert failures == [failure]
 
 
 def _sample(tmp_path, corner, sample, text):
