@@ -9,8 +9,9 @@ The circuit is the OTA-C transimpedance band-pass biquad of Kamath ("OTA-C Trans
 Derived from Passive Filters", section II.A). A parallel RLC driven by the photodiode has its
 resistor replaced by a grounded OTA g1 and its inductor by a gyrator of g2 and g3 loaded with C2.
 The band-pass output is the input node bp itself. Every OTA is a Krummenacher-Joehl pair with two
-triode degeneration devices and a symmetrical, cascoded output, and all three are scaled copies of
-one cell (25 fingers for g2 and g3, 7 for g1). A 10-finger replica of that cell inside bias_trim is
+triode degeneration devices and a simple mirrored output: M2's drain is the output, and a cascoded
+PMOS mirror copies M1's current onto it. All three are scaled copies of one cell (26 fingers for
+g2 and g3, 7 for g1). A 10-finger replica of that cell inside bias_trim is
 locked to one resistor, R_REF, so every transconductance follows that resistor, and a 4-bit current
 DAC on the static trim pins scales all three OTAs together from 0.70 to 1.30 in steps of 0.04.
 
@@ -40,37 +41,69 @@ and drives lp. g3 senses lp against vref and drives bp with the opposite sign, w
 
     Z(s) = (1/C1) s / (s^2 + s g1/C1 + g2 g3/(C1 C2)),   f0 = g2/(2 pi C),   Q = g2/g1.
 
-Each drawn OTA lags 1.0 to 1.4 degrees at 1 MHz (extracted, `signoff run signoff/ota_gyrator.toml`
-and `signoff/ota_resistor.toml` of 2026-12-25 on commit ce0eac6), and the gyrator turns that lag
-into a negative conductance on bp that raised Q from 3.79 to 4.2 (extracted, the run named in the
-design notes, section "Extracted excess phase raised Q"). Rc, about 134 Ohm of rppd in series with
-C2 inside cap_array, gives back g2 g3 Rc of damping, which puts Q at 3.70 to 3.88 over the corners with the 25:7 finger ratio
-(extracted, results below). The design notes give the figures on the way.
+## The OTA
+
+```
+         vdd ---+-------------------+
+               RP1                 RP1o
+                |                   |
+           +-- P1        d1 ------ P1o
+           |    |                   |
+           |   PC1 (vcasp)         PC1o (vcasp)     cp1o -- Cx -- vss
+           |    |                   |
+    d1 ----+----+                   +---- out
+                |                   |
+               MC1 (vcasn)         MC2 (vcasn)
+                |                   |
+       inp --- M1                  M2 --- inn
+                | s1 -- M3 -- M4 -- | s2        (M3, M4 in triode, gates on inp and inn)
+               T1 (vtail)          T2 (vtail)
+                |                   |
+         vss ---+-------------------+
+```
+
+The output current is I1 - I2: M2 pulls it from out and P1o pushes in a copy of M1's current. The
+triode devices M3 and M4, gated by the inputs, degenerate the pair (K = 0.13), and the input
+overdrive sets the linear range. M1 and M2 sit under NMOS cascodes whose gates are on vcasn, a
+filtered divider tap 4/29 of vdd above vref, so both input devices work at one Vds, about 0.3 V
+above Vdsat. The mirror's gate line d1 follows vdd, so its capacitance to ground draws a current
+from P1 that P1o would copy to the output. Cx, from the output side of the mirror to vss, draws the
+same current from P1o and cancels it, which holds the supply transfer to bp 44 dB down at 1 MHz.
+The design notes (sections on the second cut of the OTA) give the budget of the stack at 3.0 V and
+85 C and every failure on the way.
+
+The drawn OTAs lag 0.5 to 0.7 degrees at 1 MHz (`signoff run signoff/ota_gyrator.toml` and
+`signoff/ota_resistor.toml` on f875381). With the 26:7 finger ratio and Rc, 59 Ohm of rppd in
+series with C2 inside cap_array, Q reads 3.76 to 3.89 over the corners (extracted, results below).
 
 ## Bias and trim
 
 bias_trim holds every OTA's transconductance to R_REF. A copy of the 10 uA reference current puts
-V_R = 200 mV across R_REF (two pieces of 85% rppd and 15% rhigh, whose opposite temperature
-coefficients keep f0 within +0.4% at tt and +0.7% at fast from -40 to 85 C, extracted, record of
-f0 against temperature on dc173f8) and across the inputs of ota_replica. The DAC
-sinks d times a copy of the same current from the replica's output x, and an error amplifier holds
-x at vref by moving vtail, the gate line of every tail in every OTA. The replica then has
-Gm = d k / R_REF, and every OTA, whose tails copy the replica's at the same vtail, follows it.
+V_R = 205 mV across R_REF (two pieces of 85% rppd and 15% rhigh, whose opposite temperature
+coefficients keep f0 within -0.3 to +0.8% of its 27 C value from -40 to 85 C at every corner's
+code, extracted, record of f0 against temperature) and across the inputs of ota_replica. The DAC sinks d times a copy of the same current from the
+replica's output x, and an error amplifier holds x at vref by moving vtail, the gate line of every
+tail in every OTA. The replica then has Gm = d k / R_REF, and every OTA, whose tails copy the
+replica's at the same vtail, follows it.
 
-ota_replica is ota_resistor at 10 fingers with the same input, triode, tail and cascode devices,
-because any change of their length moves its Gm against the filter OTAs over the corners, and with
-its mirrors and their rppd three times wider and longer for matching. Its input offset is 3.18 mV one
-sigma, 1.58% of V_R (schematic, `make offset` on 34bcc42, whose replica and lock point are those of
-dc173f8), which at a fixed code spreads f0 by 1.96% one sigma over 30 dice (extracted, record of the
-fixed-code spread, `make sweep-fixed-code` on dc173f8).
+ota_replica is the OTA cell at 10 fingers with the same input, triode, tail and cascode devices,
+because any change of their length moves its Gm against the filter OTAs over the corners. Its P1
+and P1o are three times wider and longer for matching, with RP at half the OTAs' value per finger
+current, so that its heavier side keeps the margin that the cascode bias sets for the OTAs. Its
+input offset is 3.31 mV one sigma, 1.58% of V_R (schematic, `make offset` on f875381), which at a
+fixed code spreads f0 by 1.36% one sigma over 30 dice (extracted, record of the fixed-code
+spread).
 
-vref is 17/28 of vdd, from an rppd divider through three RC sections and two precharge devices.
+vref is 20/29 of vdd, from an rppd divider through three RC sections and two precharge devices.
 vref can follow vdd at DC because the room above the OTA outputs follows vdd too, and the filter
-takes vdd down by more than 60 dB at 1 MHz. The error amplifier compares x and vref through two
-NMOS followers, so its PMOS pair works near 1 V whatever vref is. The cascode biases come from one
-tail finger each on vtail, through copies of the OTAs' degeneration resistors into weak diodes, so
-they follow the locked current. There is no clamp on vtail, so the lock also regulates where the
-OTA stacks run out of room (ss at 3.0 V and 85 C).
+takes vdd down by 44 dB or more at 1 MHz. f0 moves by under 0.1% between 3.0 and 3.6 V at each
+corner's code (record of f0 against supply). The error amplifier compares x and vref through two
+NMOS followers, so its PMOS pair works near 1 V whatever vref is. vcasn, the gate line of the
+OTAs' NMOS cascodes, is 24/29 of vdd through its own filter. vcasp sits a fixed 0.17 V under the
+gate line of a four-finger copy of the OTAs' mirror device, fed by four tail fingers, so the
+mirrors keep their margin as the locked current moves. At rest every device keeps 84 mV or more
+over Vdsat at the trimmed codes and at code 15 of the three corners, and stays saturated through
+the signal. There is no clamp on vtail.
 
 ## Ports
 
@@ -90,107 +123,109 @@ itself.
 
 ## Results
 
-Every figure below is from `signoff run signoff/bandpass.toml` of 2026-12-25 on the circuits of
-commit dc173f8, with ota_gyrator, ota_resistor and cap_array extracted from their layouts
+Every figure below is from `signoff run signoff/bandpass.toml` of 2026-12-26 on the circuits of
+commit f875381, with ota_gyrator, ota_resistor and cap_array extracted from their layouts
 (capacitance) and bias_trim and ota_replica as schematics with estimated wire loads. The run ends
-SIGNOFF OPEN: every locked row is met, the model rows included, and four of the project's own
-headroom rows are missed and pending (below). Corners: tt (mos_tt, typical passives, 3.3 V, 27 C),
-slow (mos_ss, wcs passives, 3.0 V, -40 C) and fast (mos_ff, bcs passives, 3.6 V, 85 C), each trimmed
-at 27 C and 3.3 V (codes 7, 13 and 2). Figures are worst values or ranges over the codes, the two
-ends of the photocurrent range (0 and 5 uA) or the samples that a bench runs.
+SIGNOFF OPEN: every row of the specification is met, the model rows included, and one of the
+project's own headroom rows (code 15 at ff, bcs, 3.0 V, 85 C) is missed and pending. The stretch
+row for HD3 is missed at slow, where it reads -59.85 dBc against -60; it gates nothing and stands
+in signoff/pending. Corners: tt (mos_tt, typical passives, 3.3 V, 27 C), slow (mos_ss, wcs
+passives, 3.0 V, -40 C) and fast (mos_ff, bcs passives, 3.6 V, 85 C), each trimmed at 27 C and
+3.3 V (codes 7, 13 and 2). Figures are worst values or ranges over the codes, the two ends of the
+photocurrent range (0 and 5 uA) or the samples that a bench runs. The last column is ss with wcs
+passives at 3.0 V and 85 C, trimmed at 27 C and 3.3 V, where the landed OTA ran out of room.
 
-| Row | Limit | tt | slow | fast |
-|---|---|---|---|---|
-| Centre frequency after trim (kHz), extracted | 950 to 1050 | 989.9 to 990.1 | 998.5 to 998.6 | 993.4 to 993.7 |
-| Pole-Q, extracted | 3.247 to 4.393 | 3.747 to 3.752 | 3.674 to 3.679 | 3.834 to 3.839 |
-| Centre gain after trim (dBohm), extracted | 83.9 to 86.9 | 85.30 to 85.31 | 84.33 to 84.34 | 86.26 to 86.27 |
-| HD3, 10 uA peak at 1 MHz on 5 uA DC (dBc), extracted; the stretch limit is -60 | at most -50 | -63.8 | -61.0 | -63.8 |
-| Input-referred noise at 1 MHz, 0 and 5 uA DC (pA/rtHz), extracted | at most 10 | 8.68 | 7.75 | 9.41 |
-| Supply power (mW), extracted, tt | at most 3.0 | 2.91 | | |
-| Function: transimpedance at f0 in a transient (dBohm), extracted | 83.9 to 86.9 | 85.36 to 85.37 | 84.41 to 84.42 | 86.31 to 86.33 |
-| Phase margin of the Gm lock, codes 0, 7, 15 (deg), extracted | at least 60 | 105.2 | 105.5 | 89.4 |
-| Settling after a 10 us or 1 ms supply ramp, codes 0, 7, 15 (us), extracted | at most 100 | 71.7 | 91.8 | 53.8 |
-| Centre frequency, 10 mismatch dice at tt (kHz), extracted | 950 to 1050 | 988.7 to 1018.2 | | |
-| Pole-Q, the same dice, extracted | 3.247 to 4.393 | 3.710 to 3.775 | | |
-| Centre gain, the same dice (dBohm), extracted | 83.9 to 86.9 | 85.05 to 85.38 | | |
-| Model centre frequency against the transistors (%), model and extracted | at most 2 | 0.24 | 0.21 | 0.27 |
-| Dynamic range, 10 uA peak against the input noise at 1 MHz over 411 kHz (dB), model | at least 64 (stretch) | 65.1 | 66.1 | 64.4 |
-| Largest fitted output conductance of the OTAs in percent of gm, model, own row | at most 0.5 | 0.101 | 0.092 | 0.109 |
-| HD3 at ff, bcs, 3.6 V, -40 C (dBc), extracted, own row | at most -50 | | | -51.9 |
-| Lock error x - vref at rest, trimmed code and code 15 (mV), own row | at most 10 | 1.29 | 1.12 | 1.59 |
-| The same at ss, wcs, 3.0 V, 85 C (mV), own row | at most 10 | | 0.75 | |
-| The same at ff, bcs, 3.0 V, 85 C (mV), own row | at most 10 | | | 5.15 |
-| Supply rejection abs(v(bp)/v(vdd)) at 1 MHz, photodiode, trim pins and iref quiet (dB), own row | at most -40 | -41.3 | -42.5 | -40.6 |
-| vref noise at 1 MHz (nV/rtHz), own row | at most 5 | 1.73 | 1.31 | 2.19 |
-| vref noise at 100 kHz (nV/rtHz), own row | at most 50 | 11.1 | 8.7 | 14.1 |
-| Centre frequency, 10 dice at 85 C (kHz), own row | 950 to 1050 | | 956.2 to 975.6 | |
-| Pole-Q, the same dice, own row | 3.247 to 4.393 | | 3.384 to 3.570 | |
-| Centre gain, the same dice (dBohm), own row | 83.9 to 86.9 | | 83.91 to 84.25 | |
-| Centre frequency, 10 dice at -40 C (kHz), own row | 950 to 1050 | | | 987.3 to 1017.7 |
-| Pole-Q, the same dice, own row | 3.247 to 4.393 | | | 3.795 to 3.897 |
-| Centre gain, the same dice (dBohm), own row | 83.9 to 86.9 | | | 85.98 to 86.40 |
-| Smallest Vds - Vdsat at rest (mV), own row | at least 50 | 116 | 61 | 133 |
-| The same at code 15 (mV), own row | at least 50 | | 70 | -405, missed, pending |
-| The same at ss, wcs, 3.0 V, 85 C (mV), own row | at least 50 | | -353, missed, pending | |
-| The same at code 15, ss, wcs, 3.0 V, 85 C (mV), own row | at least 50 | | -703, missed, pending | |
-| The same at code 15, ff, bcs, 3.0 V, 85 C (mV), own row | at least 50 | | | -1065, missed, pending |
+| Row | Limit | tt | slow | fast | ss, wcs, 3.0 V, 85 C |
+|---|---|---|---|---|---|
+| Centre frequency after trim (kHz), extracted | 950 to 1050 | 986.0 to 986.6 | 997.3 to 998.1 | 986.8 to 987.3 | |
+| Pole-Q, extracted | 3.247 to 4.393 | 3.799 to 3.823 | 3.755 to 3.775 | 3.863 to 3.887 | |
+| Centre gain after trim (dBohm), extracted | 83.9 to 86.9 | 85.42 to 85.47 | 84.49 to 84.53 | 86.35 to 86.40 | |
+| HD3, 10 uA peak at 1 MHz on 5 uA DC (dBc), extracted; the stretch limit is -60 | at most -50 | -62.3 | -59.8 | -62.2 | -70.1 |
+| Input-referred noise at 1 MHz, 0 and 5 uA DC (pA/rtHz), extracted | at most 10 | 7.45 | 6.78 | 7.89 | 9.08 |
+| Supply power (mW), extracted, tt | at most 3.0 | 1.64 | | | |
+| Function: transimpedance at f0 in a transient (dBohm), extracted | 83.9 to 86.9 | 85.49 to 85.54 | 84.58 to 84.62 | 86.42 to 86.47 | 84.30 to 84.32 |
+| Phase margin of the Gm lock, codes 0, 7, 15 (deg), extracted | at least 60 | 88.7 | 92.9 | 69.8 | |
+| Settling after a 10 us or 1 ms supply ramp, codes 0, 7, 15 (us), extracted | at most 100 | 71.7 | 90.8 | 54.5 | |
+| Centre frequency, 10 mismatch dice at tt (kHz), extracted | 950 to 1050 | 985.0 to 1020.0 | | | |
+| Pole-Q, the same dice, extracted | 3.247 to 4.393 | 3.789 to 3.853 | | | |
+| Centre gain, the same dice (dBohm), extracted | 83.9 to 86.9 | 85.15 to 85.50 | | | |
+| Model centre frequency against the transistors (%), model and extracted | at most 2 | 0.26 | 0.22 | 0.29 | |
+| Dynamic range, 10 uA peak against the input noise at 1 MHz over 411 kHz (dB), model | at least 64 (stretch) | 66.4 | 67.2 | 65.8 | |
+| Largest fitted output conductance of the OTAs in percent of gm, model, own row | at most 0.5 | 0.050 | 0.037 | 0.062 | |
+| HD3 at ff, bcs, 3.6 V, -40 C (dBc), extracted, own row | at most -50 | | | -51.6 | |
+| The same, 10 mismatch dice (dBc), extracted, own row | at most -50 | | | -52.2 to -50.5 | |
+| Smallest Vds - Vdsat over one period of the 10 uA tone, 0 and 5 uA DC (mV), own row | at least 0 | 53.9 | 74.3 | 33.8 | 27.9 |
+| Smallest Vds - Vdsat at rest (mV), own row | at least 50 | 102 | 116 | 84 | 97 |
+| The same at code 15 (mV), own row | at least 50 | | 119 | 82 | 61 |
+| The same at code 15, ff, bcs, 3.0 V, 85 C (mV), own row | at least 50 | | | 0.3, missed, pending | |
+| Lock error x - vref at rest, trimmed code and code 15 (mV), own row | at most 10 | 2.11 | 1.74 | 2.74 | 2.16 |
+| The same at ff, bcs, 3.0 V, 85 C (mV), own row | at most 10 | | | 2.73 | |
+| Supply rejection abs(v(bp)/v(vdd)) at 1 MHz, photodiode, trim pins and iref quiet (dB), own row | at most -40 | -55.5 | -47.7 | -54.2 | -44.1 |
+| vref noise at 1 MHz (nV/rtHz), own row | at most 5 | 1.78 | 1.36 | 2.20 | |
+| vref noise at 100 kHz (nV/rtHz), own row | at most 50 | 10.9 | 8.5 | 13.7 | |
+| Centre frequency, 10 dice at 85 C (kHz), own row | 950 to 1050 | | | | 989.6 to 1023 |
+| Pole-Q, the same dice, own row | 3.247 to 4.393 | | | | 3.684 to 3.729 |
+| Centre gain, the same dice (dBohm), own row | 83.9 to 86.9 | | | | 84.13 to 84.45 |
+| Centre frequency, 10 dice at -40 C (kHz), own row | 950 to 1050 | | | 978.2 to 1025 | |
+| Pole-Q, the same dice, own row | 3.247 to 4.393 | | | 3.896 to 3.984 | |
+| Centre gain, the same dice (dBohm), own row | 83.9 to 86.9 | | | 86.16 to 86.65 | |
 
-The four missed headroom rows have one cause. At rest bp sits at vref, and at 3.0 V on the slow
-process when hot, or at code 15 on the fast process, the tails, the input Vgs that the lock sets
-and the PMOS output stack do not fit in the supply at any vref (design notes, range closure). The
-lock still regulates in each of them, which the lock-error rows show. Meeting them needs a change of
-the OTA cell, and they stay open with their attempts recorded. The slowest dice at 85 C have the
-least gain margin (83.91 dBohm against 83.9), for the same reason.
+The one missed headroom row is code 15 on the fast process at 3.0 V and 85 C. There the input Vgs
+at the top code, which the HD3 of dice at ff and -40 C asks for, leaves the tails short of the
+row's 50 mV (the replica's at 0.3 mV, the OTAs' at 10 mV), while the trimmed code keeps 82 mV.
+The landed cell read -1065 mV there and the first drawing of this one 37 mV (design notes). The
+lock still regulates (2.73 mV).
 
 The model is model/ota.va for OpenVAF. Its module ota carries gm, a third-order term gm3, one
 excess-phase pole fp, the output conductance go, the pin capacitances and white and flicker output
 noise, and its module reference carries vref's output impedance and noise. The model bench trims
 the transistor filter at the corner, fits each OTA alone in its filter role at that code and vref
 of bias_trim alone, and rebuilds the filter from those instances with the extracted capacitor
-array. In the run above the model filter reads f0 0.15 to 0.27% above the transistors, Q 0.19 to
-0.37% below, the centre gain 0.03 to 0.06 dB below and the noise at 1 MHz within -0.6 to +0.6% of the
+array. In the run above the model filter reads f0 0.19 to 0.29% above the transistors, Q 0.3 to
+0.9% below, the centre gain 0.05 to 0.10 dB below and the noise at 1 MHz 0.4 to 0.9% above the
 transistors', at each corner and at 0 and 5 uA. The datasheet lists the fitted parameters.
 Integrated over the whole band instead (the model's output noise from 10 kHz to 100 MHz referred to
-the input by the centre gain), the dynamic range reads 64.7, 65.5 and 64.1 dB at tt, slow and fast,
-above 64 dB at every corner now that vref is quieter below f0 (63.7, 64.2 and 63.2 dB before the
-range closure).
+the input by the centre gain), the dynamic range reads 65.9, 66.7 and 65.5 dB at tt, slow and fast.
 
 Each drawn block has its own sign-off (`signoff run signoff/ota_gyrator.toml` and the like), all
-ending SIGNOFF PASS with zero DRC errors and an LVS match. The layouts and their areas are those of
-commit ce0eac6; the Gm figures are from `signoff sim signoff/ota_gyrator.toml transconductance`
-(and the same for ota_resistor) on dc173f8, biased by the present bias_trim at code 7:
+ending SIGNOFF PASS with zero DRC errors and an LVS match, on the layouts of commit f875381. The
+Gm rows are biased by the schematic bias_trim at code 7. Wiring is the capacitance that the
+project's extraction adds to the devices (`make extracted`).
 
 | Block | Area (um2) | Wiring (fF) | Row | tt | slow | fast |
 |---|---|---|---|---|---|---|
-| ota_gyrator | 48256 | 2378 | Gm at 1 MHz, code 7, 175 to 240 uS | 203.9 | 183.9 | 231.9 |
-| ota_resistor | 18109 | 768 | Gm at 1 MHz, code 7, 49 to 67 uS | 57.09 | 51.48 | 64.95 |
-| cap_array | 99044 | 552 | C1, 25.17 to 32.69 pF | 29.25 | 32.13 | 26.38 |
-| | | | C2, 27.69 to 35.96 pF | 32.15 | 35.30 | 29.00 |
+| ota_gyrator | 27213 | 1756 | Gm at 1 MHz, code 7, 175 to 240 uS | 204.0 | 184.0 | 232.1 |
+| ota_resistor | 9063 | 496 | Gm at 1 MHz, code 7, 49 to 67 uS | 54.91 | 49.52 | 62.48 |
+| cap_array | 106392 | 639 | C1, 25.17 to 32.69 pF | 29.25 | 32.13 | 26.38 |
+| | | | C2, 27.69 to 35.96 pF | 32.23 | 35.39 | 29.06 |
 
-The project's own measurement of LU.b and the wide-metal spacing rules (`make kit-rules`) passes on
-all three layouts (largest distance to a substrate tie 5.7 um in the OTAs against 20 um, `make test`
-of 2026-12-25 on commit ce0eac6). The schematic-only view, which nothing signs off, reads lower Q
-and gain, because Rc is in the schematic but the schematic OTAs lag less than the drawn ones
-(design notes).
+The landed OTAs took 48256 and 18109 um2. bias_trim is not drawn. Its devices, with the replica,
+add up to 0.158 mm2, of which the cap_cmim plates take 0.150 mm2 (vref's filter, the loop and vtail
+capacitors), and we estimate about 0.2 mm2 once drawn. The project's own
+measurement of LU.b and the wide-metal spacing rules (`make kit-rules`) passes on all three layouts,
+with the largest distance to a substrate tie 13.4 um in the OTAs against 20 um.
 
-At the crossings of the ranges (`make crossings` on dc173f8 and its table in crossings/table.md)
-f0, Q, gain, noise, the lock error and the ten mismatch dice at slow and at fast meet their limits
-everywhere, and every die's operating point solves. The misses all lie where the headroom rows
-above are missed: at ss, wcs, 3.0 V, 85 C HD3 reads -48.6 dBc and the supply rejection -24.8 dB,
-and at ff, bcs, 3.0 V, 85 C, code 15 the start-up transient has not settled 150 us after the ramp.
-Each is listed in signoff/pending.
+At the crossings of the ranges (`make crossings` on f875381 and its table of the crossings) f0, Q,
+gain, HD3, noise, the swing and at-rest headroom at the trimmed codes, the lock error, the supply
+rejection (-43.1 dB at worst) and the ten mismatch dice at slow and at fast meet their limits
+everywhere, and every die's operating point solves. The crossings include ff with wcs passives at
+3.0 V and 85 C, and the two splits of the passive corners that the review found hardest: ss with
+bcs rppd and wcs MIM at 3.0 V and 85 C (19.4 mV over the tone, the least anywhere) and ff with
+typical rppd and bcs MIM at -40 C (HD3 -51.1 dBc). The misses are all at code 15, a code the trim
+does not pick at those corners: the at-rest headroom at ff, bcs, 3.0 V, 85 C (the pending row
+above) and at the ss split (-743 mV), and the start-up at the ss split, where vtail takes about
+500 us to settle after a 10 us ramp at 0 uA. Each is listed in signoff/pending.
 
-The long records, kept out of CI, are in doc/records/, each headed with its command and commit:
-f0, Q and gain against trim code (largest step between codes 5.5%, from code 0 to 1, about 39 kHz
-near the typical code), against temperature (f0 within +0.4% of its 27 C value at tt and +0.7% at
-fast from -40 to 85 C, and -3.2% at slow at 85 C, where the OTAs run out of room), the
-input-referred noise spectrum from 10 kHz to 10 MHz, f0 of 30 dice at a fixed code (1.96% one sigma
-against the project's 2.5%), HD3 of the model filter against amplitude and DC photocurrent (run on
-the bias before the range closure, not repeated), and 100 mismatch samples at tt and at slow, each
-trimmed (f0 981.6 to 1019.4 kHz at tt and 979.1 to 1020.0 kHz at slow, codes 6 to 9 and 12 to 15).
-The same sweep also ran the 100 dice at the other end of the temperature range: at slow and 85 C
-one reads 947.7 kHz and two 83.89 dBohm, just outside the f0 and gain limits, which signoff/pending
-lists with the headroom rows. The datasheet (doc/datasheet.rst) has the details and plots.
+The long records, kept out of CI, are in doc/records/, each headed with its command and commit.
+They were run on the circuits of f875381: f0, Q and gain against trim code (largest step between
+codes 5.6%, from code 0 to 1, about 39 kHz near the typical code), against temperature (f0 within
+-0.3 to +0.8% of its 27 C value from -40 to 85 C at every corner's code), against supply (under
+0.1% between 3.0 and 3.6 V), the input-referred noise spectrum from 10 kHz to 10 MHz, f0 of 30 dice
+at a fixed code (1.36% one sigma against the project's 2.5%), HD3 of the model filter against
+amplitude and DC photocurrent, and 100 mismatch samples at tt and at slow, each trimmed, with the
+slow dice also at 85 C (f0 979.6 to 1020.6 kHz at tt, 982.3 to 1017.7 kHz at slow and 985.1 to
+1024.7 kHz at slow and 85 C, codes 6 to 8 and 12 to 14, the gain 84.08 dBohm or more). No die lies
+outside f0, Q or gain at any of them. The datasheet has the details and plots.
 
 ## Running it
 
@@ -218,23 +253,24 @@ signoff/bandpass.toml includes signoff/bandpass.limits.toml, the locked copy of 
 specification's rows, and adds the benches, the project's own rows and two planted circuit faults,
 each a slip a designer could make. tests/faults/swapped_zero_resistor.patch exchanges w and l of
 the lock's nulling resistor, and signoff checks that the phase-margin row then fails.
-tests/faults/vcasn_diode_width.patch draws bias_trim's vcasn diode ten times wide. In the fault run
-of the sign-off above it moves the model's fitted output conductance of g1 from 54 to 953 nS at tt,
-1.8% of its gm against the row's 0.5%, and signoff checks in two entries that the model's
-output-conductance row and the Q row, at 4.78 on the transistors at tt, then fail.
+tests/faults/vcasp_sink_units.patch draws the sink under vcasp with 40 DAC units in place of 4, so
+vcasp falls 1.5 to 1.6 V under the gate line of its P1 copy and the PMOS output cascodes of every OTA run
+in triode. In the fault run of the sign-off above it raises the model's largest fitted output
+conductance to 0.58 to 0.75% of gm against the row's 0.5%, and signoff checks that the model's
+output-conductance row then fails.
 signoff/cap_array.toml carries the layout fault:
 tests/faults/c1_unit_on_lp.patch moves one C1 unit of the array's pattern table onto C2, and
 signoff checks that the array's LVS then fails.
 
 Longer runs are make targets outside CI, and each sweep writes its record into doc/records/:
-`make sweep-codes`, `make sweep-temperature`, `make sweep-noise`, `make sweep-mismatch`,
-`make sweep-fixed-code` (f0 of 30 dice at code 7, without a trim search; the five together are
-`make sweeps`) and `make sweep-hd3` on the model. `make ota` prints each OTA's Gm, phase and HD3 at
+`make sweep-codes`, `make sweep-temperature`, `make sweep-supply` (f0, Q and gain at 3.0, 3.3
+and 3.6 V at each corner's code), `make sweep-noise`, `make sweep-mismatch`, `make sweep-fixed-code`
+(f0 of 30 dice at code 7, without a trim search; the six together are `make sweeps`) and `make sweep-hd3` on the model. `make ota` prints each OTA's Gm, phase and HD3 at
 1 MHz and its output conductance at tt, and `make offset` the replica's input offset over twenty
 mismatch seeds, in millivolts and in percent of V_R. `make crossings` runs the response, distortion, noise, headroom,
 startup and supply benches at the crossings of the specification's ranges (crossings/crossings.toml) and
 copies its table to crossings/table.md. `make schematics` types out cap_array's schematic again;
-the other three schematics are drawn by hand. `make plots` draws the curves in doc/ from the last
+the others are drawn by hand. `make plots` draws the curves in doc/ from the last
 sign-off run and the sweeps (it needs matplotlib, which nothing else uses), `doc/block_diagram.py`
 draws the block diagram, `xschem/png.py` the schematic pictures and `layout/png.py` the layout
 pictures (klayout module).

@@ -1,6 +1,6 @@
 # HD3 of the model filter
 
-Made by `make sweep-hd3` on commit 3be05c8, 2026-12-25, which ran
+Made by `make sweep-hd3` on commit c422aa3, 2026-12-26, which ran
 
     signoff sim signoff/bandpass.toml model_hd3 --corner tt --out build/work_hd3/tt
     signoff sim signoff/bandpass.toml model_hd3 --corner slow --out build/work_hd3/slow
@@ -19,22 +19,22 @@ The transistor points at 0 and 5 uA show how far the transistors' HD3 depends on
 
 | Peak (uA) | tt | slow | fast |
 |---|---|---|---|
-| 2 | -91.2 | -88.3 | -91.1 |
-| 5 | -75.3 | -72.4 | -75.2 |
-| 10 | -63.4 | -60.5 | -63.2 |
-| 15 | -56.8 | -53.9 | -56.4 |
-| 20 | -52.4 | -49.7 | -51.9 |
-| 10, transistors | -63.4 | -60.4 | -63.0 |
+| 2 | -90.1 | -87.6 | -90.2 |
+| 5 | -74.3 | -71.7 | -74.3 |
+| 10 | -62.4 | -59.8 | -62.5 |
+| 15 | -55.8 | -53.3 | -55.8 |
+| 20 | -51.6 | -49.2 | -51.6 |
+| 10, transistors | -62.3 | -59.8 | -62.2 |
 
 ## Against DC photocurrent, at 10 uA peak
 
 | DC (uA) | tt | slow | fast |
 |---|---|---|---|
-| 0 | -63.4 | -60.5 | -63.2 |
-| 1 | -63.4 | -60.5 | -63.2 |
-| 2.5 | -63.4 | -60.5 | -63.2 |
-| 5 | -63.4 | -60.5 | -63.2 |
-| 0, transistors | -63.3 | -60.4 | -63.0 |
+| 0 | -62.4 | -59.8 | -62.4 |
+| 1 | -62.4 | -59.8 | -62.4 |
+| 2.5 | -62.4 | -59.8 | -62.4 |
+| 5 | -62.4 | -59.8 | -62.5 |
+| 0, transistors | -62.3 | -59.8 | -62.2 |
 
 ## Failed runs
 
