@@ -657,10 +657,12 @@ The cell follows the plan's simple mirrored output with these changes, each argu
 below: the cascodes of M1 and M2 have their gates on a filtered bias line vcasn instead of on M1's
 own source, a neutralising capacitor Cx sits on the output mirror, the gyrator OTA has 26 fingers
 rather than 25, and the replica's PMOS mirror is three times wider and longer than the OTA finger.
-Per finger the devices are M1 and M2 0.35/2.7 um, M3 and M4 1.3/1.35 um, T1 and T2 22.4/2 um (four
-times the landed width), MC1 and MC2 8/1.4 um, P1 and P1o 2.05/0.6 um, PC1 and PC1o 8/0.4 um, with
-RP of 26.5 kOhm a finger (0.38 of the landed value). vref is 19/28 of vdd and vcasn 23/28, each from
-the rppd divider through its own filter. Runs marked exploration below were ``signoff sim`` on a
+As first built (313fc4c), per finger the devices were M1 and M2 0.35/2.7 um, M3 and M4 1.3/1.35 um,
+T1 and T2 22.4/2 um (four times the landed width), MC1 and MC2 8/1.4 um, P1 and P1o 2.05/0.6 um,
+PC1 and PC1o 8/0.4 um, with RP of 26.5 kOhm a finger (0.38 of the landed value), and vref was
+19/28 of vdd and vcasn 23/28, each from the rppd divider through its own filter. The review of the
+built cell (last note) changed the input, triode and tail sizes, vcasp's drop and the divider; the
+cell as it stands is that of f875381. Runs marked exploration below were ``signoff sim`` on a
 configuration of our own in build/ with hand-edited copies of the netlists, or hand-run decks of
 one OTA biased by ideal sources; they are not repeated by any make target.
 
@@ -796,3 +798,8 @@ the current of code 15 being far more than the mirror's stack holds at 3.0 V. Af
 ramp at 0 uA vtail still reads 1.73 V against its locked 1.08 V at 150 us, and comes within 1% of
 it at about 500 us in a 700 us run of the same deck (exploration); the lock recovers and does not
 latch. Both stand in signoff/pending.
+
+**The triode length off Magic's grid.** The first try at 1.425 um for M3 and M4 passed signoff's
+LVS, but ``make extracted`` stopped with "XM3: no layout device fits": Magic's device generator
+draws lengths on a 10 nm grid and drew 1.42 um, which our finger merge matches exactly against the
+schematic. The schematics and the layout script now both say 1.42 um.

@@ -68,7 +68,8 @@ overdrive sets the linear range. M1 and M2 sit under NMOS cascodes whose gates a
 filtered divider tap 4/29 of vdd above vref, so both input devices work at one Vds, about 0.3 V
 above Vdsat. The mirror's gate line d1 follows vdd, so its capacitance to ground draws a current
 from P1 that P1o would copy to the output. Cx, from the output side of the mirror to vss, draws the
-same current from P1o and cancels it, which holds the supply transfer to bp 44 dB down at 1 MHz.
+same current from P1o and cancels it, which holds the supply transfer to bp 43 dB or more down at
+1 MHz at every corner and crossing run (extracted, sign-off run and `make crossings` on f875381).
 The design notes (sections on the second cut of the OTA) give the budget of the stack at 3.0 V and
 85 C and every failure on the way.
 
@@ -96,7 +97,7 @@ spread).
 
 vref is 20/29 of vdd, from an rppd divider through three RC sections and two precharge devices.
 vref can follow vdd at DC because the room above the OTA outputs follows vdd too, and the filter
-takes vdd down by 44 dB or more at 1 MHz. f0 moves by under 0.1% between 3.0 and 3.6 V at each
+takes vdd down by 43 dB or more at 1 MHz. f0 moves by under 0.1% between 3.0 and 3.6 V at each
 corner's code (record of f0 against supply). The error amplifier compares x and vref through two
 NMOS followers, so its PMOS pair works near 1 V whatever vref is. vcasn, the gate line of the
 OTAs' NMOS cascodes, is 24/29 of vdd through its own filter. vcasp sits a fixed 0.17 V under the
