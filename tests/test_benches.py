@@ -1,9 +1,10 @@
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from bandpass import netlist, ngspice
-from bandpass.benches import common, noise, startup
+from bandpass.benches import common, late_reference, noise, startup
 from bandpass.fixture import fixture
 
 CASES = Path(__file__).parent / "cases"
@@ -87,6 +88,41 @@ def test_startup_ramps_supply_reference_and_pins():
 def test_startup_ramp_without_sources_raises():
     with pytest.raises(RuntimeError):
         startup.ramped("Vdd vdd 0 {vdd}\n", 1e-3)
+
+
+def test_late_reference_gates_the_sink_and_drops_the_pin_resistor():
+    text = late_reference.late(fixture(idc="0", iac=None, code=7))
+    assert "Biref iref vss I = min(max((time-6e-05)/1e-06,0),1)*10e-6*0.5*(1+tanh((v(iref,vss)-0.15)/0.05))" in text
+    assert "Vdd vdd 0 pwl(0 0 1e-05 {vdd})" in text
+    assert not any(line.split()[:1] == ["Rref"] for line in text.splitlines())
+
+
+def test_late_reference_without_the_pin_resistor_raises():
+    text = "\n".join(line for line in fixture(idc="0", iac=None, code=7).splitlines() if not line.startswith("Rref"))
+    with pytest.raises(RuntimeError):
+        late_reference.late(text)
+
+
+def test_late_reference_settle_after_the_switch_on():
+    t = np.linspace(0, 200e-6, 20001)
+    v = np.where(t < 60e-6, 1.09, 0.62 + 0.47 * np.exp(-(t - 60e-6) / 2e-6))
+    assert late_reference.settle(t, v, 0.62, 60e-6) == pytest.approx(2e-6 * np.log(0.47 / 0.0062), rel=1e-2)
+    rising = np.where(t < 60e-6, 0.2, 0.62 - 0.42 * np.exp(-(t - 60e-6) / 4e-6))
+    assert late_reference.settle(t, rising, 0.62, 60e-6) == pytest.approx(4e-6 * np.log(0.42 / 0.0062), rel=1e-2)
+
+
+def test_late_reference_settle_of_an_oscillation_is_none():
+    t = np.linspace(0, 200e-6, 20001)
+    v = 0.57 + 0.2 * np.sin(2 * np.pi * t / 9e-6)
+    assert late_reference.settle(t, v, 0.62, 60e-6) is None
+
+
+def test_late_reference_settle_of_a_garbled_record_raises():
+    t = np.linspace(0, 200e-6, 201)
+    with pytest.raises(ValueError):
+        late_reference.settle(t, np.full(201, np.nan), 0.62, 60e-6)
+    with pytest.raises(ValueError):
+        late_reference.settle(t[::-1], np.full(201, 0.62), 0.62, 60e-6)
 
 
 def test_headroom_margin_skips_off_devices_and_keeps_sign():
