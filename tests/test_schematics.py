@@ -62,7 +62,7 @@ def test_netlist_has_the_recorded_devices(cell):
 
 def test_device_lines_see_a_changed_width():
     lines = recorded("bias_trim")
-    changed = [line.replace("w=1u l=125u", "w=2u l=125u") if line.startswith("Xrz ") else line for line in lines]
+    changed = [line.replace("w=1u l=250u", "w=2u l=250u") if line.startswith("Xrz ") else line for line in lines]
     assert device_lines("\n".join(changed)) != lines
 
 

@@ -37,7 +37,9 @@ N 3020 300 3600 300 {}
 N 3600 300 3800 300 {}
 N 3800 300 4220 300 {}
 N 4220 300 4620 300 {}
-N 4620 300 7200 300 {}
+N 4620 300 5020 300 {}
+N 5020 300 5420 300 {}
+N 5420 300 7200 300 {}
 N 7200 300 7400 300 {}
 N 7400 300 7800 300 {}
 N 7800 300 7950 300 {}
@@ -372,10 +374,10 @@ T {mirror load} 3530 110 0 1 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3780 120 0 0 {name=en2 model=sg13_hv_nmos spiceprefix=X w=2u l=2u ng=1 m=1}
 C {lab_pin.sym} 3800 120 0 1 {name=b_en2 lab=vss hide_texts=true}
 T {matches Xen1} 3870 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3960 -170 0 0 {name=rz model=rppd spiceprefix=X body=vss w=1u l=125u b=0 m=1 value=32.4k}
-T {cancels the right-half-plane zero} 4050 -180 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3960 -170 0 0 {name=rz model=rppd spiceprefix=X body=vss w=1u l=250u b=0 m=1 value=64.7k}
+T {cancels the right-half-plane zero; its proportional term keeps the lock from relaxing after a far start} 4050 -180 0 0 0.2 0.2 {}
 T {loop capacitor, six 75 um units and one 75 by 30 um, 54 pF in all: MIM.g caps a plate at 5625 um2} 4020 -80 0 0 0.2 0.2 {}
-T {filter vtail noise at 1 MHz, two units} 4240 180 0 0 0.2 0.2 {}
+T {four units: hold the crossover under 2 MHz with the 65 kOhm Rz, and filter vtail noise} 4240 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 4220 -130 0 0 {name=cl1 model=cap_cmim spiceprefix=X w=75u l=75u m=1}
 N 4220 -160 4220 -200 {}
 C {sg13g2_pr/cap_cmim.sym} 4620 -130 0 0 {name=cl2 model=cap_cmim spiceprefix=X w=75u l=75u m=1}
@@ -400,6 +402,14 @@ C {sg13g2_pr/cap_cmim.sym} 4620 60 0 0 {name=ct2 model=cap_cmim spiceprefix=X w=
 N 4620 30 4620 0 {}
 N 4620 90 4620 300 {}
 C {lab_pin.sym} 4620 0 0 1 {name=l_vtail_1020_0 lab=vtail}
+C {sg13g2_pr/cap_cmim.sym} 5020 60 0 0 {name=ct3 model=cap_cmim spiceprefix=X w=75u l=75u m=1}
+N 5020 30 5020 0 {}
+N 5020 90 5020 300 {}
+C {lab_pin.sym} 5020 0 0 1 {name=l_vtail_5020_0 lab=vtail}
+C {sg13g2_pr/cap_cmim.sym} 5420 60 0 0 {name=ct4 model=cap_cmim spiceprefix=X w=75u l=75u m=1}
+N 5420 30 5420 0 {}
+N 5420 90 5420 300 {}
+C {lab_pin.sym} 5420 0 0 1 {name=l_vtail_5420_0 lab=vtail}
 
 C {sg13g2_pr/sg13_hv_nmos.sym} 6620 -200 0 0 {name=xclamp model=sg13_hv_nmos spiceprefix=X w=2u l=1u ng=1 m=1}
 C {lab_pin.sym} 6640 -200 0 1 {name=b_xclamp lab=vss hide_texts=true}
