@@ -98,8 +98,10 @@ offset: netlists
 	$(PYTHON) -m bandpass.benches.offset
 
 # crossings of the ranges, outside CI; the table is kept in crossings/table.md
+CROSSINGS_JOBS ?= 8
+
 crossings: netlists layout extracted
-	signoff run crossings/crossings.toml; status=$$?; \
+	signoff run crossings/crossings.toml -j $(CROSSINGS_JOBS); status=$$?; \
 		{ echo "make crossings on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- xschem layout spice bandpass signoff crossings/crossings.toml Makefile || echo ', circuits or benches modified'), $$(date -u +%Y-%m-%d)"; \
 		echo; cat build/signoff/crossings/spec/table.md; } > crossings/table.md; exit $$status
 
