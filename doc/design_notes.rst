@@ -803,3 +803,69 @@ latch. Both stand in signoff/pending.
 LVS, but ``make extracted`` stopped with "XM3: no layout device fits": Magic's device generator
 draws lengths on a 10 nm grid and drew 1.42 um, which our finger merge matches exactly against the
 schematic. The schematics and the layout script now both say 1.42 um.
+
+The lock relaxed when the reference came late
+---------------------------------------------
+
+With the iref sink switched on 50 us after the supply, instead of rising with it, the lock never
+settled at tt (codes 0 and 7) or at slow (every code), at 0 and at 5 uA. vtail swung 0.37 to
+0.78 V around its locked 0.616 V at tt with a period of about 9 us, vcasp 0.9 to 2.5 V and
+x - vref -655 to +604 mV, so every OTA's Gm was swept at about 110 kHz. The fast corner settled in
+24 us (``signoff sim signoff/bandpass.toml late_reference`` on 9042c53, which prints the record
+length, 151 us, where a node never settles). The same cycle followed a 10 us dip of vdd to 2.0 V
+and a release of vtail, x or vcasp from a rail, at tt and at slow (exploration). The start-up bench
+had not seen it, because its sink rises with the supply, so the reference is never absent while
+vdd is up. Its 10 MOhm from iref to vss does not prevent the cycle: with the sink 50 us late and
+the resistor kept, tt, code 7 relaxes the same way (exploration).
+
+Without the reference the lock rests far from its point. vtail, tied to x through the loop
+capacitor, rises with x during the ramp and stays near 1.09 V with the error amplifier off, and
+the vcasp branch then holds vcasp at 0.05 V. When the reference arrives, x is driven past the followers'
+range, the error pair switches fully and vtail slews. vcasp follows vtail through Xta, Xda and Xrc,
+inverted and about 0.8 us late, so the replica is starved while vtail rises through its locked
+value and overloaded while it falls through it. Each swing of x flips the amplifier again, and the
+lock relaxes between the two. The static transfer from vtail to the replica's output current, with
+vcasp following, is monotonic (a DC sweep with vtail and x forced, exploration), so the cycle lives
+in the dynamics alone.
+
+Rz sets the lock's proportional term. With a light x, the current through Rz is the replica's
+error current, so x sits Rz times that current away from the loop capacitor's voltage, and the
+amplifier turns as soon as the replica's current crosses its target rather than when the integral
+does. Scratch runs with the reference 50 us late, at tt, code 7, 0 uA, and in the cases named
+(exploration):
+
+=========================================  ==============================================
+Change                                     Result
+=========================================  ==============================================
+Rz halved to 16 kOhm                       relaxes, vtail 0.15 to 0.94 V
+Xrc a quarter as long, its sink 4x         relaxes as before: vcasp's RC is not the lag
+vcasp held at its locked 2.11 V            latches at vtail 2.38 V, x 0.8 V low
+Rz 1.25x (41 kOhm)                         settles in 7 cases at tt and slow (late, dip,
+                                           releases), the slow dip in 67 us
+Rz 1.5x (49 kOhm)                          settles in the same 7 cases within 32 us
+Rz 2x (65 kOhm)                            settles in 21 cases at the three corners
+                                           within 32 us
+Error amplifier tail 2x, pair degenerated  settles in 14 cases within 22 us, but the
+                                           lock error grows to 4 to 8 mV
+=========================================  ==============================================
+
+The lock's small-signal crossover scales as Rz over vtail's capacitance: with Rz doubled alone it
+moved to 0.75 to 2.7 MHz and the slow corner's margin fell to 72 degrees (loop bench). Two more
+75 um MIM units on vtail, four in all, bring it back to 0.47 to 1.8 MHz with 78.5 to 93.9 degrees.
+The degenerated amplifier also settled, but its larger current and lower gm raise the systematic
+lock error toward the 10 mV row, so we kept the amplifier and changed Rz.
+
+With Rz at 65 kOhm and four vtail units, 57 scratch cases all settle: the late reference at codes
+0, the corner's code and 15 at tt, slow and fast, at 0 and 5 uA; at the corner's code with 9 and 11
+uA at the three corners, and arriving 0, 5, 20 and 200 us after the ramp at tt and slow; at code 15
+and one code near the corner's own at ss, wcs, 3.0 V, 85 C, ff, bcs, 3.0 V, 85 C, ff, bcs, 3.6 V,
+-40 C, ss, bcs, 3.0 V, -40 C and ff, wcs, 3.0 V, 85 C; a 10 us dip to 2.0 V at the corner's code
+and at code 15 at the three corners; and releases of vtail, x and vcasp from a rail at the three
+corners. vtail settled within 39 us in every one of them. With the sink at its full current before
+the supply ramps, vtail settled within 27 us of the ramp's end in six more cases at the three
+corners. The late-reference bench is now a row of its own (``startup_late_reference``), and it
+reads 11.5 to 39.1 us in the sign-off run on the circuits of 7c35c5a. At slow bp, which follows
+vref, is the last to settle. The supply-ramp start-up is unchanged (90.8 us at slow, set by vref).
+At ss with bcs rppd and wcs MIM, 3.0 V, 85 C, code 15, where the lock was already slow after a
+supply ramp, the late reference takes about 170 us in a scratch run, as it did before the change
+(189 us).

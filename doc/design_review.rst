@@ -406,14 +406,14 @@ rows below cover it, and the design notes give the window at every corner.
      - Both input devices have NMOS cascodes, with their gates on the filtered line vcasn rather
        than on M1's source: the source-referenced form needed a cascode so wide that the
        capacitance on the mirror's gate line set the transfer at -27 dB (design notes). Cx
-       neutralises what that capacitance still draws. Rows ``supply_rejection`` (CI, -46.2 to
-       -59.5 dB) and ``supply_rejection_ss_hot`` (CI, -45.6 dB); ``make crossings``; f0 against
+       neutralises what that capacitance still draws. Rows ``supply_rejection`` (CI, -46.5 to
+       -59.5 dB) and ``supply_rejection_ss_hot`` (CI, -44.2 dB); ``make crossings``; f0 against
        supply in ``make sweep-supply``
    * - O2
      - The input trough costs at least half the swing, which the plan's budget had left out.
      - The budget in the design notes counts the trough and lp's offset. The distortion bench prints
        the smallest Vds - Vdsat of every saturated device over one period of the 10 uA tone: rows
-       ``swing_headroom`` (CI, 18.2 mV or more) and ``swing_headroom_ss_hot`` (CI, 27.8 mV), and at
+       ``swing_headroom`` (CI, 34.9 mV or more) and ``swing_headroom_ss_hot`` (CI, 29.0 mV), and at
        every crossing in ``make crossings``
    * - O3
      - A symmetrical dual-output g1 in the inverse band-pass would keep the turnaround branch.
@@ -476,3 +476,22 @@ headers and mismatch seeds of its own (no run of ours). The table keeps its find
      - minor
      - Written down (design notes); lag, pending list and README mended.
      - reading
+
+Later cases
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 26
+     - iref switched on 50 us after vdd: the Gm lock relaxes at about 110 kHz at tt and slow and
+       never settles.
+     - serious
+     - Rz 65 kOhm, four vtail capacitor units.
+     - row ``startup_late_reference``, CI

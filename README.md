@@ -74,7 +74,7 @@ The design notes (sections on the second cut of the OTA) give the budget of the 
 85 C and every failure on the way.
 
 The drawn OTAs lag 0.5 to 0.7 degrees at 1 MHz (`signoff run signoff/ota_gyrator.toml` and
-`signoff/ota_resistor.toml` on f875381). With the 26:7 finger ratio and Rc, 59 Ohm of rppd in
+`signoff/ota_resistor.toml` on 7c35c5a). With the 26:7 finger ratio and Rc, 59 Ohm of rppd in
 series with C2 inside cap_array, Q reads 3.76 to 3.89 over the corners (extracted, results below).
 
 ## Bias and trim
@@ -92,7 +92,7 @@ because any change of their length moves its Gm against the filter OTAs over the
 and P1o are three times wider and longer for matching, with RP at half the OTAs' value per finger
 current, so that its heavier side keeps the margin that the cascode bias sets for the OTAs. Its
 input offset is 3.31 mV one sigma, 1.58% of V_R (schematic, `make offset` on f875381), which at a
-fixed code spreads f0 by 1.36% one sigma over 30 dice (extracted, record of the fixed-code
+fixed code spreads f0 by 1.33% one sigma over 30 dice (extracted, record of the fixed-code
 spread).
 
 vref is 20/29 of vdd, from an rppd divider through three RC sections and two precharge devices.
@@ -125,11 +125,11 @@ itself.
 ## Results
 
 Every figure below is from `signoff run signoff/bandpass.toml` of 2026-12-26 on the circuits of
-commit f875381, with ota_gyrator, ota_resistor and cap_array extracted from their layouts
+commit 7c35c5a, with ota_gyrator, ota_resistor and cap_array extracted from their layouts
 (capacitance) and bias_trim and ota_replica as schematics with estimated wire loads. The run ends
 SIGNOFF OPEN: every row of the specification is met, the model rows included, and one of the
 project's own headroom rows (code 15 at ff, bcs, 3.0 V, 85 C) is missed and pending. The stretch
-row for HD3 is missed at slow, where it reads -59.85 dBc against -60; it gates nothing and stands
+row for HD3 is missed at slow, where it reads -59.88 dBc against -60; it gates nothing and stands
 in signoff/pending. Corners: tt (mos_tt, typical passives, 3.3 V, 27 C), slow (mos_ss, wcs
 passives, 3.0 V, -40 C) and fast (mos_ff, bcs passives, 3.6 V, 85 C), each trimmed at 27 C and
 3.3 V (codes 7, 13 and 2). Figures are worst values or ranges over the codes, the two ends of the
@@ -138,38 +138,39 @@ passives at 3.0 V and 85 C, trimmed at 27 C and 3.3 V, where the landed OTA ran 
 
 | Row | Limit | tt | slow | fast | ss, wcs, 3.0 V, 85 C |
 |---|---|---|---|---|---|
-| Centre frequency after trim (kHz), extracted | 950 to 1050 | 986.0 to 986.6 | 997.3 to 998.1 | 986.8 to 987.3 | |
-| Pole-Q, extracted | 3.247 to 4.393 | 3.799 to 3.823 | 3.755 to 3.775 | 3.863 to 3.887 | |
-| Centre gain after trim (dBohm), extracted | 83.9 to 86.9 | 85.42 to 85.47 | 84.49 to 84.53 | 86.35 to 86.40 | |
-| HD3, 10 uA peak at 1 MHz on 5 uA DC (dBc), extracted; the stretch limit is -60 | at most -50 | -62.3 | -59.8 | -62.2 | -70.1 |
-| Input-referred noise at 1 MHz, 0 and 5 uA DC (pA/rtHz), extracted | at most 10 | 7.45 | 6.78 | 7.89 | 9.08 |
+| Centre frequency after trim (kHz), extracted | 950 to 1050 | 985.8 to 986.7 | 997.3 to 998.2 | 986.6 to 987.4 | |
+| Pole-Q, extracted | 3.247 to 4.393 | 3.807 to 3.822 | 3.762 to 3.773 | 3.867 to 3.887 | |
+| Centre gain after trim (dBohm), extracted | 83.9 to 86.9 | 85.44 to 85.47 | 84.51 to 84.53 | 86.37 to 86.40 | |
+| HD3, 10 uA peak at 1 MHz on 5 uA DC (dBc), extracted; the stretch limit is -60 | at most -50 | -62.4 | -59.9 | -62.4 | -70.1 |
+| Input-referred noise at 1 MHz, 0 and 5 uA DC (pA/rtHz), extracted | at most 10 | 7.47 | 6.78 | 7.91 | 9.08 |
 | Supply power (mW), extracted, tt | at most 3.0 | 1.64 | | | |
-| Function: transimpedance at f0 in a transient (dBohm), extracted | 83.9 to 86.9 | 85.49 to 85.54 | 84.58 to 84.62 | 86.42 to 86.47 | 84.30 to 84.32 |
-| Phase margin of the Gm lock, codes 0, 7, 15 (deg), extracted | at least 60 | 88.7 | 92.9 | 69.8 | |
-| Settling after a 10 us or 1 ms supply ramp, codes 0, 7, 15 (us), extracted | at most 100 | 71.7 | 90.8 | 54.5 | |
-| Centre frequency, 10 mismatch dice at tt (kHz), extracted | 950 to 1050 | 985.0 to 1020.0 | | | |
-| Pole-Q, the same dice, extracted | 3.247 to 4.393 | 3.789 to 3.853 | | | |
-| Centre gain, the same dice (dBohm), extracted | 83.9 to 86.9 | 85.15 to 85.50 | | | |
-| Model centre frequency against the transistors (%), model and extracted | at most 2 | 0.26 | 0.22 | 0.29 | |
-| Dynamic range, 10 uA peak against the input noise at 1 MHz over 411 kHz (dB), model | at least 64 (stretch) | 66.4 | 67.2 | 65.8 | |
+| Function: transimpedance at f0 in a transient (dBohm), extracted | 83.9 to 86.9 | 85.51 to 85.54 | 84.60 to 84.62 | 86.43 to 86.47 | 84.31 to 84.32 |
+| Phase margin of the Gm lock, codes 0, 7, 15 (deg), extracted | at least 60 | 87.8 | 78.5 | 93.0 | |
+| Settling after a 10 us or 1 ms supply ramp, codes 0, 7, 15 (us), extracted | at most 100 | 71.6 | 90.8 | 54.5 | |
+| Settling after the iref sink switches on 50 us after the supply, codes 0, trimmed, 15 (us), extracted, own row | at most 100 | 18.1 | 39.1 | 16.1 | |
+| Centre frequency, 10 mismatch dice at tt (kHz), extracted | 950 to 1050 | 985.9 to 1021.2 | | | |
+| Pole-Q, the same dice, extracted | 3.247 to 4.393 | 3.781 to 3.841 | | | |
+| Centre gain, the same dice (dBohm), extracted | 83.9 to 86.9 | 85.15 to 85.46 | | | |
+| Model centre frequency against the transistors (%), model and extracted | at most 2 | 0.25 | 0.21 | 0.29 | |
+| Dynamic range, 10 uA peak against the input noise at 1 MHz over 411 kHz (dB), model | at least 64 (stretch) | 66.4 | 67.2 | 65.9 | |
 | Largest fitted output conductance of the OTAs in percent of gm, model, own row | at most 0.5 | 0.050 | 0.037 | 0.062 | |
-| HD3 at ff, bcs, 3.6 V, -40 C (dBc), extracted, own row | at most -50 | | | -51.6 | |
-| The same, 10 mismatch dice (dBc), extracted, own row | at most -50 | | | -52.2 to -50.5 | |
-| Smallest Vds - Vdsat over one period of the 10 uA tone, 0 and 5 uA DC (mV), own row | at least 0 | 53.9 | 74.3 | 33.8 | 27.9 |
+| HD3 at ff, bcs, 3.6 V, -40 C (dBc), extracted, own row | at most -50 | | | -51.7 | |
+| The same, 10 mismatch dice (dBc), extracted, own row | at most -50 | | | -52.3 to -50.8 | |
+| Smallest Vds - Vdsat over one period of the 10 uA tone, 0 and 5 uA DC (mV), own row | at least 0 | 55.2 | 75.2 | 34.9 | 29.0 |
 | Smallest Vds - Vdsat at rest (mV), own row | at least 50 | 102 | 116 | 84 | 97 |
 | The same at code 15 (mV), own row | at least 50 | | 119 | 82 | 61 |
 | The same at code 15, ff, bcs, 3.0 V, 85 C (mV), own row | at least 50 | | | 0.3, missed, pending | |
 | Lock error x - vref at rest, trimmed code and code 15 (mV), own row | at most 10 | 2.11 | 1.74 | 2.74 | 2.16 |
 | The same at ff, bcs, 3.0 V, 85 C (mV), own row | at most 10 | | | 2.73 | |
-| Supply rejection abs(v(bp)/v(vdd)) at 1 MHz, photodiode, trim pins and iref quiet (dB), own row | at most -40 | -55.5 | -47.7 | -54.2 | -44.1 |
-| vref noise at 1 MHz (nV/rtHz), own row | at most 5 | 1.78 | 1.36 | 2.20 | |
-| vref noise at 100 kHz (nV/rtHz), own row | at most 50 | 10.9 | 8.5 | 13.7 | |
-| Centre frequency, 10 dice at 85 C (kHz), own row | 950 to 1050 | | | | 989.6 to 1023 |
-| Pole-Q, the same dice, own row | 3.247 to 4.393 | | | | 3.684 to 3.729 |
-| Centre gain, the same dice (dBohm), own row | 83.9 to 86.9 | | | | 84.13 to 84.45 |
-| Centre frequency, 10 dice at -40 C (kHz), own row | 950 to 1050 | | | 978.2 to 1025 | |
-| Pole-Q, the same dice, own row | 3.247 to 4.393 | | | 3.896 to 3.984 | |
-| Centre gain, the same dice (dBohm), own row | 83.9 to 86.9 | | | 86.16 to 86.65 | |
+| Supply rejection abs(v(bp)/v(vdd)) at 1 MHz, photodiode, trim pins and iref quiet (dB), own row | at most -40 | -54.2 | -46.5 | -51.0 | -44.2 |
+| vref noise at 1 MHz (nV/rtHz), own row | at most 5 | 1.90 | 1.39 | 2.35 | |
+| vref noise at 100 kHz (nV/rtHz), own row | at most 50 | 10.9 | 8.5 | 13.6 | |
+| Centre frequency, 10 dice at 85 C (kHz), own row | 950 to 1050 | | | | 988.7 to 1021 |
+| Pole-Q, the same dice, own row | 3.247 to 4.393 | | | | 3.679 to 3.727 |
+| Centre gain, the same dice (dBohm), own row | 83.9 to 86.9 | | | | 84.16 to 84.48 |
+| Centre frequency, 10 dice at -40 C (kHz), own row | 950 to 1050 | | | 981.3 to 1032 | |
+| Pole-Q, the same dice, own row | 3.247 to 4.393 | | | 3.879 to 3.969 | |
+| Centre gain, the same dice (dBohm), own row | 83.9 to 86.9 | | | 86.03 to 86.62 | |
 
 The one missed headroom row is code 15 on the fast process at 3.0 V and 85 C. There the input Vgs
 at the top code, which the HD3 of dice at ff and -40 C asks for, leaves the tails short of the
@@ -182,26 +183,26 @@ excess-phase pole fp, the output conductance go, the pin capacitances and white 
 noise, and its module reference carries vref's output impedance and noise. The model bench trims
 the transistor filter at the corner, fits each OTA alone in its filter role at that code and vref
 of bias_trim alone, and rebuilds the filter from those instances with the extracted capacitor
-array. In the run above the model filter reads f0 0.19 to 0.29% above the transistors, Q 0.3 to
-0.9% below, the centre gain 0.05 to 0.10 dB below and the noise at 1 MHz 0.4 to 0.9% above the
+array. In the run above the model filter reads f0 0.17 to 0.29% above the transistors, Q 0.4 to
+0.9% below, the centre gain 0.05 to 0.10 dB below and the noise at 1 MHz 0.4 to 1.0% above the
 transistors', at each corner and at 0 and 5 uA. The datasheet lists the fitted parameters.
 Integrated over the whole band instead (the model's output noise from 10 kHz to 100 MHz referred to
-the input by the centre gain), the dynamic range reads 65.9, 66.7 and 65.5 dB at tt, slow and fast.
+the input by the centre gain), the dynamic range reads 65.9, 66.6 and 65.5 dB at tt, slow and fast.
 
 Each drawn block has its own sign-off (`signoff run signoff/ota_gyrator.toml` and the like), all
-ending SIGNOFF PASS with zero DRC errors and an LVS match, on the layouts of commit f875381. The
+ending SIGNOFF PASS with zero DRC errors and an LVS match, on commit 7c35c5a. The
 Gm rows are biased by the schematic bias_trim at code 7. Wiring is the capacitance that the
 project's extraction adds to the devices (`make extracted`).
 
 | Block | Area (um2) | Wiring (fF) | Row | tt | slow | fast |
 |---|---|---|---|---|---|---|
-| ota_gyrator | 27213 | 1756 | Gm at 1 MHz, code 7, 175 to 240 uS | 204.0 | 184.0 | 232.1 |
-| ota_resistor | 9063 | 496 | Gm at 1 MHz, code 7, 49 to 67 uS | 54.91 | 49.52 | 62.48 |
+| ota_gyrator | 27213 | 1756 | Gm at 1 MHz, code 7, 175 to 240 uS | 204.0 | 183.9 | 232.1 |
+| ota_resistor | 9063 | 496 | Gm at 1 MHz, code 7, 49 to 67 uS | 54.90 | 49.52 | 62.48 |
 | cap_array | 106392 | 639 | C1, 25.17 to 32.69 pF | 29.25 | 32.13 | 26.38 |
 | | | | C2, 27.69 to 35.96 pF | 32.23 | 35.39 | 29.06 |
 
 The landed OTAs took 48256 and 18109 um2. bias_trim is not drawn. Its devices, with the replica,
-add up to 0.158 mm2, of which the cap_cmim plates take 0.150 mm2 (vref's filter, the loop and vtail
+add up to 0.168 mm2, of which the cap_cmim plates take 0.161 mm2 (vref's filter, the loop and vtail
 capacitors), and we estimate about 0.2 mm2 once drawn. The project's own
 measurement of LU.b and the wide-metal spacing rules (`make kit-rules`) passes on all three layouts,
 with the largest distance to a substrate tie 13.4 um in the OTAs against 20 um.
@@ -222,7 +223,7 @@ They were run on the circuits of f875381: f0, Q and gain against trim code (larg
 codes 5.6%, from code 0 to 1, about 39 kHz near the typical code), against temperature (f0 within
 -0.3 to +0.8% of its 27 C value from -40 to 85 C at every corner's code), against supply (under
 0.1% between 3.0 and 3.6 V), the input-referred noise spectrum from 10 kHz to 10 MHz, f0 of 30 dice
-at a fixed code (1.36% one sigma against the project's 2.5%), HD3 of the model filter against
+at a fixed code (1.33% one sigma against the project's 2.5%), HD3 of the model filter against
 amplitude and DC photocurrent, and 100 mismatch samples at tt and at slow, each trimmed, with the
 slow dice also at 85 C (f0 979.6 to 1020.6 kHz at tt, 982.3 to 1017.7 kHz at slow and 985.1 to
 1024.7 kHz at slow and 85 C, codes 6 to 8 and 12 to 14, the gain 84.08 dBohm or more). No die lies
@@ -269,7 +270,7 @@ and 3.6 V at each corner's code), `make sweep-noise`, `make sweep-mismatch`, `ma
 (f0 of 30 dice at code 7, without a trim search; the six together are `make sweeps`) and `make sweep-hd3` on the model. `make ota` prints each OTA's Gm, phase and HD3 at
 1 MHz and its output conductance at tt, and `make offset` the replica's input offset over twenty
 mismatch seeds, in millivolts and in percent of V_R. `make crossings` runs the response, distortion, noise, headroom,
-startup and supply benches at the crossings of the specification's ranges (crossings/crossings.toml) and
+startup, late-reference and supply benches at the crossings of the specification's ranges (crossings/crossings.toml) and
 copies its table to crossings/table.md. `make schematics` types out cap_array's schematic again;
 the others are drawn by hand. `make plots` draws the curves in doc/ from the last
 sign-off run and the sweeps (it needs matplotlib, which nothing else uses), `doc/block_diagram.py`

@@ -1,6 +1,6 @@
 # HD3 of the model filter
 
-Made by `make sweep-hd3` on commit c422aa3, 2026-12-26, which ran
+Made by `make sweep-hd3` on commit d724525, 2026-12-26, which ran
 
     signoff sim signoff/bandpass.toml model_hd3 --corner tt --out build/work_hd3/tt
     signoff sim signoff/bandpass.toml model_hd3 --corner slow --out build/work_hd3/slow
@@ -19,12 +19,12 @@ The transistor points at 0 and 5 uA show how far the transistors' HD3 depends on
 
 | Peak (uA) | tt | slow | fast |
 |---|---|---|---|
-| 2 | -90.1 | -87.6 | -90.2 |
+| 2 | -90.1 | -87.5 | -90.1 |
 | 5 | -74.3 | -71.7 | -74.3 |
-| 10 | -62.4 | -59.8 | -62.5 |
+| 10 | -62.4 | -59.8 | -62.4 |
 | 15 | -55.8 | -53.3 | -55.8 |
 | 20 | -51.6 | -49.2 | -51.6 |
-| 10, transistors | -62.3 | -59.8 | -62.2 |
+| 10, transistors | -62.4 | -59.9 | -62.4 |
 
 ## Against DC photocurrent, at 10 uA peak
 
@@ -33,8 +33,8 @@ The transistor points at 0 and 5 uA show how far the transistors' HD3 depends on
 | 0 | -62.4 | -59.8 | -62.4 |
 | 1 | -62.4 | -59.8 | -62.4 |
 | 2.5 | -62.4 | -59.8 | -62.4 |
-| 5 | -62.4 | -59.8 | -62.5 |
-| 0, transistors | -62.3 | -59.8 | -62.2 |
+| 5 | -62.4 | -59.8 | -62.4 |
+| 0, transistors | -62.5 | -59.9 | -62.4 |
 
 ## Failed runs
 
