@@ -148,7 +148,7 @@ At tt with 0 uA of photocurrent the operating point failed, and ngspice's transi
 stopped in a wrong state (vref 1.79 V, vcasn 2.5 V, replica output 60 mV below vref). An AC run
 around that state put f0 at 1518 kHz. A transient started from it settles to the right point
 within 300 us, and a supply ramp at 0 uA reaches the right point directly, so the circuit has no
-second stable state: the fallback ends before the tens of picofarads on vref and the loop capacitor
+second DC operating point: the fallback ends before the tens of picofarads on vref and the loop capacitor
 have settled. Newton, gmin and source stepping all failed from ngspice's zero start below about
 3 uA and converged at 3 uA and above (tt, code 7, exploration).
 

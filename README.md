@@ -113,7 +113,7 @@ the signal. There is no clamp on vtail.
 | vdd | supply | 3.0 to 3.6 V |
 | vss | ground | 0 V, substrate |
 | bp | analog in/out | photodiode anode and band-pass output; load is the next stage, 1 pF to vss |
-| iref | analog in | 10 uA (plus or minus 10%) drawn out of the pin, pin near vdd - 1 V |
+| iref | analog in | 10 uA (plus or minus 10%) drawn out of the pin, pin near vdd - 1 V; may be switched on before, with or after vdd |
 | trim0 to trim3 | static digital in | trim code = trim0 + 2 trim1 + 4 trim2 + 8 trim3, levels vss and vdd |
 
 The IP contains no logic. The trim pins drive the DAC's switch gates directly, so there is no
