@@ -2,9 +2,9 @@
 
 import numpy as np
 
-from .. import measure, ngspice
-from .common import PHOTOCURRENTS, deck, dut, emit, fixture, label, main, search, seed
-from .startup import MAX_STEP, NODES, TOLERANCE, WINDOW, locked, ramped
+from .. import measure
+from .common import PHOTOCURRENTS, dut, emit, fixture, label, main, search, seed
+from .startup import NODES, TOLERANCE, WINDOW, locked, ramped, transient
 
 RAMP = 10e-6
 DELAY = 50e-6
@@ -51,12 +51,8 @@ def late_reference(where):
         for idc in PHOTOCURRENTS:
             target = locked(where, code, idc, start)
             body = dut() + "\n" + late(fixture(idc=idc, iac=None, code=code))
-            name = f"late_{code}_{idc}"
-            control = (f"save {' '.join(NODES)}\ntran {RAMP / 1000:g} {stop:g} 0 {MAX_STEP:g} uic\n"
-                       f"wrdata {name}.txt {' '.join(NODES)}\n")
-            ngspice.run(deck(where, f"late reference, code {code}, {label(idc)}", body, control),
-                        where.directory, name=name)
-            data = ngspice.read_wrdata(where.directory / f"{name}.txt", list(NODES))
+            data = transient(where, f"late_{code}_{idc}", f"late reference, code {code}, {label(idc)}",
+                             body, RAMP, stop)
             times = data["scale"]
             tail = times >= times[-1] - TAIL
             vtail = data[NODES[0]][tail]

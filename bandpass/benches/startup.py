@@ -49,6 +49,16 @@ def ramped(text, ramp):
     return "\n".join(lines) + "\n"
 
 
+def transient(where, name, title, body, ramp, stop):
+    """A transient from zero with uic, returning NODES against time."""
+    # A 50 ns step limit carries the ramps through the sub-volt region at ff, -40 C and through the
+    # slow corner's lock transient, where 80 ns steps stopped with 'timestep too small' on the iref node.
+    control = (f"save {' '.join(NODES)}\ntran {ramp / 1000:g} {stop:g} 0 {min(stop / 2000, MAX_STEP):g} uic\n"
+               f"wrdata {name}.txt {' '.join(NODES)}\n")
+    ngspice.run(deck(where, title, body, control), where.directory, name=name)
+    return ngspice.read_wrdata(where.directory / f"{name}.txt", list(NODES))
+
+
 def startup(where):
     for code in CODES:
         start = seed(where, code, name=f"seed_{code}")
@@ -57,15 +67,8 @@ def startup(where):
             target = targets[idc]
             stop = ramp + WINDOW
             body = dut() + "\n" + ramped(fixture(idc=idc, iac=None, code=code), ramp)
-            # A 50 ns step limit carries the ramps through the sub-volt region at ff, -40 C and
-            # through the slow corner's lock transient, where 80 ns steps stopped with 'timestep
-            # too small' on the iref node.
-            control = (f"save {' '.join(NODES)}\ntran {ramp / 1000:g} {stop:g} 0 {min(stop / 2000, MAX_STEP):g} uic\n"
-                       f"wrdata startup_{code}_{idc}_{ramp:g}.txt {' '.join(NODES)}\n")
-            name = f"startup_{code}_{idc}_{ramp:g}"
-            ngspice.run(deck(where, f"startup, {ramp:g} s ramp, code {code}, {label(idc)}", body, control),
-                        where.directory, name=name)
-            data = ngspice.read_wrdata(where.directory / f"{name}.txt", list(NODES))
+            data = transient(where, f"startup_{code}_{idc}_{ramp:g}",
+                             f"startup, {ramp:g} s ramp, code {code}, {label(idc)}", body, ramp, stop)
             times = [measure.settle_time(data["scale"], data[node], target[node], TOLERANCE, t_zero=ramp)
                      for node in NODES]
             settle = max(times)
