@@ -866,6 +866,14 @@ the supply ramps, vtail settled within 27 us of the ramp's end in six more cases
 corners. The late-reference bench is now a row of its own (``startup_late_reference``), and it
 reads 11.5 to 39.1 us in the sign-off run on the circuits of 7c35c5a. At slow bp, which follows
 vref, is the last to settle. The supply-ramp start-up is unchanged (90.8 us at slow, set by vref).
-At ss with bcs rppd and wcs MIM, 3.0 V, 85 C, code 15, where the lock was already slow after a
-supply ramp, the late reference takes about 170 us in a scratch run, as it did before the change
-(189 us).
+``make crossings`` on beeded0 runs the late-reference bench at the crossings as well. At the
+trimmed codes it settles within 41 us everywhere (40.1 us at ss, wcs, 3.0 V, 85 C). At ss with bcs
+rppd and wcs MIM, 3.0 V, 85 C, code 15, where the lock was already slow after a supply ramp, it
+takes 193 us, and the supply-ramp start-up there 393 us (700 us runs of the two decks, against
+about 500 us for the ramp before the change); both are listed.
+
+The changed lock also moved the supply transfer at 1 MHz a little, by a path we did not trace:
+-54.2 dB at tt (was -55.5), -51.0 dB at fast (was -54.2), and -42.97 dB at the worst crossing, ff
+with typical rppd and bcs MIM at -40 C (was -43.14 dB at the ss split), all under the row's -40 dB.
+At the corners f0 moved by at most 0.03%, Q by 0.2% and the gain by 0.02 dB, and the extremes of
+the ten mismatch dice by up to 0.7%.

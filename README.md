@@ -68,8 +68,9 @@ overdrive sets the linear range. M1 and M2 sit under NMOS cascodes whose gates a
 filtered divider tap 4/29 of vdd above vref, so both input devices work at one Vds, about 0.3 V
 above Vdsat. The mirror's gate line d1 follows vdd, so its capacitance to ground draws a current
 from P1 that P1o would copy to the output. Cx, from the output side of the mirror to vss, draws the
-same current from P1o and cancels it, which holds the supply transfer to bp 43 dB or more down at
-1 MHz at every corner and crossing run (extracted, sign-off run and `make crossings` on f875381).
+same current from P1o and cancels it, which holds the supply transfer to bp 42.9 dB or more down
+at 1 MHz at every corner and crossing run (extracted, sign-off run on 7c35c5a and `make crossings`
+on beeded0).
 The design notes (sections on the second cut of the OTA) give the budget of the stack at 3.0 V and
 85 C and every failure on the way.
 
@@ -97,7 +98,7 @@ spread).
 
 vref is 20/29 of vdd, from an rppd divider through three RC sections and two precharge devices.
 vref can follow vdd at DC because the room above the OTA outputs follows vdd too, and the filter
-takes vdd down by 43 dB or more at 1 MHz. f0 moves by under 0.1% between 3.0 and 3.6 V at each
+takes vdd down by 42.9 dB or more at 1 MHz. f0 moves by under 0.1% between 3.0 and 3.6 V at each
 corner's code (record of f0 against supply). The error amplifier compares x and vref through two
 NMOS followers, so its PMOS pair works near 1 V whatever vref is. vcasn, the gate line of the
 OTAs' NMOS cascodes, is 24/29 of vdd through its own filter. vcasp sits a fixed 0.17 V under the
@@ -207,16 +208,18 @@ capacitors), and we estimate about 0.2 mm2 once drawn. The project's own
 measurement of LU.b and the wide-metal spacing rules (`make kit-rules`) passes on all three layouts,
 with the largest distance to a substrate tie 13.4 um in the OTAs against 20 um.
 
-At the crossings of the ranges (`make crossings` on f875381 and its table of the crossings) f0, Q,
+At the crossings of the ranges (`make crossings` on beeded0 and its table of the crossings) f0, Q,
 gain, HD3, noise, the swing and at-rest headroom at the trimmed codes, the lock error, the supply
-rejection (-43.1 dB at worst) and the ten mismatch dice at slow and at fast meet their limits
-everywhere, and every die's operating point solves. The crossings include ff with wcs passives at
-3.0 V and 85 C, and the two splits of the passive corners that the review found hardest: ss with
-bcs rppd and wcs MIM at 3.0 V and 85 C (19.4 mV over the tone, the least anywhere) and ff with
-typical rppd and bcs MIM at -40 C (HD3 -51.1 dBc). The misses are all at code 15, a code the trim
-does not pick at those corners: the at-rest headroom at ff, bcs, 3.0 V, 85 C (the pending row
-above) and at the ss split (-743 mV), and the start-up at the ss split, where vtail takes about
-500 us to settle after a 10 us ramp at 0 uA. Each is listed in signoff/pending.
+rejection (-42.97 dB at worst, at ff with typical rppd and bcs MIM, -40 C), the late reference at
+the trimmed codes and the ten mismatch dice at slow and at fast meet their limits everywhere, and
+every die's operating point solves. The crossings include ff with wcs passives at 3.0 V and 85 C,
+and the two splits of the passive corners that the review found hardest: ss with bcs rppd and wcs
+MIM at 3.0 V and 85 C (20.1 mV over the tone, the least anywhere) and ff with typical rppd and bcs
+MIM at -40 C (HD3 -51.1 dBc). The misses are all at code 15, a code the trim does not pick at those
+corners: the at-rest headroom at ff, bcs, 3.0 V, 85 C (the pending row above) and at the ss split
+(-743 mV), and at the ss split the start-up, where vtail takes 393 us to settle after a 10 us ramp
+at 0 uA, and the late reference, 193 us (700 us runs of the two decks). Each is listed in
+signoff/pending.
 
 The long records, kept out of CI, are in doc/records/, each headed with its command and commit.
 They were run on the circuits of f875381: f0, Q and gain against trim code (largest step between
