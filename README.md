@@ -222,14 +222,14 @@ at 0 uA, and the late reference, 193 us (700 us runs of the two decks). Each is 
 signoff/pending.
 
 The long records, kept out of CI, are in doc/records/, each headed with its command and commit.
-They were run on the circuits of f875381: f0, Q and gain against trim code (largest step between
+They were run on the circuits of 7c35c5a: f0, Q and gain against trim code (largest step between
 codes 5.6%, from code 0 to 1, about 39 kHz near the typical code), against temperature (f0 within
 -0.3 to +0.8% of its 27 C value from -40 to 85 C at every corner's code), against supply (under
 0.1% between 3.0 and 3.6 V), the input-referred noise spectrum from 10 kHz to 10 MHz, f0 of 30 dice
 at a fixed code (1.33% one sigma against the project's 2.5%), HD3 of the model filter against
 amplitude and DC photocurrent, and 100 mismatch samples at tt and at slow, each trimmed, with the
-slow dice also at 85 C (f0 979.6 to 1020.6 kHz at tt, 982.3 to 1017.7 kHz at slow and 985.1 to
-1024.7 kHz at slow and 85 C, codes 6 to 8 and 12 to 14, the gain 84.08 dBohm or more). No die lies
+slow dice also at 85 C (f0 981.4 to 1021.7 kHz at tt, 981.0 to 1018.3 kHz at slow and 987.8 to
+1026.1 kHz at slow and 85 C, codes 6 to 8 and 12 to 14, the gain 84.08 dBohm or more). No die lies
 outside f0, Q or gain at any of them. The datasheet has the details and plots.
 
 ## Running it
