@@ -20,7 +20,7 @@ def late(text, ramp=RAMP, delay=DELAY, edge=EDGE):
     for line in ramped(text, ramp).splitlines():
         words = line.split()
         name = words[0].lower() if words else ""
-        # The fixture's 10 MOhm pre-biases the lock while the sink is off, which hides a far start.
+        # Drop the fixture's 10 MOhm, which draws about 0.25 uA from the pin while the sink waits.
         if name == "rref":
             dropped += 1
             continue
